@@ -124,16 +124,4 @@ XMRNS rsink nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=2 nf=1
 * 2 pF makes the VREF output pole dominant in the unity loop
 XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-
-* CREF bottom plate sits on VSS and needs no entry
-CWIN     IN     VSS 10f
-CWFOLD   fold   VSS 10f
-CWOUT    CSAOUT VSS 5f
-CWREF    VREF   VSS 10f
-CWRFOLD  rfold  VSS 3f
-CWBIAS   vbpref VSS 5f
-
 .ends pisfe_csa

@@ -12,8 +12,8 @@
 * its gates on VSS. It splits IFB 99:1 and sources IFB/100 into the stage-2
 * diode. Each well sits on its own source to keep the pin below VDD - 0.3 V.
 
-* R2/99, 0.26 V at 10 uA
-XR1 IFB s1 VSS sky130_fd_pr__res_high_po w=2 l=158.05
+* R2/99, 0.26 V at 10 uA, at a width that the kit draws
+XR1 IFB s1 VSS sky130_fd_pr__res_high_po w=1.41 l=111.0
 
 * 2.56 MOhm as five segments, 26 mV at 10 nA and 0.26 V at 100 nA
 XR2S0 IFB r2n1 VSS sky130_fd_pr__res_high_po w=0.35 l=513.6
@@ -263,19 +263,5 @@ XMSI8 SI bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMSI9 SI bias VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=16 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-
-* n-wells of XMP1 and XMP2 and routing
-CWS1   s1   VSS 150f
-CWS2   s2   VSS 15f
-
-* routing
-CWIFB  IFB  VSS 10f
-CWBIAS bias VSS 30f
-CWFB   FB   VSS 3f
-CWSI   SI   VSS 5f
 
 .ends pisfe_fbmirror

@@ -53,13 +53,4 @@ XCPZ7 SI CSAOUT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCPZ8 SI CSAOUT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCPZ9 SI CSAOUT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-
-* MIM bottom plates and routing
-CWCSAOUT CSAOUT VSS 40f
-CWFB     FB     VSS 5f
-CWSI     SI     VSS 15f
-
 .ends pisfe_feedback
