@@ -47,9 +47,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-noise v(out) Vdecay dec 20 100 1G
+* one summary point per run, so noise2 holds each device's share
+noise v(out) Vdecay dec 20 100 1G 1
 setplot noise2
 wrdata noise_total.txt onoise_total
+print all > noise_devices.txt
 
 tran 1n 1.6u
 let out = v(out)

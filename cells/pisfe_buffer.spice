@@ -28,8 +28,10 @@ XMS4 OUT IBBUF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1
 * Follower
 * ----------------------------------------------------------------------------
 
-* 100/0.15: low Vgs at 10 uA keeps OUT high enough for the sink at ff_hot
-XMF VDD SHOUT OUT VSS sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10
+* 100/0.15: low Vgs at 10 uA keeps OUT high enough for the sink at ff_hot.
+* Its p-well sits on deep n-well with the body on OUT, so that the follower
+* gain is near one at every corner instead of 0.85 to 0.92 with body effect.
+XMF VDD SHOUT OUT OUT sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10
 + ad=17.4 as=17.4 pd=123.48 ps=123.48
 
 * ----------------------------------------------------------------------------

@@ -20,7 +20,7 @@ XD2 IBSH IBSH bias VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=10
 * OTA
 * ----------------------------------------------------------------------------
 
-* seventeen 80/1 units for about 70 uA, so that gm holds SI within 5 mV
+* nineteen 80/1 units for about 80 uA, so that gm holds SI within 5 mV
 * while a 10 fC pulse flows
 XT0 tail bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8
 + ad=14.5 as=14.5 pd=102.9 ps=102.9
@@ -56,6 +56,10 @@ XT15 tail bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8
 + ad=14.5 as=14.5 pd=102.9 ps=102.9
 XT16 tail bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8
 + ad=14.5 as=14.5 pd=102.9 ps=102.9
+XT17 tail bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8
++ ad=14.5 as=14.5 pd=102.9 ps=102.9
+XT18 tail bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8
++ ad=14.5 as=14.5 pd=102.9 ps=102.9
 
 * 400/0.35 lvt: weak inversion at 35 uA, small gate area to keep the loop factor
 * The pair sits in its own p-well on deep n-well with the body on the tail, so
@@ -83,25 +87,25 @@ XM4 ota_out mirror VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4
 * ----------------------------------------------------------------------------
 
 * R2 in six segments so that its body capacitance is distributed
-XR2A ota_out r2a VSS sky130_fd_pr__res_high_po w=0.35 l=157
-XR2B r2a     r2b VSS sky130_fd_pr__res_high_po w=0.35 l=157
-XR2C r2b     r2c VSS sky130_fd_pr__res_high_po w=0.35 l=157
-XR2D r2c     r2d VSS sky130_fd_pr__res_high_po w=0.35 l=157
-XR2E r2d     r2e VSS sky130_fd_pr__res_high_po w=0.35 l=157
-XR2F r2e     SFB VSS sky130_fd_pr__res_high_po w=0.35 l=157
+XR2A ota_out r2a VSS sky130_fd_pr__res_high_po w=0.35 l=146
+XR2B r2a     r2b VSS sky130_fd_pr__res_high_po w=0.35 l=146
+XR2C r2b     r2c VSS sky130_fd_pr__res_high_po w=0.35 l=146
+XR2D r2c     r2d VSS sky130_fd_pr__res_high_po w=0.35 l=146
+XR2E r2d     r2e VSS sky130_fd_pr__res_high_po w=0.35 l=146
+XR2F r2e     SFB VSS sky130_fd_pr__res_high_po w=0.35 l=146
 
-* 100 fF centres the gain with the R2 body, bottom plate on ota_out
-XC2 SFB ota_out sky130_fd_pr__cap_mim_m3_1 w=6.93 l=6.93
+* 108 fF centres the gain between the MIM corners, bottom plate on ota_out
+XC2 SFB ota_out sky130_fd_pr__cap_mim_m3_1 w=7.19 l=7.19
 
 * D2 density at 0.67 uA: the source sits one D1 Vgs above VSS
 XML SFB IBSH lift VSS sky130_fd_pr__nfet_01v8_lvt w=10.7 l=1 nf=1
 + ad=3.1 as=3.1 pd=21.98 ps=21.98
 
 * four R2 segments: lift = 1.5 x Vgs(D1), free of the sheet resistance corner
-XRLA lift rla VSS sky130_fd_pr__res_high_po w=0.35 l=157
-XRLB rla  rlb VSS sky130_fd_pr__res_high_po w=0.35 l=157
-XRLC rlb  rlc VSS sky130_fd_pr__res_high_po w=0.35 l=157
-XRLD rlc  VSS VSS sky130_fd_pr__res_high_po w=0.35 l=157
+XRLA lift rla VSS sky130_fd_pr__res_high_po w=0.35 l=146
+XRLB rla  rlb VSS sky130_fd_pr__res_high_po w=0.35 l=146
+XRLC rlb  rlc VSS sky130_fd_pr__res_high_po w=0.35 l=146
+XRLD rlc  VSS VSS sky130_fd_pr__res_high_po w=0.35 l=146
 
 * ----------------------------------------------------------------------------
 * Low-pass R3 C3
