@@ -280,19 +280,27 @@ def bench_startup(folder):
     yield "t_settle_us", max(times) * 1e6
 
 
+def loop_margin(folder, loop, returned, injected):
+    voltage_path = os.path.join(folder, f"loop_{loop}_v.txt")
+    current_path = os.path.join(folder, f"loop_{loop}_i.txt")
+    voltage = read_table(voltage_path)
+    current = read_table(current_path)
+    frequency = voltage["scale"]
+    if len(frequency) != len(current["scale"]) or not np.allclose(frequency, current["scale"]):
+        raise MeasureError(f"{loop}: the two runs have other frequencies")
+    gain = tian_loop_gain(column(voltage, returned, voltage_path),
+                          column(voltage, injected, voltage_path),
+                          column(current, "probe", current_path))
+    return phase_margin(frequency, gain)
+
+
 def bench_loop(folder):
-    for loop, ret, inp in (("csa", "fb", "input"), ("shaper", "sfb", "si")):
-        voltage_path = os.path.join(folder, f"loop_{loop}_v.txt")
-        current_path = os.path.join(folder, f"loop_{loop}_i.txt")
-        voltage = read_table(voltage_path)
-        current = read_table(current_path)
-        frequency = voltage["scale"]
-        if not np.allclose(frequency, current["scale"]):
-            raise MeasureError(f"{loop}: the two runs have other frequencies")
-        gain = tian_loop_gain(column(voltage, ret, voltage_path),
-                              column(voltage, inp, voltage_path),
-                              column(current, "probe", current_path))
-        yield f"pm_{loop}_deg", phase_margin(frequency, gain)
+    for loop, returned, injected in (("csa", "fb", "input"), ("shaper", "sfb", "si")):
+        yield f"pm_{loop}_deg", loop_margin(folder, loop, returned, injected)
+
+
+def bench_core_loop(folder):
+    yield "pm_csa_deg", loop_margin(folder, "csa", "fb", "input")
 
 
 BENCHES = {
@@ -303,6 +311,7 @@ BENCHES = {
     "power": bench_power,
     "startup": bench_startup,
     "loop": bench_loop,
+    "core_loop": bench_core_loop,
 }
 
 

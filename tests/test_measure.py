@@ -255,6 +255,36 @@ def test_startup_takes_the_later_node_in_either_order(tmp_path):
         assert figures["t_settle_us"] == pytest.approx(100 * math.log(1e3 / tolerance), abs=0.2)
 
 
+def write_loop_runs(folder, loop, returned, injected, y11, y12, y22, frequency):
+    v_return, v_input, i_probe = probe_runs(y11, y12, 0 * y11, y22)
+    write_table(os.path.join(folder, f"loop_{loop}_v.txt"),
+                ["frequency", returned, returned, injected, injected],
+                [frequency, v_return.real, v_return.imag, v_input.real, v_input.imag])
+    write_table(os.path.join(folder, f"loop_{loop}_i.txt"),
+                ["frequency", "probe", "probe"], [frequency, i_probe.real, i_probe.imag])
+
+
+def test_core_loop_bench_known_margin(tmp_path):
+    frequency = np.logspace(0, 10, 201)
+    s = 2j * np.pi * frequency
+    y11 = 1e-6 + s * 1e-12
+    y22 = 1e-6 + s * 1e-15
+    # T = y12 / (y11 + y22): 1000 at low frequency, poles at 318 kHz and 50 MHz
+    y12 = 2e-3 / (1 + s / (2 * np.pi * 50e6))
+    write_loop_runs(str(tmp_path), "csa", "fb", "input", y11, y12, y22, frequency)
+    figures = dict(measure.bench_core_loop(str(tmp_path)))
+    f1 = 2e-6 / (2 * np.pi * 1.001e-12)
+    assert figures["pm_csa_deg"] == pytest.approx(two_pole_margin(1000.0, f1, 50e6), abs=0.5)
+
+
+def test_core_loop_bench_fails_without_current_run(tmp_path):
+    frequency = np.logspace(0, 10, 201)
+    s = 2j * np.pi * frequency
+    write_loop_runs(str(tmp_path), "csa", "fb", "input", 1e-6 + s * 1e-12, 2e-3 + 0 * s, 1e-6 + 0 * s, frequency)
+    os.remove(os.path.join(str(tmp_path), "loop_csa_i.txt"))
+    assert measure.main(["measure.py", "core_loop", str(tmp_path)]) == 1
+
+
 def test_main_refuses_missing_folder_and_unknown_bench(tmp_path):
     assert measure.main(["measure.py", "pulse", str(tmp_path / "none")]) == 2
     assert measure.main(["measure.py", "nobench", str(tmp_path)]) == 2
