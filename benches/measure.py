@@ -196,6 +196,164 @@ def enc_electrons(noise_rms_v, peak_v_per_fc):
 
 
 # ----------------------------------------------------------------------------
+# Noise by source group
+# ----------------------------------------------------------------------------
+
+NETLIST_FILES = ("run.sp", "cells.spice")
+CORE_CELL = "pisfe_core"
+CORE_PATH = "xdut.xcore."
+DETECTOR = "rshot"
+GROUPS = ("input", "bias", "fold", "feedback", "detector", "shaper")
+NOISE_TYPES = {"1overf", "id", "igb", "igs", "igd", "rd", "rs", "rg", "rbsb", "rbps",
+               "rbpd", "rbpb", "rbdb", "thermal", "flicker", "shot"}
+SUM_TOLERANCE = 0.02
+
+# nets of the core, as the flat core names them
+FEEDBACK_NETS = {"fb", "si", "ifb"}
+FEEDBACK_PREFIXES = ("xmirror_", "xfeedback_")
+FOLD_NETS = {"xcsa_fold", "xcsa_sink", "xcsa_fsrc"}
+
+
+def device_noise(path):
+    """Output noise power of each device, from ngspice's noise2 summary
+    printed as name = value. A device's parts (rbody and rhead of a kit
+    resistor) add. Per-mechanism entries are skipped."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    powers = {}
+    with open(path) as handle:
+        for line in handle:
+            if not line.strip() or not line.startswith("onoise_total"):
+                continue
+            parts = line.split("=")
+            if len(parts) != 2:
+                raise MeasureError(f"{path}: unparsed line {line.strip()!r}")
+            name = parts[0].strip().lower()
+            try:
+                value = float(parts[1])
+            except ValueError:
+                raise MeasureError(f"{path}: unparsed value in {line.strip()!r}") from None
+            if not math.isfinite(value) or value < 0:
+                raise MeasureError(f"{path}: bad value in {line.strip()!r}")
+            if name == "onoise_total":
+                continue
+            element = name[len("onoise_total") + 1:]
+            if not element:
+                raise MeasureError(f"{path}: unparsed line {line.strip()!r}")
+            last = element.replace("_", ".").split(".")[-1]
+            if last in NOISE_TYPES:
+                continue
+            if "." in element:
+                device = element.split(".", 1)[1].rsplit(".", 1)[0]
+            else:
+                device = element
+            powers[device] = powers.get(device, 0.0) + value * value
+    if not powers:
+        raise MeasureError(f"{path}: no device noise")
+    return powers
+
+
+def read_subcircuits(paths):
+    """Subcircuits of the given netlists: name -> (ports, element lines)."""
+    lines = []
+    for path in paths:
+        if not os.path.isfile(path):
+            raise MeasureError(f"{path}: missing")
+        with open(path) as handle:
+            for line in handle:
+                line = line.strip()
+                if line.startswith("+") and lines:
+                    lines[-1] += " " + line[1:]
+                elif line and not line.startswith("*"):
+                    lines.append(line)
+    subcircuits = {}
+    current = None
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            current = words[1]
+            ports = [word for word in words[2:] if "=" not in word]
+            subcircuits[current] = (ports, [])
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            subcircuits[current][1].append(words)
+    return subcircuits
+
+
+def flatten(subcircuits, cell, prefix="", nets=None):
+    """Devices of cell as {path: (kind, nodes)} with nodes named as in the
+    cell at the top (child nets become INSTANCE_NET)."""
+    ports, body = subcircuits[cell]
+    nets = nets or {port: port for port in ports}
+    devices = {}
+    for words in body:
+        name = words[0]
+        if name[0] not in "xrm":
+            continue
+        tokens = [word for word in words[1:] if "=" not in word]
+        model = tokens[-1]
+        nodes = [nets.get(node, f"{prefix}{node}".replace(".", "_")) for node in tokens[:-1]]
+        if name[0] == "r" and len(tokens) in (2, 3):
+            devices[prefix + name] = ("r", nodes[:2] if len(tokens) == 3 else nodes)
+        elif name[0] == "x" and model in subcircuits:
+            child_ports = subcircuits[model][0]
+            if len(child_ports) != len(nodes):
+                raise MeasureError(f"{prefix}{name}: {len(nodes)} nodes for {len(child_ports)} ports of {model}")
+            devices.update(flatten(subcircuits, model, f"{prefix}{name}.", dict(zip(child_ports, nodes))))
+        elif model.startswith("sky130_fd_pr__"):
+            kind = "c" if "cap" in model else "r" if "res" in model else "m"
+            devices[prefix + name] = (kind, nodes)
+        else:
+            raise MeasureError(f"{prefix}{name}: unknown model {model}")
+    return devices
+
+
+def core_devices(paths):
+    subcircuits = read_subcircuits(paths)
+    if CORE_CELL not in subcircuits:
+        raise MeasureError(f"no subcircuit {CORE_CELL} in {', '.join(paths)}")
+    return flatten(subcircuits, CORE_CELL)
+
+
+def core_group(kind, nodes):
+    """Source group of a core device from the nets it touches."""
+    terminals = nodes[:3] if kind == "m" else nodes[:2]
+    if kind == "m" and len(nodes) >= 3 and nodes[1] == "in":
+        return "input"
+    if any(node in FEEDBACK_NETS or node.startswith(FEEDBACK_PREFIXES) for node in terminals):
+        return "feedback"
+    if any(node in FOLD_NETS for node in terminals):
+        return "fold"
+    if kind == "m" and "csaout" in (nodes[0], nodes[2]):
+        return "fold"
+    return "bias"
+
+
+def noise_groups(powers, core, total):
+    """Share of the output noise power of each group; the shares add to one."""
+    sums = dict.fromkeys(GROUPS, 0.0)
+    for device, power in powers.items():
+        if device == DETECTOR:
+            group = "detector"
+        elif device.startswith(("xdut.xshaper.", "xdut.xbuffer.")):
+            group = "shaper"
+        elif device.startswith(CORE_PATH):
+            inner = device[len(CORE_PATH):]
+            if inner not in core:
+                raise MeasureError(f"noise source {device} is not in the core netlist")
+            group = core_group(*core[inner])
+        else:
+            raise MeasureError(f"noise source {device} belongs to no group")
+        sums[group] += power
+    whole = sum(sums.values())
+    if total <= 0 or abs(whole - total * total) > SUM_TOLERANCE * total * total:
+        raise MeasureError(f"device noise adds to {math.sqrt(whole) * 1e6:.1f} uV, "
+                           f"not the total {total * 1e6:.1f} uV")
+    return {group: value / whole for group, value in sums.items()}
+
+
+# ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
 
@@ -238,8 +396,14 @@ def bench_noise(folder):
     noise_path = os.path.join(folder, "noise_total.txt")
     noise = read_table(noise_path)
     total = float(column(noise, "onoise_total", noise_path)[0])
+    enc = enc_electrons(total, amplitude / NOISE_CHARGE_FC)
     yield "onoise_uv", total * 1e6
-    yield "enc_e", enc_electrons(total, amplitude / NOISE_CHARGE_FC)
+    yield "enc_e", enc
+
+    powers = device_noise(os.path.join(folder, "noise_devices.txt"))
+    core = core_devices([os.path.join(folder, name) for name in NETLIST_FILES])
+    for group, share in noise_groups(powers, core, total).items():
+        yield f"enc_{group}_e", enc * math.sqrt(share)
 
 
 def bench_baseline(folder):

@@ -212,6 +212,123 @@ def test_enc_known_answer():
         measure.enc_electrons(1e-3, -25e-3)
 
 
+
+CORE_NETLIST = """* core
+.subckt pisfe_core IN FB CSAOUT SI VREF IBCSA IFB VDD VSS
+xcsa IN CSAOUT VREF IBCSA VDD VSS pisfe_csa
+xfeedback FB CSAOUT SI VSS pisfe_feedback
+.ends pisfe_core
+"""
+
+CELLS = """* cells
+.subckt pisfe_csa IN CSAOUT VREF IBCSA VDD VSS
+XM1 fold IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.7
+XMPF fold vbp fsrc VDD sky130_fd_pr__pfet_01v8
++ w=392 l=0.5
+XRF0 VDD fsrc VSS sky130_fd_pr__res_high_po w=1.41 l=11.2
+XMPC CSAOUT vcp fold VDD sky130_fd_pr__pfet_01v8 w=20 l=0.3
+XMPB pref vbpref bsrc VDD sky130_fd_pr__pfet_01v8 w=14 l=0.5
+XCBP0 vbp VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+.ends pisfe_csa
+.subckt pisfe_feedback FB CSAOUT SI VSS
+XMF CSAOUT CSAOUT FB VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8
+.ends pisfe_feedback
+"""
+
+# output noise of each source in volts rms, one per group and two in fold
+SOURCES = {
+    "m.xdut.xcore.xcsa.xm1.msky130_fd_pr__nfet_01v8_lvt": 4e-4,
+    "m.xdut.xcore.xcsa.xmpb.msky130_fd_pr__pfet_01v8": 1e-4,
+    "m.xdut.xcore.xcsa.xmpf.msky130_fd_pr__pfet_01v8": 2e-4,
+    "m.xdut.xcore.xcsa.xmpc.msky130_fd_pr__pfet_01v8": 1e-4,
+    "m.xdut.xcore.xfeedback.xmf.msky130_fd_pr__nfet_01v8_lvt": 3e-4,
+    "m.xdut.xshaper.xm1.msky130_fd_pr__nfet_01v8_lvt": 2.5e-4,
+}
+
+
+def write_noise_folder(folder, sources=SOURCES, extra="", total_scale=1.0):
+    lines = []
+    power = 0.0
+    for name, value in sources.items():
+        lines.append(f"onoise_total.{name} = {value:.10e}")
+        lines.append(f"onoise_total.{name}.id = {value:.10e}")
+        lines.append(f"onoise_total.{name}.1overf = 0.0000000000e+00")
+        power += value * value
+    # a kit resistor is two elements, rbody and rhead, whose powers add
+    for part, value in (("rbody", 1.2e-4), ("rhead", 0.5e-4)):
+        lines.append(f"onoise_total_r.xdut.xcore.xcsa.xrf0.{part} = {value:.10e}")
+        lines.append(f"onoise_total_r.xdut.xcore.xcsa.xrf0.{part}_thermal = {value:.10e}")
+        power += value * value
+    lines.append("onoise_total_rshot = 1.5000000000e-04")
+    lines.append("onoise_total_rshot_thermal = 1.5000000000e-04")
+    power += 1.5e-4 ** 2
+    total = math.sqrt(power) * total_scale
+    text = f"onoise_total = {total:.10e}\ninoise_total = 1.0e-3\n" + "\n".join(lines) + "\n" + extra
+    (folder / "noise_devices.txt").write_text(text)
+    (folder / "run.sp").write_text("pisfe noise\n.include cells.spice\n" + CORE_NETLIST)
+    (folder / "cells.spice").write_text(CELLS)
+    return total, power
+
+
+def test_noise_groups_known_shares(tmp_path):
+    total, power = write_noise_folder(tmp_path)
+    powers = measure.device_noise(str(tmp_path / "noise_devices.txt"))
+    core = measure.core_devices([str(tmp_path / "run.sp"), str(tmp_path / "cells.spice")])
+    shares = measure.noise_groups(powers, core, total)
+    fold = 2e-4 ** 2 + 1e-4 ** 2 + 1.2e-4 ** 2 + 0.5e-4 ** 2
+    expected = {"input": 4e-4 ** 2, "bias": 1e-4 ** 2, "fold": fold, "feedback": 3e-4 ** 2,
+                "detector": 1.5e-4 ** 2, "shaper": 2.5e-4 ** 2}
+    for group, value in expected.items():
+        assert shares[group] == pytest.approx(value / power, rel=1e-6), group
+    assert sum(shares.values()) == pytest.approx(1.0)
+
+
+def test_noise_groups_follow_the_gate_not_the_name(tmp_path):
+    # swap the gates of the input device and the bias reference
+    total, _ = write_noise_folder(tmp_path)
+    cells = CELLS.replace("XM1 fold IN VSS", "XM1 fold vbpref VSS").replace("XMPB pref vbpref", "XMPB pref IN")
+    (tmp_path / "cells.spice").write_text(cells)
+    powers = measure.device_noise(str(tmp_path / "noise_devices.txt"))
+    core = measure.core_devices([str(tmp_path / "run.sp"), str(tmp_path / "cells.spice")])
+    shares = measure.noise_groups(powers, core, total)
+    assert shares["input"] < shares["fold"]
+
+
+def test_noise_groups_refuse_unknown_source(tmp_path):
+    total, _ = write_noise_folder(tmp_path, extra="onoise_total.m.xdut.xcore.xcsa.xnew.msky130_fd_pr__nfet_01v8 = 1e-9\n")
+    powers = measure.device_noise(str(tmp_path / "noise_devices.txt"))
+    core = measure.core_devices([str(tmp_path / "run.sp"), str(tmp_path / "cells.spice")])
+    with pytest.raises(measure.MeasureError):
+        measure.noise_groups(powers, core, total)
+
+
+def test_noise_groups_refuse_a_sum_off_the_total(tmp_path):
+    total, _ = write_noise_folder(tmp_path, total_scale=1.2)
+    powers = measure.device_noise(str(tmp_path / "noise_devices.txt"))
+    core = measure.core_devices([str(tmp_path / "run.sp"), str(tmp_path / "cells.spice")])
+    with pytest.raises(measure.MeasureError):
+        measure.noise_groups(powers, core, total)
+
+
+@pytest.mark.parametrize("extra", ["onoise_total.m.xdut.xcore.xcsa.xm1.msky130_fd_pr__nfet_01v8_lvt = 4e-4x\n",
+                                   "onoise_total.m.xdut.xcore.xcsa.xm1 4e-4\n"])
+def test_device_noise_refuses_garbled(tmp_path, extra):
+    write_noise_folder(tmp_path, extra=extra)
+    with pytest.raises(measure.MeasureError):
+        measure.device_noise(str(tmp_path / "noise_devices.txt"))
+
+
+def test_device_noise_refuses_missing(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.device_noise(str(tmp_path / "noise_devices.txt"))
+
+
+def test_core_devices_refuse_missing_core(tmp_path):
+    (tmp_path / "cells.spice").write_text(CELLS)
+    with pytest.raises(measure.MeasureError):
+        measure.core_devices([str(tmp_path / "cells.spice")])
+
+
 # ----------------------------------------------------------------------------
 # Bench folders
 # ----------------------------------------------------------------------------
