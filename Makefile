@@ -17,7 +17,12 @@ CORE_PNG   := doc/pisfe_core_layout.png
 
 BENCHES := noise pulse recovery baseline loop power startup block_csa block_mirror block_shaper
 
-.PHONY: all signoff test unit lock layout layout-png $(BENCHES)
+CROSS_CONFIG  := benches/crossings.toml
+CROSS_DIR     := build/crossings
+CROSS_CORNERS := ss_lowrc_cold ff_highrc_hot sf_cold sf_hot fs_cold fs_hot
+CROSS_RUNS    := crossings-block_csa crossings-block_mirror crossings-block_shaper
+
+.PHONY: all signoff test unit lock layout layout-png crossings $(BENCHES) $(CROSS_RUNS)
 
 all: signoff
 
@@ -27,6 +32,28 @@ all: signoff
 
 $(BENCHES):
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Block testbenches at the crossed corners, outside sign-off
+# ----------------------------------------------------------------------------
+
+crossings: $(CROSS_RUNS)
+
+# signoff sim empties one run folder per testbench, so the corners of a
+# testbench run one after another. Up to three testbenches may run at once.
+# The summary line of signoff sim shortens long lists, so the figures are
+# read from the ngspice log.
+$(CROSS_RUNS): crossings-%:
+	mkdir -p $(CROSS_DIR)/$*
+	status=0; \
+	for corner in $(CROSS_CORNERS); do \
+	  run=$(CROSS_DIR)/$*/$$corner; \
+	  rm -rf $$run; \
+	  $(SIGNOFF) sim $(CROSS_CONFIG) $* --corner $$corner > $(CROSS_DIR)/$*.$$corner.log 2>&1 || status=1; \
+	  cp -r build/signoff/crossings.sim.$*/spec/$*/$$corner $$run || status=1; \
+	  grep -E '^[A-Za-z0-9_]+ = [^ ]+$$' $$run/run.log > $(CROSS_DIR)/$*.$$corner.txt || status=1; \
+	done; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Sign-off and tests
