@@ -61,13 +61,13 @@ XT17 tail bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8
 XT18 tail bias VSS VSS sky130_fd_pr__nfet_01v8_lvt w=80 l=1 nf=8
 + ad=14.5 as=14.5 pd=102.9 ps=102.9
 
-* 400/0.35 lvt: weak inversion at 35 uA, small gate area to keep the loop factor
-* The pair sits in its own p-well on deep n-well with the body on the tail, so
-* that the tail stays near 0.1 V at ff_hot with VREF at 0.45 V.
-XM1 casc1 SI tail tail sky130_fd_pr__nfet_01v8_lvt w=400 l=0.35 nf=20
-+ ad=63.8 as=63.8 pd=446.38 ps=446.38
-XM2 casc2 VREF tail tail sky130_fd_pr__nfet_01v8_lvt w=400 l=0.35 nf=20
-+ ad=63.8 as=63.8 pd=446.38 ps=446.38
+* 800/0.35 lvt in weak inversion at 40 uA. The width keeps the pair's Vgs low
+* enough that the tail stays near 0.1 V with a slow NMOS at 0 C. The pair sits
+* in its own p-well on deep n-well with the body on the tail.
+XM1 casc1 SI tail tail sky130_fd_pr__nfet_01v8_lvt w=800 l=0.35 nf=40
++ ad=121.8 as=121.8 pd=852.4 ps=852.4
+XM2 casc2 VREF tail tail sky130_fd_pr__nfet_01v8_lvt w=800 l=0.35 nf=40
++ ad=121.8 as=121.8 pd=852.4 ps=852.4
 
 * The pair drains are cascoded because the lvt pair alone gives an OTA gain near
 * 50, far short of the loop gain the shaper needs. Gates at two Vgs.
