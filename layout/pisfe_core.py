@@ -15,7 +15,7 @@ LAYERS = {
     "nwell": (64, 20), "tap":   (65, 44), "licon": (66, 44), "li":    (67, 20),
     "mcon":  (67, 44), "met1":  (68, 20), "via1":  (68, 44), "met2":  (69, 20),
     "via2":  (69, 44), "met3":  (70, 20), "via3":  (70, 44), "met4":  (71, 20),
-    "nsdm":  (93, 44), "psdm":  (94, 20),
+    "nsdm":  (93, 44), "psdm":  (94, 20), "lvtn":  (125, 44),
 }
 LABEL_TYPE = 5
 METALS = ["li", "met1", "met2", "met3", "met4"]
@@ -193,14 +193,608 @@ def series(cell, ends):
 
 
 # ----------------------------------------------------------------------------
+# Row helpers
+# ----------------------------------------------------------------------------
+
+class Part:
+    """A placed device cell: outline, strips with their nets, gate pads."""
+
+    def __init__(self, box, strips, pads, gate):
+        self.box, self.strips, self.pads, self.gate = box, strips, pads, gate
+
+    def strip(self, index):
+        return self.strips[index][1]
+
+
+def alternate(source, drain, fingers):
+    return [drain if k % 2 else source for k in range(fingers + 1)]
+
+
+def row_width(parts, gap):
+    return sum(device(name).dbbox().width() for name, _, _ in parts) + gap * (len(parts) - 1)
+
+
+def mos_row(cell, parts, x, y, gap):
+    """Device cells from left to right, strip bottoms at y."""
+    placed = []
+    for name, gate, nets in parts:
+        kit = device(name)
+        strips, pads, _ = finger_pads(kit)
+        outline = kit.dbbox()
+        trans = place(cell, kit, x - outline.left, y - strips[0].bottom)
+        placed.append(Part(trans * outline, [(net, trans * box) for net, box in zip(nets, strips)],
+                           [trans * box for box in pads], gate))
+        x = placed[-1].box.right + gap
+    return placed
+
+
+def bar(cell, parts, net, y, left=0.0, right=0.0, height=0.32):
+    """met2 bar at y joining the strips of net, with a via on each."""
+    chosen = [box for part in parts for name, box in part.strips if name == net]
+    for box in chosen:
+        if y - 0.16 < box.bottom or y + 0.16 > box.top:
+            rect(cell, "met1", box.left, min(box.bottom, y - 0.16), box.right, max(box.top, y + 0.16))
+        via(cell, box.center().x, y, "met1", "met2", 0.32)
+    xs = [box.center().x for box in chosen]
+    return rect(cell, "met2", min(xs) - 0.16 - left, y - height / 2, max(xs) + 0.16 + right, y + height / 2)
+
+
+def gate_bar(cell, parts, left=0.0, right=0.0):
+    """met1 bar over the gate pads of parts."""
+    pads = [pad for part in parts for pad in part.pads]
+    return rect(cell, "met1", min(pad.left for pad in pads) - left, pads[0].bottom,
+                max(pad.right for pad in pads) + right, pads[0].top + 0.1)
+
+
+def short(cell, part):
+    """Tie a one-finger dummy's strips and gate together at its gate end."""
+    first, last = part.strip(0), part.strip(-1)
+    rect(cell, "met1", first.left, first.top - 0.3, last.right, part.pads[0].top)
+
+
+def drop(cell, x, top, bottom, width=0.32):
+    """met2 run down from top to bottom."""
+    return rect(cell, "met2", x - width / 2, bottom, x + width / 2, top)
+
+
+def track(cell, metal, xs, y, right=None, width=0.4):
+    """Horizontal track at y joined to the met2 runs that end on it at xs."""
+    high = max(list(xs) + ([] if right is None else [right]))
+    box = rect(cell, metal, min(xs) - 0.2, y - width / 2, high + 0.2, y + width / 2)
+    for x in xs:
+        if metal == "met1":
+            via(cell, x, y, "met1", "met2", 0.32)
+        else:
+            via(cell, x, y, "met2", metal, 0.4)
+    return box
+
+
+# ----------------------------------------------------------------------------
 # Charge amplifier
 # ----------------------------------------------------------------------------
 
-# pisfe_csa is not drawn yet. The core keeps a footprint of this width free at
-# its left, where the IN, VREF and IBCSA pins, the CSAOUT end of the feedback
-# and both rails reach it. Its drawing function belongs here, and draw_core
-# places its cell at the origin.
-CSA_WIDTH = 120.0
+# pisfe_csa takes the left section of the core up to CSA_WIDTH and the space
+# above the feedback, where the input row, the fold sources and their
+# degeneration units sit next to FB.
+CSA_WIDTH = 154.0
+
+# input row: A an XM1 finger, B the XMR1 finger, D a shorted dummy
+INPUT_ROW = "DAAAABAAAAD"
+INPUT_PITCH = 1.7
+
+# fold sources in one well, XMPF in two halves around its copies
+FOLD_ROW = [
+    ("csa_fold1", "VDD",    ["VDD", "VDD"]),
+    ("csa_fold2", "vbpref", alternate("bsrc", "pref", 2)),
+    ("csa_fold",  "vbp",    alternate("fsrc", "fold", 28)),
+    ("csa_fold7", "vbp",    alternate("rsrc", "rfold", 7)),
+    ("csa_fold1", "vbp",    alternate("vsrc", "vcnref", 1)),
+    ("csa_fold",  "vbp",    alternate("fsrc", "fold", 28)),
+    ("csa_fold1", "VDD",    ["VDD", "VDD"]),
+]
+CASCODE_ROW = [
+    ("csa_casc2",  "vcp",    alternate("pref", "vbpref", 2)),
+    ("csa_casc8",  "vcp",    alternate("fold", "CSAOUT", 8)),
+    ("csa_casc1",  "vcp",    alternate("rfold", "vrep", 1)),
+    ("csa_pdiode", "vcpref", ["vcpref", "VDD"]),
+]
+
+# degeneration units from the left: D dummy, B the XMPB string, R XRR0, F the
+# XRF units, V the XMPV string
+UNIT_ROW = "DBBBBBRFFFFFFFFVVVVVVVD"
+
+
+# MIM units row by row from the bottom: F VREF, N nbias, R vrep, C vcn on
+# VSS bottom plates, B vbp, P vcp on VDD. The last column is mirrored so that
+# its top plates face the corridor.
+CSA_CAPS = ["FFFFR", "NNNNR", "BBBBC", "BBBBP"]
+CAP_NETS = {"F": ("VREF", "VSS"), "N": ("nbias", "VSS"), "R": ("vrep", "VSS"),
+            "C": ("vcn", "VSS"), "B": ("vbp", "VDD"), "P": ("vcp", "VDD")}
+CSA_CAP_ORIGIN = (1.0, 4.0)
+CSA_CAP_PITCH = (28.4, 27.0)
+
+# filter lines from the top of the array, filtered end first
+FILTER_LINES = [("vcp", "vcpref"), ("vbp", "vbpref"), ("vcn", "vcnref"), ("nbias", "IBCSA"), ("VREF", "vrep")]
+
+# NMOS rows
+SINK_ROW = [
+    ("csa_sink1", "VSS",   ["VSS", "VSS"]),
+    ("csa_sink8", "nbias", alternate("VSS", "sink", 8)),
+    ("csa_sink1", "nbias", alternate("VSS", "rsink", 1)),
+]
+BIAS_ROW = [
+    ("csa_sink1", "VSS",    ["VSS", "VSS"]),
+    ("csa_cv",    "vcnref", alternate("VSS", "vcnref", 1)),
+    ("csa_sink1", "IBCSA",  alternate("VSS", "vcpref", 1)),
+    ("csa_sink2", "IBCSA",  alternate("VSS", "vbpref", 2)),
+    ("csa_sink4", "IBCSA",  alternate("VSS", "IBCSA", 4)),
+]
+NCASCODE_ROW = [
+    ("csa_ncasc8", "vcn", alternate("sink", "CSAOUT", 8)),
+    ("csa_ncasc1", "vcn", alternate("rsink", "vrep", 1)),
+]
+
+# Vertical met3 runs in the corridor between the MIM array and the feedback,
+# from the left. The first keeps 1.34 um from the MIM bottom plates (capm.11).
+SPINES = ["vcp", "vbp", "vbpref", "vcpref", "vcnref", "CSAOUT", "vrep", "vcn", "nbias", "IBCSA", "VREF"]
+SPINE_PITCH = 1.1
+
+
+def draw_input_row(cell, right, bottom):
+    """XM1 and XMR1 fingers between dummies, in a substrate ring."""
+    unit = device("csa_input")
+    outline = unit.dbbox()
+    width = (len(INPUT_ROW) - 1) * INPUT_PITCH + outline.width() + 1.6
+    inner = db.DBox(right - RING - width, bottom + RING, right - RING, bottom + RING + 15.64)
+    y = inner.bottom + 7.74
+    x0 = inner.left + 0.8 - outline.left
+    strips, uppers, lowers = finger_pads(unit)
+    parts = []
+    for k, kind in enumerate(INPUT_ROW):
+        gate, drain = {"A": ("IN", "fold"), "B": ("vrep", "rfold"), "D": ("VSS", "VSS")}[kind]
+        trans = place(cell, unit, x0 + k * INPUT_PITCH, y)
+        parts.append(Part(trans * outline, [("VSS", trans * strips[0]), (drain, trans * strips[1])],
+                          [trans * uppers[0], trans * lowers[0]], gate))
+    row = db.DBox(parts[0].box.left, y - 6.375, parts[-1].box.right, y + 6.375)
+    fill(cell, "nsdm", row)
+    fill(cell, "lvtn", row.enlarged(-0.235, 0.055))
+
+    # dummies shorted to the source bar
+    for part in (parts[0], parts[-1]):
+        first, last = part.strip(0), part.strip(1)
+        rect(cell, "met1", first.left, first.top - 0.3, last.right, part.pads[0].top)
+    bar(cell, parts, "VSS", y - 4.0)
+    rect(cell, "met2", inner.left - 0.37, y - 4.16, inner.right + 0.37, y - 3.84)
+    for x in (inner.left - RING / 2, inner.right + RING / 2):
+        via(cell, x, y - 4.0, "met1", "met2", 0.32)
+
+    # IN on the lower gate pads, clear of the XMR1 pad
+    inputs = [part for part in parts if part.gate == "IN"]
+    low = inputs[0].pads[1].bottom
+    for part in inputs:
+        pad = part.pads[1]
+        rect(cell, "met1", pad.left, low - 0.6, pad.right, pad.top)
+    gate = rect(cell, "met1", inputs[0].pads[1].left, low - 0.6, inner.right - 0.2, low - 0.2)
+    via(cell, inner.right - 0.45, gate.center().y, "met1", "met2", 0.32)
+    rect(cell, "met2", inner.right - 0.61, gate.center().y - 0.16, right + 1.2, gate.center().y + 0.16)
+
+    # fold halves, rfold and vrep up
+    y_bar = y + 4.0
+    bar(cell, parts[1:5], "fold", y_bar)
+    bar(cell, parts[6:10], "fold", y_bar)
+    bar(cell, parts[5:6], "rfold", y_bar)
+    top = inner.top + RING
+    stubs = [("fold", parts[2].strip(1).center().x, y_bar), ("fold", parts[7].strip(1).center().x, y_bar),
+             ("rfold", parts[5].strip(1).center().x, y_bar)]
+    pad = parts[5].pads[0]
+    rect(cell, "met1", pad.left, pad.bottom, pad.right, pad.top + 0.72)
+    via(cell, pad.left + 0.16, pad.top + 0.56, "met1", "met2", 0.32)
+    stubs.append(("vrep", pad.left + 0.16, pad.top + 0.56))
+    for net, x, start in stubs:
+        drop(cell, x, top, start)
+
+    ring = tap_ring(cell, inner)
+    return ring, [(net, x, top) for net, x, _ in stubs], (right + 1.2, gate.center().y)
+
+
+def draw_fold_well(cell, right, bottom):
+    """Fold sources in one row, the PMOS cascodes under its right end."""
+    width = row_width(FOLD_ROW, 0.6)
+    inner = db.DBox(right - RING - width - 1.8, bottom + RING, right - RING, bottom + RING + 14.33)
+    y_cascode = inner.bottom + 0.9 + 1.43
+    y_fold = y_cascode + 6.8
+    fold = mos_row(cell, FOLD_ROW, inner.left + 0.9, y_fold - 3.68, 0.6)
+    width = row_width(CASCODE_ROW, 1.3)
+    cascode = mos_row(cell, CASCODE_ROW, inner.right - 0.9 - width, y_cascode - 1.43, 1.3)
+    top, low = inner.top + RING, inner.bottom - RING
+
+    # dummies on the well
+    for part, side in ((fold[0], inner.left - 0.1), (fold[-1], inner.right + 0.1)):
+        short(cell, part)
+        strip = part.strip(0) if side < part.box.left else part.strip(-1)
+        rect(cell, "met1", min(side, strip.left), y_fold - 0.3, max(side, strip.right), y_fold + 0.3)
+
+    # sources up and drains down, each from the strip named
+    up, down = [], []
+    for part, source, drain in ((fold[1], 0, 1), (fold[2], 14, 13), (fold[3], 2, 5), (fold[4], 0, 1), (fold[5], 14, 1)):
+        for index, y, stubs, end in ((source, y_fold + 2.0, up, top), (drain, y_fold - 2.3, down, low)):
+            net = part.strips[index][0]
+            bar(cell, [part], net, y)
+            x = part.strip(index).center().x
+            drop(cell, x, max(y, end), min(y, end))
+            stubs.append((net, x, end))
+
+    # gates, each with a stack up to met3 or met4 above its bar
+    stacks = {}
+    for net, parts, metal in (("vbpref", fold[1:2], "met3"), ("vbp", fold[2:6], "met4")):
+        gate = gate_bar(cell, parts)
+        x = parts[0].pads[1].center().x
+        rect(cell, "met1", x - 0.3, gate.top - 0.05, x + 0.3, y_fold + 4.8)
+        via(cell, x, y_fold + 4.5, "met1", metal)
+        stacks[net] = (x, y_fold + 4.5)
+
+    # cascode sources out past their left ends, drains straight down
+    for part in cascode[:3]:
+        source, drain = part.strips[0][0], part.strips[1][0]
+        box = bar(cell, [part], source, y_cascode + 0.5, left=0.8)
+        drop(cell, box.left + 0.16, box.top, low)
+        down.append((source, box.left + 0.16, low))
+        bar(cell, [part], drain, y_cascode - 0.9)
+        x = part.strip(3 if len(part.strips) > 4 else 1).center().x
+        drop(cell, x, y_cascode - 0.9, low)
+        down.append((drain, x, low))
+    gate = gate_bar(cell, cascode[:3], left=1.6)
+    via(cell, gate.left + 0.3, gate.center().y, "met1", "met4")
+    stacks["vcp"] = (gate.left + 0.3, gate.center().y)
+
+    # vcpref diode, source on the well
+    diode = cascode[3]
+    drain, source = diode.strip(0), diode.strip(1)
+    rect(cell, "met1", drain.left, drain.top - 0.3, drain.right + 0.5, diode.pads[0].top)
+    rect(cell, "met1", source.left, y_cascode + 0.2, inner.right + 0.1, y_cascode + 0.8)
+    via(cell, drain.center().x, y_cascode - 0.9, "met1", "met2", 0.32)
+    drop(cell, drain.center().x, y_cascode - 0.9, low)
+    down.append(("vcpref", drain.center().x, low))
+
+    ring = tap_ring(cell, inner, well=True)
+    return ring, down, up, stacks
+
+
+def unit_drops():
+    """Units whose lower ends drop to the channel under the array."""
+    b, f, v = ([i for i, kind in enumerate(UNIT_ROW) if kind == k] for k in "BFV")
+    return {b[0]: "VDD", b[4]: "bsrc", UNIT_ROW.index("R"): "rsrc", f[3]: "fsrc", v[-1]: "vsrc"}
+
+
+def draw_unit_array(cell, centre, bottom):
+    """Degeneration units in one row, VDD on top, in a substrate ring."""
+    units = device("csa_unit")
+    outline = units.dbbox()
+    inner = db.DBox(centre - outline.width() / 2 - 1.0, bottom + RING,
+                    centre + outline.width() / 2 + 1.0, bottom + RING + outline.height() + 2.0)
+    ends = resistor_ends(units, place(cell, units, inner.center().x, inner.center().y))
+    lower, upper = [pair[0] for pair in ends], [pair[1] for pair in ends]
+    b, f, v = ([i for i, kind in enumerate(UNIT_ROW) if kind == k] for k in "BFV")
+    r = UNIT_ROW.index("R")
+
+    def join(a, z):
+        rect(cell, "met1", a.left, a.bottom, z.right, a.top)
+
+    # dummies on the ring
+    for index, side in ((0, inner.left - 0.1), (len(ends) - 1, inner.right + 0.1)):
+        for head in ends[index]:
+            rect(cell, "met1", min(side, head.left), head.bottom, max(side, head.right), head.top)
+
+    # XMPB string from VDD at the bottom of its first unit, XMPV string
+    # from VDD at the top of its first
+    join(upper[b[0]], upper[b[1]])
+    join(lower[b[1]], lower[b[2]])
+    join(upper[b[2]], upper[b[4]])
+    join(lower[b[3]], lower[b[4]])
+    for k in range(len(v) - 1):
+        join(*((lower if k % 2 == 0 else upper)[i] for i in (v[k], v[k + 1])))
+    join(lower[f[0]], lower[f[-1]])
+    join(upper[r], upper[v[0]])
+
+    # bottom ends down, VDD up
+    low, top = inner.bottom - RING, inner.top + RING
+    down = []
+    for index, net in unit_drops().items():
+        head = lower[index]
+        via(cell, head.center().x, head.center().y, "met1", "met2", 0.32)
+        drop(cell, head.center().x, head.center().y, low)
+        down.append((net, head.center().x, low))
+    up = []
+    for head in (upper[f[1]], upper[f[-2]]):
+        via(cell, head.center().x, head.center().y, "met1", "met2", 0.32)
+        drop(cell, head.center().x, top, head.center().y)
+        up.append(("VDD", head.center().x, top))
+    ring = tap_ring(cell, inner)
+    return ring, down, up
+
+
+def draw_fold_side(cell, right, bottom):
+    """Input row, fold well and degeneration units stacked above the feedback."""
+    input_ring, input_up, input_pin = draw_input_row(cell, right, bottom)
+    levels = [input_ring.top + 0.7 + 0.8 * k for k in range(7)]
+    well, down, up, stacks = draw_fold_well(cell, right, levels[-1] + 0.7)
+    # The units sit where none of their ends drops onto a source run of
+    # another net coming up from the well.
+    ends = resistor_ends(device("csa_unit"), db.DCplxTrans())
+    heads = [ends[index][0].center().x for index in unit_drops()]
+    base = (well.left + well.right) / 2 + 6.0
+    centre = next(base + 0.1 * k for k in range(19)
+                  if all(abs(base + 0.1 * k + head - x) > 0.8 for head in heads for _, x, _ in up))
+    unit_ring, unit_down, unit_up = draw_unit_array(cell, centre, well.top + 3.8)
+
+    # channel under the well
+    routes = {}
+    for net, level, metal in (("fold", 0, "met1"), ("rfold", 1, "met1"), ("vrep", 2, "met3"), ("pref", 3, "met1"),
+                              ("CSAOUT", 3, "met3"), ("vcnref", 4, "met3"), ("vcpref", 5, "met3"), ("vbpref", 6, "met3")):
+        xs = []
+        for stub_net, x, end in input_up + down:
+            if stub_net == net:
+                drop(cell, x, max(end, levels[level]), min(end, levels[level]))
+                xs.append(x)
+        routes[net] = track(cell, metal, xs, levels[level])
+
+    # channel between the well and the units
+    levels = [well.top + 0.7 + 0.8 * k for k in range(4)]
+    for stub_net, x, end in unit_down:
+        if stub_net == "VDD":
+            drop(cell, x, end, well.top - RING / 2)
+            via(cell, x, well.top - RING / 2, "met1", "met2", 0.32)
+    for net, level in (("bsrc", 0), ("fsrc", 1), ("rsrc", 2), ("vsrc", 3)):
+        xs = []
+        for stub_net, x, end in up + unit_down:
+            if stub_net == net:
+                drop(cell, x, max(end, levels[level]), min(end, levels[level]))
+                xs.append(x)
+        track(cell, "met1", xs, levels[level])
+    return dict(input=input_ring, well=well, units=unit_ring, routes=routes, stacks=stacks,
+                vdd=unit_up, pin=input_pin)
+
+
+def draw_cap_array(cell, spine, vss_top, vdd_bottom):
+    """MIM units with their bottom plates strapped to the rails."""
+    cap = device("csa_cap")
+    plate, strip = sorted(boxes(cap, "met4"), key=lambda box: -box.area())
+    bottom = boxes(cap, "met3")[0]
+    x0, y0 = CSA_CAP_ORIGIN
+    pitch_x, pitch_y = CSA_CAP_PITCH
+    units = {}
+    for r, row in enumerate(CSA_CAPS):
+        for c, kind in enumerate(row):
+            x, y = x0 - bottom.left + c * pitch_x, y0 - bottom.bottom + r * pitch_y
+            last = c == len(row) - 1
+            trans = place(cell, cap, x, y, angle=180 if last else 0, mirror=last)
+            units[r, c] = (kind, trans * plate, trans * bottom)
+
+    # bottom plates to the rails, row to row where the nets agree
+    for (r, c), (kind, _, box) in units.items():
+        net = CAP_NETS[kind][1]
+        if r == 0 and net == "VSS":
+            rect(cell, "met3", box.left + 4, vss_top - 0.5, box.right - 4, box.bottom + 0.5)
+        if r == len(CSA_CAPS) - 1 and net == "VDD":
+            rect(cell, "met3", box.left + 4, box.top - 0.5, box.right - 4, vdd_bottom + 0.5)
+        if (r + 1, c) in units:
+            above = units[r + 1, c]
+            if CAP_NETS[above[0]][1] == net:
+                rect(cell, "met3", box.left + 4, box.top - 0.5, box.right - 4, above[2].bottom + 0.5)
+
+    def tab(box, y0, y1):
+        rect(cell, "met4", box.left + 2.0, min(y0, y1), box.left + 3.0, max(y0, y1))
+
+    # VREF, nbias and vbp plates on channels under or between the rows, with
+    # VREF running on to its pin at the left edge
+    points, channels = {}, {}
+    columns = len(CSA_CAPS[0]) - 1
+    for net, rows, y, height, left in (
+            ("VREF",  [0],    units[0, 0][1].bottom - 2.6,                          0.8, -1.2),
+            ("nbias", [1],    (units[1, 0][2].top + units[2, 0][2].bottom) / 2,     1.0, units[0, 0][1].left + 2.0),
+            ("vbp",   [2, 3], (units[2, 0][2].top + units[3, 0][2].bottom) / 2,     0.8, units[0, 0][1].left + 2.0)):
+        channels[net] = rect(cell, "met4", left, y - height / 2, spine[net] + 0.3, y + height / 2)
+        for r in rows:
+            for c in range(columns):
+                box = units[r, c][1]
+                tab(box, box.center().y, y)
+        points[net] = [(y, "met4")]
+
+    # Top plates of the last column go straight into the corridor, vcn and
+    # vcp low on their plates to stay under the fold-side channel and beside
+    # the vbp channel.
+    for r, offset in enumerate((16.0, 12.0, 0.35, 0.8)):
+        kind, box, _ = units[r, columns]
+        net = CAP_NETS[kind][0]
+        y = box.bottom + offset
+        rect(cell, "met4", box.right - 0.5, y - 0.3, spine[net] + 0.3, y + 0.3)
+        points.setdefault(net, []).append((y, "met4"))
+    return units, points, channels["VREF"]
+
+
+def draw_filter(cell, right, bottom):
+    """The ten filter resistors as six-segment lines, turned so that every
+    line ends on the corridor side."""
+    kit = device("csa_filter")
+    outline = kit.dbbox()
+    size = db.DCplxTrans(1, 270, False, 0, 0) * outline
+    inner = db.DBox(right - RING - size.width() - 2.0, bottom + RING, right - RING, bottom + RING + size.height() + 2.0)
+    trans = place(cell, kit, inner.center().x, inner.center().y, angle=270)
+    ends = [(trans * low, trans * high) for low, high in resistor_ends(kit, db.DCplxTrans())]
+
+    # dummies on the ring
+    for pair in (ends[0], ends[-1]):
+        for head in pair:
+            side = inner.left - 0.1 if head.center().x < inner.center().x else inner.right + 0.1
+            rect(cell, "met1", min(side, head.left), head.bottom, max(side, head.right), head.top)
+
+    # six segments in series for each line
+    terminals = []
+    segments = (len(ends) - 2) // len(FILTER_LINES)
+    for k, nets in enumerate(FILTER_LINES):
+        line = ends[1 + k * segments:1 + (k + 1) * segments]
+        for j in range(segments - 1):
+            fill(cell, "met1", line[j][j % 2] + line[j + 1][j % 2])
+        for net, head in zip(nets, (line[0][1], line[-1][1])):
+            terminals.append((net, head))
+    ring = tap_ring(cell, inner)
+    return ring, terminals
+
+
+def draw_nmos(cell, right, bottom):
+    """Sinks, NMOS cascodes and bias devices in one substrate ring."""
+    width = row_width(BIAS_ROW, 0.8) + 2.5 + row_width(NCASCODE_ROW, 0.8)
+    inner = db.DBox(right - RING - width - 1.8, bottom + RING, right - RING, bottom + RING + 11.8)
+    y_sink = inner.bottom + 1.66
+    y_upper = y_sink + 2.9
+
+    # sinks along the bottom, cascodes above their right end, bias beside
+    sinks = mos_row(cell, SINK_ROW, inner.right - 0.9 - row_width(SINK_ROW, 0.8), y_sink, 0.8)
+    cascodes = mos_row(cell, NCASCODE_ROW, inner.right - 0.9 - row_width(NCASCODE_ROW, 0.8), y_upper, 0.8)
+    bias = mos_row(cell, BIAS_ROW, inner.left + 0.9, y_upper, 0.8)
+
+    # sources on VSS bars under each row, dummies shorted
+    for row, y in ((sinks, y_sink), (bias, y_upper)):
+        bar(cell, row, "VSS", y - 0.6)
+        rect(cell, "met2", inner.left - 0.37, y - 0.76, row[-1].box.right - 0.4, y - 0.44)
+        via(cell, inner.left - RING / 2, y - 0.6, "met1", "met2", 0.32)
+        short(cell, row[0])
+    via(cell, inner.right + RING / 2, y_sink - 0.6, "met1", "met2", 0.32)
+    rect(cell, "met2", sinks[0].box.left, y_sink - 0.76, inner.right + 0.37, y_sink - 0.44)
+
+    # sink drains up into the cascode sources, XMNS's under the middle of XMNC
+    exits = {}
+    for part, target in zip(sinks[1:], cascodes):
+        net = part.strips[1][0]
+        centre = (part.strip(1).bottom + part.strip(1).top) / 2
+        box = bar(cell, [part], net, centre)
+        x = target.box.center().x if len(part.strips) > 2 else part.strip(1).center().x
+        rect(cell, "met2", box.left, box.bottom, max(box.right, x + 0.16), box.top)
+        drop(cell, x, y_upper - 0.6, centre)
+        exits[net] = x
+    for part in cascodes:
+        net = part.strips[0][0]
+        box = bar(cell, [part], net, y_upper - 0.6)
+        rect(cell, "met2", min(box.left, exits[net] - 0.16), box.bottom, max(box.right, exits[net] + 0.16), box.top)
+
+    # drains up to tracks above the upper rows
+    tracks = ["vbpref", "vcpref", "vcnref", "CSAOUT", "vrep", "IBCSA"]
+    levels = {net: y_upper + 2.6 + 0.8 * k for k, net in enumerate(tracks)}
+    xs = {net: [] for net in tracks}
+    for part in cascodes + bias[1:]:
+        net = part.strips[1][0]
+        centre = (part.strip(1).bottom + part.strip(1).top) / 2
+        bar(cell, [part], net, centre)
+        x = part.strip(1).center().x
+        drop(cell, x, levels[net], centre)
+        xs[net].append(x)
+    points = {}
+    for net in tracks:
+        box = track(cell, "met1", xs[net], levels[net], right=inner.right - 0.6)
+        via(cell, inner.right - 0.6, levels[net], "met1", "met2", 0.32)
+        points[net] = [(levels[net], "met2", inner.right - 0.6)]
+
+    # gates, the diodes closed on their own drains
+    for row in (sinks[1:], cascodes):
+        gate = gate_bar(cell, row, right=0.9)
+        via(cell, gate.right - 0.16, gate.center().y, "met1", "met2", 0.32)
+        points[row[0].gate] = [(gate.center().y, "met2", gate.right - 0.16)]
+    gate = gate_bar(cell, bias[2:])
+    diode = bias[-1]
+    via(cell, diode.strip(1).center().x, gate.center().y, "met1", "met2", 0.32)
+    cv = bias[1]
+    strip = cv.strip(1)
+    rect(cell, "met1", strip.left - 0.5, strip.top - 0.2, strip.right, cv.pads[0].top)
+
+    ring = tap_ring(cell, inner)
+    return ring, points
+
+
+def draw_spines(cell, spine, points):
+    """Corridor runs, joined at each point (y, landing metal, met2 start)."""
+    for net, entries in points.items():
+        x = spine[net]
+        ys = [entry[0] for entry in entries]
+        rect(cell, "met3", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
+        for entry in entries:
+            y, metal = entry[0], entry[1]
+            if metal == "met2":
+                start = entry[2]
+                rect(cell, "met2", min(start, x), y - 0.16, max(start, x), y + 0.16)
+                via(cell, x, y, "met2", "met3", 0.4)
+            elif metal == "met4":
+                via(cell, x, y, "met3", "met4", 0.6)
+
+
+def draw_csa(feedback_box, csaout_y, csaout_above, vss_top, vdd_bottom, ring_top):
+    """The charge amplifier around and above the feedback, wired through
+    the corridor between its MIM array and the feedback."""
+    cell, pins = layout.create_cell("pisfe_csa"), {}
+    fold = draw_fold_side(cell, feedback_box.right - 0.4, feedback_box.top + 0.6)
+    cap_right = CSA_CAP_ORIGIN[0] + (len(CSA_CAPS[0]) - 1) * CSA_CAP_PITCH[0] + device("csa_cap").dbbox().width()
+    spine = {net: cap_right + 1.7 + SPINE_PITCH * k for k, net in enumerate(SPINES)}
+    units, points, vref = draw_cap_array(cell, spine, vss_top, vdd_bottom)
+    nmos, nmos_points = draw_nmos(cell, cap_right - 0.26, vss_top + 0.4)
+    for net, entries in nmos_points.items():
+        points.setdefault(net, []).extend(entries)
+    resistors, terminals = draw_filter(cell, cap_right - 0.26, nmos.top + 0.8)
+    for net, head in terminals:
+        via(cell, head.center().x, head.center().y, "met1", "met2", 0.32)
+        points.setdefault(net, []).append((head.center().y, "met2", head.center().x))
+
+    # channel tracks under the fold well turn down into the corridor
+    routes = fold["routes"]
+    for net in ("vrep", "vcnref", "vcpref", "vbpref"):
+        box = routes[net]
+        rect(cell, "met3", spine[net] - 0.2, box.bottom, box.left + 0.4, box.top)
+        points[net].append((box.center().y, "met3"))
+    x, y = fold["stacks"]["vbpref"]
+    rect(cell, "met3", x - 0.2, routes["vbpref"].bottom, x + 0.2, y)
+
+    # vbp to the fold gates, vcp to the cascode gates and its MIM unit
+    x, y = fold["stacks"]["vbp"]
+    rect(cell, "met4", spine["vbp"] - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    points["vbp"].append((y, "met4"))
+    x, y = fold["stacks"]["vcp"]
+    plate = units[len(CSA_CAPS) - 1, len(CSA_CAPS[0]) - 1][1]
+    level = fold["units"].top + 1.4
+    rect(cell, "met4", x - 0.3, y, x + 0.3, level + 0.3)
+    rect(cell, "met4", plate.right - 0.5, level - 0.3, x + 0.3, level + 0.3)
+
+    # The PMOS cascode drops CSAOUT straight into the feedback's drain bar,
+    # clear of the input row, and the NMOS cascode reaches the feedback's
+    # side on met4 from the corridor.
+    box, x = routes["CSAOUT"], csaout_above.center().x
+    rect(cell, "met3", x - 0.3, box.bottom, box.right, box.top)
+    via(cell, x, box.center().y, "met3", "met4")
+    rect(cell, "met4", x - 0.3, csaout_above.center().y, x + 0.3, box.center().y)
+    via(cell, x, csaout_above.center().y, "met3", "met4")
+    points["CSAOUT"].append((csaout_y, "met4"))
+    points["IBCSA"].append((1.5, "met3"))
+    pins["CSAOUT"] = spine["CSAOUT"]
+    draw_spines(cell, spine, points)
+
+    # substrate and supply ties
+    input_ring, well = fold["input"], fold["well"]
+    x = input_ring.left + 2.0
+    rect(cell, "met1", x, feedback_box.top - 0.4, x + 1.0, input_ring.bottom + 0.2)
+    for x in (nmos.left + 3.0, nmos.right - 3.0):
+        rect(cell, "met1", x, vss_top - 1.8, x + 1.0, nmos.bottom + 0.2)
+        rect(cell, "met1", x, nmos.top - 0.2, x + 1.0, resistors.bottom + 0.2)
+    x = fold["units"].left + 1.0
+    via(cell, x, fold["units"].top - RING / 2, "met1", "met2", 0.32)
+    drop(cell, x, ring_top, fold["units"].top - RING / 2)
+    via(cell, x, ring_top - RING / 2, "met1", "met2", 0.32)
+    x = fold["units"].left - 2.5
+    via(cell, x, well.top - RING / 2, "met1", "met2", 0.32)
+    for x, y in [(x, well.top - RING / 2)] + [(x, top) for _, x, top in fold["vdd"]]:
+        drop(cell, x, vdd_bottom + 1.0, y)
+        via(cell, x, vdd_bottom + 1.0, "met2", "met3", 0.4)
+
+    pins["IN"] = fold["pin"]
+    pins["IBCSA"] = spine["IBCSA"]
+    pins["VREF"] = vref
+    return cell, pins
 
 
 # ----------------------------------------------------------------------------
@@ -337,6 +931,7 @@ def draw_feedback():
     csaout_x = active[4]["drain"].center().x
     rect(cell, "met3", csaout_x - 0.3, highest - 0.5, csaout_x + 0.3, top - 0.2)
     via(cell, csaout_x, top - 0.2, "met1", "met3")
+    pins["CSAOUT above"] = db.DBox(csaout_x - 0.3, top - 0.5, csaout_x + 0.3, top + 0.1)
     rect(cell, "met1", active[4]["gate"].left, top - 0.5, csaout_x + 0.3, top + 0.1)
     side = unit(middle, 0, bottom)
     start = unit(0, 0, bottom).left - 1.5
@@ -420,21 +1015,26 @@ def draw_units(cell, pins):
         x = column * pitch_x + pitch_x / 2
         tap_strip(cell, db.DBox(x - 0.205, array.bottom, x + 0.205, array.top))
 
-    # FB, SI and bias buses
-    bus = {net: ring.top + 0.6 + 1.0 * index for net, index in (("F", 0), ("S", 1), ("B", 2))}
+    # SI and bias buses
+    bus = {net: ring.top + 0.6 + 1.0 * index for net, index in (("S", 1), ("B", 2))}
     left = ring.left - 1.0
     for net, y in bus.items():
-        right = track(columns // 2 if net == "F" else UNIT_COLUMNS, net)
-        rect(cell, "met1", left, y, right + 0.25, y + 0.5)
+        rect(cell, "met1", left, y, track(UNIT_COLUMNS, net) + 0.25, y + 0.5)
     for column in range(1, UNIT_COLUMNS + 1):
-        for net in tracks:
-            if net == "F" and column != columns // 2:
-                continue
+        for net in bus:
             x = track(column, net)
             rect(cell, "met2", x - TRACK / 2, pitch_y - 0.5, x + TRACK / 2, bus[net] + 0.5)
             via(cell, x, bus[net] + 0.25, "met1", "met2", TRACK, 0.5)
-    pin(cell, pins, "met1", "FB", db.DBox(left, bus["F"], left + 0.6, bus["F"] + 0.5))
     pin(cell, pins, "met1", "SI", db.DBox(left, bus["S"], left + 0.6, bus["S"] + 0.5))
+
+    # The FB unit's drain goes up to met4 two rows above it, so that FB
+    # crosses the array on met4 rather than running beside the SI tracks.
+    x = track(columns // 2, "F")
+    y = (UNIT_ROWS // 2 + 1) * pitch_y + pads["drain"].center().y
+    rect(cell, "met2", x - TRACK / 2, y - 0.16, x + TRACK / 2, y + 2 * pitch_y)
+    via(cell, x, y + 2 * pitch_y, "met2", "met3", 0.4)
+    via(cell, x, y + 2 * pitch_y, "met3", "met4", 0.6)
+    pins["FB"] = db.DBox(x - 0.3, y + 2 * pitch_y - 0.3, x + 0.3, y + 2 * pitch_y + 0.3)
     pin(cell, pins, "met1", "VSS", db.DBox(ring.left, ring.bottom, ring.right, ring.bottom + RING))
     return array, ring, bus["B"]
 
@@ -542,31 +1142,47 @@ def draw_core():
     right = place(core, mirror, gap + 3.6 - mirror_box.left, -mirror_box.bottom)
     content = db.DBox(0, 0, CSA_WIDTH, 0) + left * feedback_box + right * mirror_box
 
-    # SI and FB between the blocks
-    for name, x in (("SI", gap + 1.0), ("FB", gap + 2.4)):
-        start, end = left * feedback_pins[name], right * mirror_pins[name]
-        rect(core, "met4", start.left, start.bottom, x + 0.3, start.top)
-        via(core, x, start.center().y, "met3", "met4")
-        wire(core, "met3", [(x, start.center().y), (x, end.center().y), (end.center().x, end.center().y)], 0.6)
-        via(core, end.center().x, end.center().y, "met1", "met3")
-        middle = (start.center().y + end.center().y) / 2
-        pin(core, pins, "met3", name, db.DBox(x - 0.3, middle - 0.5, x + 0.3, middle + 0.5))
-
-    # CSAOUT to the amplifier
-    csaout = left * feedback_pins["CSAOUT"]
-    rect(core, "met3", CSA_WIDTH, csaout.bottom, csaout.right, csaout.top)
-    pin(core, pins, "met3", "CSAOUT", db.DBox(CSA_WIDTH, csaout.bottom, CSA_WIDTH + 0.6, csaout.top))
-
     # substrate ring and rails
     inner = db.DBox(content.left - 2.0, content.bottom - 3.0, content.right + 2.0, content.top + 6.0)
     ring = tap_ring(core, inner)
     rail = 2.0
     pin(core, pins, "met3", "VSS", db.DBox(ring.left, ring.bottom, ring.right, ring.bottom + rail))
     pin(core, pins, "met3", "VDD", db.DBox(inner.left + 1.0, inner.top - 1.0 - rail, inner.right - 1.0, inner.top - 1.0))
-    x = ring.left + 5.0
-    while x < ring.right - 5.0:
+    stacks = [ring.left + 5.0 + 10.0 * k for k in range(int((ring.width() - 10.0) / 10.0) + 1)]
+    for x in stacks:
         via(core, x, ring.bottom + RING / 2, "met1", "met3", 0.6, RING)
-        x += 10.0
+
+    # charge amplifier
+    csaout = left * feedback_pins["CSAOUT"]
+    csa, csa_pins = draw_csa(left * feedback_box, csaout.center().y, left * feedback_pins["CSAOUT above"],
+                             ring.bottom + rail, inner.top - 1.0 - rail, ring.top)
+    place(core, csa, 0, 0)
+
+    # FB on met4 straight over to the mirror, SI on met3 beside it
+    start, end = left * feedback_pins["FB"], right * mirror_pins["FB"]
+    wire(core, "met4", [(start.left, start.center().y), (end.center().x, start.center().y), (end.center().x, end.center().y)], 0.6)
+    pin(core, pins, "met4", "FB", db.DBox(gap + 0.4, start.bottom, gap + 1.4, start.top))
+    start, end = left * feedback_pins["SI"], right * mirror_pins["SI"]
+    x = gap + 3.0
+    rect(core, "met4", start.left, start.bottom, x + 0.3, start.top)
+    via(core, x, start.center().y, "met3", "met4")
+    wire(core, "met3", [(x, start.center().y), (x, end.center().y), (end.center().x, end.center().y)], 0.6)
+    via(core, end.center().x, end.center().y, "met1", "met3")
+    middle = (start.center().y + end.center().y) / 2
+    pin(core, pins, "met3", "SI", db.DBox(x - 0.3, middle - 0.5, x + 0.3, middle + 0.5))
+
+    # IN down beside FB, where the channel joins them
+    x, y = csa_pins["IN"]
+    fb = left * feedback_pins["FB"]
+    via(core, x, y, "met2", "met3", 0.6)
+    rect(core, "met3", x - 0.3, fb.top + 0.6, x + 0.3, y + 0.3)
+    pin(core, pins, "met3", "IN", db.DBox(x - 0.3, fb.top + 0.6, x + 0.3, fb.top + 1.6))
+
+    # CSAOUT on met4 from the corridor to the feedback
+    x, y = csa_pins["CSAOUT"], csaout.center().y
+    rect(core, "met4", x - 0.3, y - 0.3, csaout.right, y + 0.3)
+    via(core, csaout.center().x, y, "met3", "met4", 0.6)
+    pin(core, pins, "met4", "CSAOUT", db.DBox(csaout.center().x - 0.3, y - 0.3, csaout.right, y + 0.3))
 
     # block VSS to the ring
     lower = ring.bottom + RING / 2
@@ -576,7 +1192,7 @@ def draw_core():
     wire(core, "met2", [(vss.center().x, vss.center().y), (x, vss.center().y), (x, lower)], 0.6)
     via(core, x, lower, "met1", "met2", 0.6, 0.32)
     vss = right * mirror_pins["VSS"]
-    x = vss.left + 1.0
+    x = min((x for x in stacks if x > vss.left + 0.5), key=lambda x: x - vss.left)
     rect(core, "met2", x - 0.3, lower, x + 0.3, vss.center().y)
     via(core, x, vss.center().y, "met1", "met2", 0.6, 0.32)
     via(core, x, lower, "met1", "met2", 0.6, 0.32)
@@ -586,10 +1202,11 @@ def draw_core():
     rect(core, "met2", ifb.left, ifb.top, ifb.right, inner.top - 0.3)
     pin(core, pins, "met2", "IFB", db.DBox(ifb.left, inner.top - 0.9, ifb.right, inner.top - 0.3))
 
-    # amplifier pins
-    for index, name in enumerate(("IN", "VREF", "IBCSA")):
-        y = content.center().y + (1 - index) * 6.0
-        pin(core, pins, "met3", name, db.DBox(inner.left + 0.5, y - 1.0, inner.left + 1.5, y + 1.0))
+    # bias pins
+    x = csa_pins["IBCSA"]
+    pin(core, pins, "met3", "IBCSA", db.DBox(x - 0.2, 1.0, x + 0.2, 2.0))
+    box = csa_pins["VREF"]
+    pin(core, pins, "met4", "VREF", db.DBox(box.left, box.bottom, box.left + 1.0, box.top))
     return core
 
 
