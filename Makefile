@@ -30,7 +30,7 @@ all: signoff
 # One testbench at one corner, e.g. make pulse CORNER=ss_cold
 # ----------------------------------------------------------------------------
 
-$(BENCHES):
+$(BENCHES): $(CORE_GDS)
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
@@ -59,7 +59,7 @@ $(CROSS_RUNS): crossings-%:
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
-signoff:
+signoff: $(CORE_GDS)
 	$(SIGNOFF) run $(CONFIG)
 
 lock:
@@ -73,18 +73,23 @@ $(VENV)/ready:
 unit: $(VENV)/ready
 	$(VENV)/bin/python -m pytest -q tests
 
-test: $(VENV)/ready
+# the layout is rebuilt from its script first, so the runs never read a stale GDS
+test: $(VENV)/ready layout
 	PYTHON=$(VENV)/bin/python bash tests/run.sh
 
 # ----------------------------------------------------------------------------
 # Core layout: kit devices from Magic, then the klayout.db drawing
 # ----------------------------------------------------------------------------
 
-layout:
+$(CORE_GDS): layout/pisfe_core.py layout/pisfe_devices.tcl
 	rm -rf $(DEVICES) $(CORE_GDS)
 	mkdir -p $(DEVICES)
 	cd $(DEVICES) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/pisfe_devices.tcl > magic.log 2>&1 < /dev/null
 	$(PYTHON_EXE) layout/pisfe_core.py $(DEVICES) $(CORE_GDS)
+
+layout:
+	rm -f $(CORE_GDS)
+	$(MAKE) $(CORE_GDS)
 
 layout-png: layout
 	$(KLAYOUT) -zz -rd gds=$(CORE_GDS) -rd png=$(CORE_PNG) -r layout/plot_layout.py

@@ -3,6 +3,10 @@ block_csa: charge amplifier with its feedback, pulse and loop
 * block_csa.sp    charge amplifier block testbench
 * ============================================================================
 
+* schematic cells; signoff replaces those that a configuration lists
+.include ../cells/pisfe_csa.spice
+.include ../cells/pisfe_feedback.spice
+
 .param ifb=2u ileak=0 q=10f ibcsa=10u
 .param t0=2u tstop=100u
 .csparam t0=2u tstop=100u ibcsa={ibcsa}

@@ -4,6 +4,9 @@ pisfe fbmirror block bench
 * block_mirror.sp    Imin, ratio, compliance and settling of the mirror
 * ============================================================================
 
+* schematic cells; signoff replaces those that a configuration lists
+.include ../cells/pisfe_fbmirror.spice
+
 .param ifbdc = 2u
 .param vfbdc = 0.55
 .param vsidc = 0.55

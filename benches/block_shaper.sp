@@ -2,6 +2,11 @@
 * block_shaper.sp    shaper and buffer behind an ideal charge amplifier
 * ============================================================================
 
+* schematic cells; signoff replaces those that a configuration lists
+.include ../cells/pisfe_feedback.spice
+.include ../cells/pisfe_shaper.spice
+.include ../cells/pisfe_buffer.spice
+
 * ----------------------------------------------------------------------------
 * Parameters
 * ----------------------------------------------------------------------------

@@ -309,16 +309,54 @@ def flatten(subcircuits, cell, prefix="", nets=None):
     return devices
 
 
+def named(net, ports):
+    return net in ports or net.startswith(("xcsa_",) + FEEDBACK_PREFIXES)
+
+
 def core_devices(paths):
+    """Flat core devices. A resistor drawn as series segments has unnamed
+    nets between them, so each segment takes the named nets at the ends of
+    its chain."""
     subcircuits = read_subcircuits(paths)
     if CORE_CELL not in subcircuits:
         raise MeasureError(f"no subcircuit {CORE_CELL} in {', '.join(paths)}")
-    return flatten(subcircuits, CORE_CELL)
+    devices = flatten(subcircuits, CORE_CELL)
+    ports = set(subcircuits[CORE_CELL][0])
+
+    chains = {}
+    for kind, nodes in devices.values():
+        if kind == "r":
+            for net in nodes[:2]:
+                chains.setdefault(net, set()).update(nodes[:2])
+
+    def ends(net):
+        seen, stack, found = {net}, [net], set()
+        while stack:
+            current = stack.pop()
+            if named(current, ports):
+                found.add(current)
+                continue
+            for other in chains.get(current, ()):
+                if other not in seen:
+                    seen.add(other)
+                    stack.append(other)
+        return found
+
+    resolved = {}
+    for path, (kind, nodes) in devices.items():
+        if kind == "r" and not all(named(net, ports) for net in nodes[:2]):
+            nets = set()
+            for net in nodes[:2]:
+                nets.update(ends(net))
+            resolved[path] = (kind, sorted(nets) or nodes[:2])
+        else:
+            resolved[path] = (kind, nodes[:2] if kind == "r" else nodes)
+    return resolved
 
 
 def core_group(kind, nodes):
     """Source group of a core device from the nets it touches."""
-    terminals = nodes[:3] if kind == "m" else nodes[:2]
+    terminals = nodes[:3] if kind == "m" else nodes
     if kind == "m" and len(nodes) >= 3 and nodes[1] == "in":
         return "input"
     if any(node in FEEDBACK_NETS or node.startswith(FEEDBACK_PREFIXES) for node in terminals):
@@ -339,7 +377,11 @@ def noise_groups(powers, core, total):
         elif device.startswith(("xdut.xshaper.", "xdut.xbuffer.")):
             group = "shaper"
         elif device.startswith(CORE_PATH):
+            # a kit resistor of fixed width is a subcircuit around the
+            # generic one, so its elements sit one level deeper
             inner = device[len(CORE_PATH):]
+            while inner not in core and "." in inner:
+                inner = inner.rsplit(".", 1)[0]
             if inner not in core:
                 raise MeasureError(f"noise source {device} is not in the core netlist")
             group = core_group(*core[inner])

@@ -323,6 +323,38 @@ def test_device_noise_refuses_missing(tmp_path):
         measure.device_noise(str(tmp_path / "noise_devices.txt"))
 
 
+EXTRACTED_CORE = """* extracted core, flat
+.subckt pisfe_core IN FB CSAOUT SI VREF IBCSA IFB VDD VSS
+X0 xcsa_fold IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=0.7
+X1 IFB net_1_2 VSS sky130_fd_pr__res_high_po_0p35 l=25.68
+X2 net_1_2 net_3_4 VSS sky130_fd_pr__res_high_po_0p35 l=25.68
+X3 net_3_4 xmirror_s2 VSS sky130_fd_pr__res_high_po_0p35 l=25.68
+X4 xcsa_vbpref net_5_6 VSS sky130_fd_pr__res_high_po_0p35 l=90
+X5 net_5_6 xcsa_vbp VSS sky130_fd_pr__res_high_po_0p35 l=90
+C0 IN VSS 10.7f
+.ends pisfe_core
+"""
+
+
+def test_core_devices_follow_resistor_chains_of_an_extracted_core(tmp_path):
+    (tmp_path / "cells.spice").write_text(EXTRACTED_CORE)
+    core = measure.core_devices([str(tmp_path / "cells.spice")])
+    assert measure.core_group(*core["x2"]) == "feedback"
+    assert measure.core_group(*core["x5"]) == "bias"
+    assert measure.core_group(*core["x0"]) == "input"
+
+    # a kit resistor of fixed width nests the generic one one level deeper
+    lines = ["onoise_total = 5.0000000000e-04",
+             "onoise_total.m.xdut.xcore.x0.msky130_fd_pr__nfet_01v8_lvt = 4.0000000000e-04",
+             "onoise_total_r.xdut.xcore.x2.x0.rbody = 3.0000000000e-04",
+             "onoise_total_r.xdut.xcore.x2.x0.rbody_thermal = 3.0000000000e-04"]
+    (tmp_path / "noise_devices.txt").write_text("\n".join(lines) + "\n")
+    powers = measure.device_noise(str(tmp_path / "noise_devices.txt"))
+    shares = measure.noise_groups(powers, core, 5e-4)
+    assert shares["input"] == pytest.approx(0.64)
+    assert shares["feedback"] == pytest.approx(0.36)
+
+
 def test_core_devices_refuse_missing_core(tmp_path):
     (tmp_path / "cells.spice").write_text(CELLS)
     with pytest.raises(measure.MeasureError):
