@@ -14,6 +14,8 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DEVICES    := build/layout
 CORE_GDS   := build/gds/pisfe_core.gds
 CORE_PNG   := doc/pisfe_core_layout.png
+EXTRACTED  := build/extracted/pisfe_core.spice
+MERGED     := build/extracted/pisfe_core_merged.spice
 
 BENCHES := noise pulse recovery baseline loop power startup block_csa block_mirror block_shaper
 
@@ -22,7 +24,7 @@ CROSS_DIR     := build/crossings
 CROSS_CORNERS := ss_lowrc_cold ff_highrc_hot sf_cold sf_hot fs_cold fs_hot
 CROSS_RUNS    := crossings-block_csa crossings-block_mirror crossings-block_shaper
 
-.PHONY: all signoff test unit lock layout layout-png crossings $(BENCHES) $(CROSS_RUNS)
+.PHONY: all signoff test unit lock layout layout-png extracted crossings $(BENCHES) $(CROSS_RUNS)
 
 all: signoff
 
@@ -30,7 +32,7 @@ all: signoff
 # One testbench at one corner, e.g. make pulse CORNER=ss_cold
 # ----------------------------------------------------------------------------
 
-$(BENCHES): $(CORE_GDS)
+$(BENCHES): $(MERGED)
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
@@ -59,7 +61,7 @@ $(CROSS_RUNS): crossings-%:
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
-signoff: $(CORE_GDS)
+signoff: $(MERGED)
 	$(SIGNOFF) run $(CONFIG)
 
 lock:
@@ -74,7 +76,9 @@ unit: $(VENV)/ready
 	$(VENV)/bin/python -m pytest -q tests
 
 # the layout is rebuilt from its script first, so the runs never read a stale GDS
-test: $(VENV)/ready layout
+test: $(VENV)/ready
+	$(MAKE) layout
+	$(MAKE) extracted
 	PYTHON=$(VENV)/bin/python bash tests/run.sh
 
 # ----------------------------------------------------------------------------
@@ -90,6 +94,13 @@ $(CORE_GDS): layout/pisfe_core.py layout/pisfe_devices.tcl
 layout:
 	rm -f $(CORE_GDS)
 	$(MAKE) $(CORE_GDS)
+
+# the channel runs on Magic's extraction with each transistor's fingers merged
+$(MERGED): $(CORE_GDS) cells/pisfe_csa.spice cells/pisfe_feedback.spice cells/pisfe_fbmirror.spice cells/pisfe_core.spice layout/merge_fingers.py
+	$(SIGNOFF) extract signoff/pisfe_core.toml pisfe_core
+	python3 layout/merge_fingers.py $(EXTRACTED) $@
+
+extracted: $(MERGED)
 
 layout-png: layout
 	$(KLAYOUT) -zz -rd gds=$(CORE_GDS) -rd png=$(CORE_PNG) -r layout/plot_layout.py

@@ -38,7 +38,8 @@ Ctest  drive in 5f
 xdut  in out ibcsa ifb ibsh ibbuf vdd 0 pisfe_channel
 Cload out 0 0.5p
 
-.save v(out) v(drive) v(xdut.csaout) v(xdut.xcore.xcsa.fold) v(xdut.si)
+* the core is extracted flat, so its fold node is named xcsa_fold
+.save v(out) v(drive) v(xdut.csaout) v(xdut.xcore.xcsa_fold) v(xdut.si)
 
 .control
 set num_threads=1
@@ -53,7 +54,7 @@ foreach charge 0.5 1 2 3 5 7 10
   let out = v(out)
   let drive = v(drive)
   let csaout = v(xdut.csaout)
-  let fold = v(xdut.xcore.xcsa.fold)
+  let fold = v(xdut.xcore.xcsa_fold)
   let si = v(xdut.si)
   wrdata pulse_{$charge}.txt out drive csaout fold si
 end
