@@ -6,17 +6,20 @@
 
 Magic extracts every finger of a drawn transistor as a device of its own,
 which makes the channel testbenches several times slower than the schematic.
-The fingers of one transistor share their four nets, model and length, so
-they are written back as one device with the summed width, finger count and
-junction areas. Drain and source may be swapped from finger to finger, and the merged device
-takes the orientation of its first finger. Dummies
-with all four terminals on one net carry no current and are dropped. Every
-other line (resistors, capacitors, parasitics) is copied as it is."""
+The fingers of one transistor share their four nets, model, length and
+width, so they are written back as one instance of that finger with m = N
+and mult = N. The kit's models take their narrow-width threshold shift from
+w and divide the mismatch by sqrt(w l mult), so this copy behaves as the N
+fingers do, nominally and under mismatch; a merged w with nf would not.
+Drain and source may be swapped from finger to finger, and the merged device
+takes the orientation of its first finger, with the junction areas averaged.
+Dummies with all four terminals on one net carry no current and are dropped.
+Every other line (resistors, capacitors, parasitics) is copied as it is."""
 
 import sys
 
 MOS_PREFIX = ("sky130_fd_pr__nfet_", "sky130_fd_pr__pfet_")
-SUMMED = ("w", "ad", "as", "pd", "ps")
+AREAS = ("ad", "as", "pd", "ps")
 KNOWN = {"w", "l", "nf", "ad", "as", "pd", "ps"}
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
@@ -77,27 +80,29 @@ def merge(text):
         if set(params) - KNOWN:
             out.append(line)
             continue
-        key = (model, params["l"], gate, body, frozenset((drain, source)))
+        key = (model, params["l"], params["w"], params.get("nf", 1.0), gate, body,
+               frozenset((drain, source)))
         if key not in groups:
-            groups[key] = {"name": name, "drain": drain, "source": source, "nf": 0.0,
-                           **{item: 0.0 for item in SUMMED}}
+            groups[key] = {"name": name, "drain": drain, "source": source, "count": 0,
+                           **{item: 0.0 for item in AREAS}}
             order.append(key)
             out.append(key)
         group = groups[key]
         if drain != group["drain"]:
             params = {SWAPPED.get(item, item): value for item, value in params.items()}
-        group["nf"] += params.get("nf", 1.0)
-        for item in SUMMED:
+        group["count"] += 1
+        for item in AREAS:
             group[item] += params.get(item, 0.0)
 
     lines = []
     for entry in out:
         if isinstance(entry, tuple):
-            model, length, gate, body, _ = entry
+            model, length, width, fingers_each, gate, body, _ = entry
             group = groups[entry]
+            count = group["count"]
+            areas = " ".join(f"{item}={group[item] / count:.6g}" for item in AREAS)
             lines.append(f"{group['name']} {group['drain']} {gate} {group['source']} {body} {model} "
-                         f"w={group['w']:.6g} l={length:.6g} nf={group['nf']:.0f} "
-                         f"ad={group['ad']:.6g} as={group['as']:.6g} pd={group['pd']:.6g} ps={group['ps']:.6g}")
+                         f"w={width:.6g} l={length:.6g} nf={fingers_each:.0f} {areas} m={count} mult={count}")
         else:
             lines.append(entry)
     return "\n".join(lines) + "\n", fingers, len(order)

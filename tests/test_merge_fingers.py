@@ -33,27 +33,31 @@ def devices(text):
     return found
 
 
-def test_swapped_fingers_merge_with_their_areas():
+def test_swapped_fingers_merge_into_one_multiplied_finger():
     merged, fingers, count = merge_fingers.merge(NETLIST)
     assert (fingers, count) == (5, 3)
     found = devices(merged)
     name, nodes, model, params = found["X0"]
     assert nodes == ["fold", "IN", "VSS", "VSS"]
-    assert params["w"] == pytest.approx(25.0)
-    assert params["nf"] == pytest.approx(2.0)
-    # the drain of X1 is its source, so its areas trade places
-    assert params["ad"] == pytest.approx(3.625 + 3.625)
-    assert params["as"] == pytest.approx(3.0 + 2.0)
-    assert params["pd"] == pytest.approx(25.58 + 25.58)
-    assert params["ps"] == pytest.approx(24.0 + 20.0)
+    assert params["w"] == pytest.approx(12.5)
+    assert params["nf"] == pytest.approx(1.0)
+    assert params["m"] == pytest.approx(2.0)
+    assert params["mult"] == pytest.approx(2.0)
+    # the drain of X1 is its source, so its areas trade places before the mean
+    assert params["ad"] == pytest.approx(3.625)
+    assert params["as"] == pytest.approx((3.0 + 2.0) / 2)
+    assert params["pd"] == pytest.approx(25.58)
+    assert params["ps"] == pytest.approx((24.0 + 20.0) / 2)
 
 
-def test_other_gate_or_length_stays_apart_and_dummies_go():
+def test_other_gate_length_or_width_stays_apart_and_dummies_go():
     merged, _, _ = merge_fingers.merge(NETLIST)
     found = devices(merged)
     assert set(found) == {"X0", "X3", "X4"}
-    assert found["X3"][3]["w"] == pytest.approx(12.5)
+    assert found["X3"][3]["m"] == pytest.approx(1.0)
     assert found["X4"][3]["l"] == pytest.approx(0.5)
+    wider = NETLIST.replace("as=3.625 ps=25.58 w=12.5 l=0.7\nX2", "as=3.625 ps=25.58 w=10 l=0.7\nX2")
+    assert set(devices(merge_fingers.merge(wider)[0])) == {"X0", "X1", "X3", "X4"}
 
 
 def test_other_lines_are_kept():
@@ -66,6 +70,7 @@ def test_other_lines_are_kept():
 def test_device_with_an_unknown_parameter_is_copied():
     text = NETLIST.replace("X3 rfold vrep VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=3.625",
                            "X3 rfold vrep VSS VSS sky130_fd_pr__nfet_01v8_lvt sa=0.3 ad=3.625")
+    assert "m=" not in [line for line in merge_fingers.merge(text)[0].splitlines() if "sa=0.3" in line][0]
     merged, _, _ = merge_fingers.merge(text)
     assert "sa=0.3" in merged
 
