@@ -61,8 +61,10 @@ $(CROSS_RUNS): crossings-%:
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 
+# the drawn core first, then the channel on its extraction
 signoff: $(MERGED)
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/pisfe_core.toml
+	$(SIGNOFF) run signoff/pisfe.toml
 
 lock:
 	$(SIGNOFF) lock
