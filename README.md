@@ -112,7 +112,7 @@ and the tests pass with
 
     make test
 
-`make test` makes its own Python environment in `build/venv` (pytest from PyPI), draws the core (`make layout`), extracts it and merges its fingers (`make extracted`), runs the unit tests of the measurement scripts, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and ends with a line of the form "N passed, N failed". It took about 6.5 minutes on 8 cores. While designing, one testbench runs at one corner with, for example, `make pulse CORNER=ss_cold` (benches: noise, pulse, recovery, baseline, loop, power, startup, and the block testbenches block_csa, block_mirror and block_shaper, which run on the schematic cells). `make crossings` runs the block testbenches at the crossed corners, and `make layout-png` renders the core to `doc/pisfe_core_layout.png`.
+`make test` makes its own Python environment in `build/venv` (pytest from PyPI), draws the core (`make layout`), extracts it and merges its fingers (`make extracted`), runs the unit tests of the measurement scripts, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and ends with a line of the form "N passed, N failed". It took 7 minutes 13 seconds on 8 cores in a clean clone with an empty HOME. While designing, one testbench runs at one corner with, for example, `make pulse CORNER=ss_cold` (benches: noise, pulse, recovery, baseline, loop, power, startup, and the block testbenches block_csa, block_mirror and block_shaper, which run on the schematic cells). `make crossings` runs the block testbenches at the crossed corners, and `make layout-png` renders the core to `doc/pisfe_core_layout.png`.
 
 ## 4. Layout of the project
 
