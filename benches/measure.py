@@ -292,10 +292,10 @@ def flatten(subcircuits, cell, prefix="", nets=None):
         if name[0] not in "xrm":
             continue
         tokens = [word for word in words[1:] if "=" not in word]
-        model = tokens[-1]
-        nodes = [nets.get(node, f"{prefix}{node}".replace(".", "_")) for node in tokens[:-1]]
+        mapped = [nets.get(node, f"{prefix}{node}".replace(".", "_")) for node in tokens]
+        model, nodes = tokens[-1], mapped[:-1]
         if name[0] == "r" and len(tokens) in (2, 3):
-            devices[prefix + name] = ("r", nodes[:2] if len(tokens) == 3 else nodes)
+            devices[prefix + name] = ("r", mapped[:2])
         elif name[0] == "x" and model in subcircuits:
             child_ports = subcircuits[model][0]
             if len(child_ports) != len(nodes):

@@ -331,6 +331,8 @@ X2 net_1_2 net_3_4 VSS sky130_fd_pr__res_high_po_0p35 l=25.68
 X3 net_3_4 xmirror_s2 VSS sky130_fd_pr__res_high_po_0p35 l=25.68
 X4 xcsa_vbpref net_5_6 VSS sky130_fd_pr__res_high_po_0p35 l=90
 X5 net_5_6 xcsa_vbp VSS sky130_fd_pr__res_high_po_0p35 l=90
+R6 FB net_7_8 r=1k
+R7 net_7_8 VSS 1k
 C0 IN VSS 10.7f
 .ends pisfe_core
 """
@@ -342,6 +344,8 @@ def test_core_devices_follow_resistor_chains_of_an_extracted_core(tmp_path):
     assert measure.core_group(*core["x2"]) == "feedback"
     assert measure.core_group(*core["x5"]) == "bias"
     assert measure.core_group(*core["x0"]) == "input"
+    assert measure.core_group(*core["r6"]) == "feedback"
+    assert measure.core_group(*core["r7"]) == "feedback"
 
     # a kit resistor of fixed width nests the generic one one level deeper
     lines = ["onoise_total = 5.0000000000e-04",
