@@ -66,7 +66,6 @@ def merge(text):
     also the counts of fingers read and devices written."""
     out = []
     groups = {}
-    order = []
     fingers = 0
     for line in logical_lines(text):
         parsed = parse_mos(line)
@@ -85,7 +84,6 @@ def merge(text):
         if key not in groups:
             groups[key] = {"name": name, "drain": drain, "source": source, "count": 0,
                            **{item: 0.0 for item in AREAS}}
-            order.append(key)
             out.append(key)
         group = groups[key]
         if drain != group["drain"]:
@@ -105,7 +103,7 @@ def merge(text):
                          f"w={width:.6g} l={length:.6g} nf={fingers_each:.0f} {areas} m={count} mult={count}")
         else:
             lines.append(entry)
-    return "\n".join(lines) + "\n", fingers, len(order)
+    return "\n".join(lines) + "\n", fingers, len(groups)
 
 
 def main(argv):
