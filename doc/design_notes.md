@@ -96,7 +96,7 @@ VREF was first filtered by 540 kOhm and a 5 pF MIM capacitor, to keep the replic
 
 ## 13. Gain spread set by the MIM corner and the follower
 
-After the noise repairs the gain ran from 20.70 mV/fC (ss_hot, 1 nA, IFB 10 uA) to 26.42 mV/fC (ff_cold), a ratio of 1.28, against the 1.27 that 2 mV/fC of margin at both ends of 20 to 30 mV/fC allows. A 10 fC transient of the channel on the schematic at tt, ss_hot and ff_cold, reading the peak of each node, split the spread as follows.
+After the noise repairs the gain ran from 20.70 mV/fC (ss_hot, 1 nA, IFB 10 uA) to 26.42 mV/fC (ff_cold), a ratio of 1.28, against the 1.27 that 2 mV/fC of margin at both ends of 20 to 30 mV/fC allows. A 10 fC transient of the channel on the schematic at tt, ss_hot and ff_cold, run from a scratch copy of the noise testbench that read the peak of each node (not a committed testbench), split the spread as follows.
 
 | Figure | ss_hot | tt | ff_cold |
 |---|---|---|---|
