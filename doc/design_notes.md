@@ -112,3 +112,13 @@ The MIM corner moves every capacitor by about 12 %, which shows in the CSAOUT st
 Magic extracts every finger of a drawn transistor as a device of its own, so the extracted core held 427 transistors (92 of them shorted dummies) where the schematic has about 150 instances. The recovery testbench at ff_cold took 100 s instead of about 20 s, 64 s of it in loading the device models, and the whole sign-off with the mismatch rows would have needed about 400 CPU minutes. `layout/merge_fingers.py` now writes Magic's netlist back with the fingers of each transistor merged and the shorted dummies dropped, and `signoff/pisfe.toml` simulates that netlist. Every wiring capacitance of the extraction is kept.
 
 A first merge wrote each transistor as one device with the summed width and nf. The recovery testbench at ss_cold and 1 nA then read 2.45 us against 1.36 us on Magic's own netlist. The kit's models take the narrow-width part of their threshold shift from the total w, so ten 0.5 um replica fingers written as w = 5 with nf = 10 carried 11.5 times the current of one finger, not 10 times, and the pole-zero cancellation broke. The merge now writes one finger with m = N and mult = N, which keeps the narrow-width shift of the finger and divides the mismatch by sqrt(N) as N separate fingers would. The same run then reads 1.36 us again and takes 7 s instead of 70 s.
+
+## 15. Model shaper written as two real time constants
+
+The first channel model wrote the shaper as two cascaded real poles, R2 C2 and R3 C3, with their sum and product fitted to the shaper's transimpedance from 100 kHz to 3 MHz (the AC run of `benches/model.py` at tt on the extracted core). The fitted product exceeded a quarter of the squared sum, so no real pair exists, and the real pairs tried gave standard-pulse peaks from 3.4 % below to 0.9 % above the transistors at tt, depending on which moment of the response they kept. The OTA's finite bandwidth and the R3 C3 load on ota_out make the pair slightly complex (Q of 0.52 to 0.54 over the corners, against 0.5 at most for two real poles). The model now integrates the shaper as one pole pair with its time constant and Q fitted together, and the peak error at tt fell to 0.09 %.
+
+The same comparison without a lag between the detector current and the replica current read a peaking time of 174 ns against 195 ns on the transistors. The charge amplifier's closed-loop rise (about 10 ns) and the pole of the shaper input node (about 6 ns) are now fitted from the phase of the CSAOUT and SI responses in the same AC run, and the peaking times agree within 4 ns at the five corners.
+
+## 16. Replica capacitance short of ten
+
+The model bench measures the replica as two ratios at every corner: the current of the ten MPZ devices over that of MF (10.31 to 10.62) and the capacitance of the ten CPZ units over the effective CF (9.51 to 9.67). The effective CF is 100.6 to 129.5 fF (MIM corner included), because the extraction adds 7.4 fF of wiring between CSAOUT and FB and MF's own gate capacitance to the drawn 100 fF, and neither is copied ten times in the replica. The mismatch of about 8 % between the two ratios leaves a small slow tail after each pulse, which the return rows hold (1.36 us worst against 5 us). It is recorded here, not corrected, because adding 74 fF of CPZ would also add it to the CSAOUT load.
