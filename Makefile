@@ -106,3 +106,68 @@ extracted: $(MERGED)
 
 layout-png: layout
 	$(KLAYOUT) -zz -rd gds=$(CORE_GDS) -rd png=$(CORE_PNG) -r layout/plot_layout.py
+
+# ----------------------------------------------------------------------------
+# Channel model testbench
+# ----------------------------------------------------------------------------
+
+VERILATOR  ?= verilator
+MODEL_TEST := build/model-test
+
+.PHONY: model-test
+
+model-test:
+	rm -rf $(MODEL_TEST)
+	mkdir -p $(MODEL_TEST)
+	$(VERILATOR) --binary --timing -Wall -j 2 -Mdir $(MODEL_TEST) --top-module tb_pisfe_channel \
+	  model/pisfe_channel.sv model/tb_pisfe_channel.sv > $(MODEL_TEST)/verilator.log 2>&1 \
+	  || { tail -n 40 $(MODEL_TEST)/verilator.log; exit 1; }
+	$(MODEL_TEST)/Vtb_pisfe_channel +pisfe_params=tests/cases/model_params_known.txt
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+
+PLOT_OPTIONS ?=
+
+.PHONY: plots
+
+# matplotlib serves the figures only, so it is kept out of $(VENV)/ready
+$(VENV)/plots-ready: $(VENV)/ready
+	$(VENV)/bin/python -c "import matplotlib" 2>/dev/null || $(VENV)/bin/python -m pip install --quiet matplotlib
+	touch $@
+
+plots: $(VENV)/plots-ready
+	$(VENV)/bin/python doc/plots.py $(PLOT_OPTIONS)
+
+# ----------------------------------------------------------------------------
+# Model records
+# ----------------------------------------------------------------------------
+
+VERILATOR     ?= verilator
+RECORDS       := linearity leakage pileup tail
+RECORDS_DIR   := build/records
+RECORDS_FIT   := build/signoff/pisfe.sim.model/spec/model/tt
+RECORDS_MODEL := $(RECORDS_DIR)/model_obj/Vpisfe_drive
+
+.PHONY: records records-inputs $(addprefix records-,$(RECORDS))
+
+# parameters, model includes and cells of the model testbench at tt
+records-inputs: $(MERGED)
+	$(SIGNOFF) sim signoff/pisfe.toml model --corner tt
+	mkdir -p $(RECORDS_DIR)
+	cp $(RECORDS_FIT)/model_params.txt $(RECORDS_FIT)/header.spice $(RECORDS_FIT)/cells.spice $(RECORDS_DIR)/
+
+$(RECORDS_MODEL): model/pisfe_channel.sv model/pisfe_drive.sv
+	rm -rf $(RECORDS_DIR)/model_obj
+	mkdir -p $(RECORDS_DIR)
+	$(VERILATOR) --binary --timing -Wall -j 1 -Mdir $(RECORDS_DIR)/model_obj --top-module pisfe_drive \
+	  $^ > $(RECORDS_DIR)/verilator.log 2>&1 \
+	  || { tail -n 40 $(RECORDS_DIR)/verilator.log; exit 1; }
+
+# every record rewrites its own section of doc/model_records.md
+records: records-inputs $(RECORDS_MODEL)
+	python3 model/records.py $(RECORDS)
+
+$(addprefix records-,$(RECORDS)): records-%: records-inputs $(RECORDS_MODEL)
+	python3 model/records.py $*

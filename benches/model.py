@@ -129,6 +129,25 @@ wrdata pulse_transistors.txt out drive csaout shout
 # Fits
 # ----------------------------------------------------------------------------
 
+def sweep(frequency, *responses):
+    """An AC sweep as arrays: rising, finite, of one length, and starting a
+    decade or more below every fit band, so that its first point is DC."""
+    frequency = np.asarray(frequency, dtype=float)
+    responses = [np.asarray(response, dtype=complex) for response in responses]
+    if frequency.ndim != 1 or len(frequency) < 2:
+        raise MeasureError("AC sweep has fewer than two points")
+    if any(response.shape != frequency.shape for response in responses):
+        raise MeasureError("AC sweep and its responses differ in length")
+    if not np.all(np.isfinite(frequency)) or not all(np.all(np.isfinite(r)) for r in responses):
+        raise MeasureError("AC sweep holds a non-finite value")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("AC sweep frequencies must be positive and rising")
+    lowest_band = min(CSA_BAND_HZ[0], SHAPER_BAND_HZ[0], REPLICA_BAND_HZ[0])
+    if frequency[0] > lowest_band / 10:
+        raise MeasureError(f"AC sweep starts at {frequency[0]:g} Hz, not a decade below the fit bands")
+    return (frequency, *responses)
+
+
 def band(frequency, limits):
     selected = (frequency >= limits[0]) & (frequency <= limits[1])
     if np.count_nonzero(selected) < 4:
@@ -150,10 +169,15 @@ def fit_law(leakage, v_feedback):
     least squares at each. Returns imin, n_ut, v0."""
     leakage = np.asarray(leakage, dtype=float)
     v_feedback = np.asarray(v_feedback, dtype=float)
-    if len(leakage) < 4 or leakage.min() != 0 or np.any(np.diff(leakage) <= 0):
+    if leakage.shape != v_feedback.shape or leakage.ndim != 1:
+        raise MeasureError("leakage sweep and feedback voltage differ in length")
+    if not np.all(np.isfinite(leakage)) or not np.all(np.isfinite(v_feedback)):
+        raise MeasureError("leakage sweep holds a non-finite value")
+    if len(leakage) < 4 or leakage[0] != 0 or np.any(np.diff(leakage) <= 0):
         raise MeasureError("leakage sweep must start at zero and rise, four points or more")
+    grid = np.geomspace(1e-12, 1e-7, 1001)
     best = None
-    for imin in np.geomspace(1e-12, 1e-7, 1001):
+    for imin in grid:
         x = np.log1p(leakage / imin)
         matrix = np.vstack([np.ones_like(x), x]).T
         coefficients, *_ = np.linalg.lstsq(matrix, v_feedback, rcond=None)
@@ -163,6 +187,8 @@ def fit_law(leakage, v_feedback):
     _, imin, (v0, n_ut) = best
     if n_ut <= 0:
         raise MeasureError("feedback voltage does not rise with leakage")
+    if imin in (grid[0], grid[-1]):
+        raise MeasureError(f"Imin at the edge of its search range ({imin:.3g} A)")
     # refine on a finer grid about the best point
     for imin in np.geomspace(imin / 1.02, imin * 1.02, 201):
         x = np.log1p(leakage / imin)
@@ -178,8 +204,13 @@ def fit_law(leakage, v_feedback):
 def fit_csa(frequency, impedance):
     """Z = Rf / ((1 + s Rf CF)(1 + s tau)): Rf at the lowest frequency, then
     1/Z = 1/Rf + s (CF + tau/Rf) + s^2 CF tau in the band. Returns rf, cf, tau."""
+    frequency, impedance = sweep(frequency, impedance)
+    if np.any(impedance == 0):
+        raise MeasureError("charge amplifier response has a zero")
     w = 2 * np.pi * frequency
     admittance = 1 / impedance
+    if admittance[0].real <= 0:
+        raise MeasureError("charge amplifier has no positive DC feedback resistance")
     rf = 1 / float(admittance[0].real)
     selected = band(frequency, CSA_BAND_HZ)
     s = 1j * w[selected]
@@ -195,6 +226,7 @@ def fit_csa(frequency, impedance):
 def fit_replica(frequency, ratio, rf, cf, tau_csa):
     """I_SI / I_IN = (N_ac s CF + N_dc / Rf) / ((s CF + 1/Rf)(1 + s tau_csa)(1 + s tau_si)).
     N_dc at the lowest frequency, N_ac and tau_si in the band."""
+    frequency, ratio = sweep(frequency, ratio)
     w = 2 * np.pi * frequency
     n_dc = float(ratio[0].real)
     selected = band(frequency, REPLICA_BAND_HZ)
@@ -208,6 +240,9 @@ def fit_replica(frequency, ratio, rf, cf, tau_csa):
 
 def fit_shaper(frequency, transimpedance):
     """V_SHOUT / I_SI = -R2 / (1 + s tau / Q + s^2 tau^2). Returns r2, tau, q."""
+    frequency, transimpedance = sweep(frequency, transimpedance)
+    if np.any(transimpedance == 0):
+        raise MeasureError("shaper response has a zero")
     w = 2 * np.pi * frequency
     r2 = -float(transimpedance[0].real)
     selected = band(frequency, SHAPER_BAND_HZ)
@@ -217,7 +252,7 @@ def fit_shaper(frequency, transimpedance):
     if r2 <= 0 or first <= 0 or second <= 0:
         raise MeasureError("shaper response is not an inverting pole pair")
     tau = math.sqrt(second)
-    return r2, tau, tau / first
+    return r2, tau, float(tau / first)
 
 
 def fit_parameters(dc, ac, limits):
@@ -256,6 +291,9 @@ def column(table, name):
 
 
 def write_parameters(path, parameters, corner):
+    for name, value in parameters.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"model parameter {name} is not finite")
     with open(path, "w") as handle:
         handle.write(f"# pisfe_channel model parameters at {corner}, written by benches/model.py\n")
         for name, value in parameters.items():
@@ -263,6 +301,8 @@ def write_parameters(path, parameters, corner):
 
 
 def peak_error_pct(model_peak, transistor_peak):
+    if not (math.isfinite(model_peak) and math.isfinite(transistor_peak)):
+        raise MeasureError("a peak amplitude is not finite")
     if transistor_peak <= 0 or model_peak <= 0:
         raise MeasureError("a peak amplitude is not positive")
     return abs(model_peak / transistor_peak - 1) * 100

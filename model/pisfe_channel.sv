@@ -130,8 +130,8 @@ module pisfe_channel #(
         shout_idle  = values[19];
         out_idle    = values[20];
 
-        for (int i = 0; i < 14; i++)
-            if (values[i] <= 0.0)
+        for (int i = 0; i < 17; i++)
+            if (i != 14 && i != 15 && values[i] <= 0.0)
                 $fatal(1, "pisfe_channel: %s: %s must be positive", path, NAMES[i]);
         if (!(shout_low < shout_idle && shout_idle < shout_high && out_low < out_idle))
             $fatal(1, "pisfe_channel: %s: idle levels lie outside the saturation limits", path);
@@ -200,6 +200,10 @@ module pisfe_channel #(
         z_next = a21 * y + a22 * z + b2 * i_si;
         y = y_next;
         z = z_next;
+        update_outputs();
+    endtask
+
+    task automatic update_outputs();
         if (shout_idle + y < shout_low) begin
             y = shout_low - shout_idle;
             z = 0.0;
@@ -240,19 +244,26 @@ module pisfe_channel #(
         b1  = ( -m12 * (-h * r2)) / det;
         b2  = (  m11 * (-h * r2)) / det;
 
+        // The start point waits a quarter step, so that a driver setting
+        // i_leak at time zero is seen whatever the order of initial blocks.
+        csaout = csaout_idle;
+        shout  = shout_idle;
+        out    = out_idle;
+        #(STEP_NS / 4.0);
+        if (i_leak <= -imin)
+            $fatal(1, "pisfe_channel: a leakage of %g A into IN leaves MF without current", -i_leak);
         q_last      = q_in;
         i_collected = i_leak;
         v_feedback  = n_ut * $ln(1.0 + i_leak / imin);
         i_si        = n_dc * i_leak;
         y           = -r2 * i_si;
         z           = 0.0;
-        csaout      = csaout_idle + v_feedback;
-        shout       = shout_idle + y;
-        out         = out_idle + gain_buffer * y;
+        update_outputs();
 
+        #(STEP_NS * 3.0 / 4.0);
         forever begin
-            #(STEP_NS);
             advance();
+            #(STEP_NS);
         end
     end
 

@@ -1,0 +1,150 @@
+# ============================================================================
+# test_model.py    channel model testbench and its parameter files
+# ============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure  # noqa: E402
+import model  # noqa: E402
+
+CASES = os.path.join(ROOT, "tests", "cases")
+KNOWN = os.path.join(CASES, "model_params_known.txt")
+CHANNEL = os.path.join(ROOT, "model", "pisfe_channel.sv")
+
+COMPARED = ("step_csaout", "leak_csaout", "leak_out", "leak_csaout_drift", "leak_out_drift",
+            "instant_peak", "instant_peaking", "standard_peak", "standard_peaking",
+            "standard_peaking_fine", "quiet_csaout", "quiet_shout", "quiet_out", "step_error_pct")
+LINE = re.compile(r"^compared: (\w+) model=(\S+) expected=(\S+) tolerance=(\S+)$", re.M)
+
+GARBLED = {
+    "text":     "line 10 is not 'name value'",
+    "trailing": "line 10 is not 'name value'",
+    "missing":  "lacks tau_si",
+    "unknown":  "unknown parameter tau_buffer",
+    "negative": "cf must be positive",
+    "repeated": "r2 given twice",
+    "infinite": "r2 is not finite",
+    "bias":     "was taken at other IBCSA, IBSH or IBBUF",
+    "idle":     "idle levels lie outside the saturation limits",
+    "empty":    "lacks ifb",
+}
+
+
+# ----------------------------------------------------------------------------
+# Builds
+# ----------------------------------------------------------------------------
+
+def verilate(folder, top, sources):
+    if shutil.which("verilator") is None:
+        pytest.fail("verilator is not installed")
+    command = ["verilator", "--binary", "--timing", "-Wall", "-j", "2", "-Mdir", str(folder),
+               "--top-module", top, *sources]
+    result = subprocess.run(command, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout[-4000:] + result.stderr[-4000:]
+    return os.path.join(str(folder), "V" + top)
+
+
+@pytest.fixture(scope="session")
+def testbench(tmp_path_factory):
+    sources = [CHANNEL, os.path.join(ROOT, "model", "tb_pisfe_channel.sv")]
+    return verilate(tmp_path_factory.mktemp("tb_pisfe_channel"), "tb_pisfe_channel", sources)
+
+
+@pytest.fixture(scope="session")
+def drive(tmp_path_factory):
+    sources = [CHANNEL, os.path.join(ROOT, "model", "pisfe_drive.sv")]
+    return verilate(tmp_path_factory.mktemp("pisfe_drive"), "pisfe_drive", sources)
+
+
+def run(binary, *arguments, folder=None):
+    result = subprocess.run([binary, *arguments], capture_output=True, text=True, cwd=folder, timeout=60)
+    return result.returncode, result.stdout + result.stderr
+
+
+def read_parameters(path):
+    parameters = {}
+    with open(path) as handle:
+        for line in handle:
+            if line.strip() and not line.startswith("#"):
+                name, value = line.split()
+                parameters[name] = float(value)
+    return parameters
+
+
+# ----------------------------------------------------------------------------
+# Known answers
+# ----------------------------------------------------------------------------
+
+def check_known(testbench, parameter_file):
+    status, output = run(testbench, f"+pisfe_params={parameter_file}")
+    assert status == 0, output
+    found = {name: (float(value), float(expected), float(tolerance))
+             for name, value, expected, tolerance in LINE.findall(output)}
+    assert sorted(found) == sorted(COMPARED), output
+    for name, (value, expected, tolerance) in found.items():
+        assert abs(value - expected) <= tolerance, name
+    assert f"{len(COMPARED)} comparisons passed" in output
+
+
+def test_known_answers(testbench):
+    check_known(testbench, KNOWN)
+
+
+def test_known_answers_from_written_file(testbench, tmp_path):
+    path = tmp_path / "model_params.txt"
+    model.write_parameters(str(path), read_parameters(KNOWN), "known")
+    check_known(testbench, path)
+
+
+def test_other_feedback_capacitance_fails_the_run(testbench, tmp_path):
+    with open(KNOWN) as handle:
+        text = handle.read()
+    path = tmp_path / "model_params.txt"
+    path.write_text(text.replace("cf             100.0e-15", "cf             200.0e-15"))
+    status, output = run(testbench, f"+pisfe_params={path}")
+    assert status != 0
+    assert "comparisons failed" in output
+    assert "tb_pisfe_channel: step_csaout is off by" in output
+
+
+# ----------------------------------------------------------------------------
+# Parameter files
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case", sorted(GARBLED))
+def test_garbled_file_refused(testbench, case):
+    path = os.path.join(CASES, f"model_params_garbled_{case}.txt")
+    status, output = run(testbench, f"+pisfe_params={path}")
+    assert status != 0, output
+    assert f"pisfe_channel: {path}" in output
+    assert GARBLED[case] in output
+    assert "compared:" not in output
+
+
+def test_missing_file_refused(testbench, tmp_path):
+    status, output = run(testbench, f"+pisfe_params={tmp_path / 'none.txt'}")
+    assert status != 0
+    assert "pisfe_channel: cannot open" in output
+
+
+def test_corner_file_gives_standard_pulse(drive, tmp_path):
+    path = os.path.join(CASES, "model_params_tt.txt")
+    status, output = run(drive, f"+pisfe_params={path}", f"+charge_fc={model.STANDARD_CHARGE_FC}",
+                         "+dump=pulse.txt", folder=str(tmp_path))
+    assert status == 0, output
+    table = measure.read_table(str(tmp_path / "pulse.txt"))
+    t = table["scale"]
+    t_inject = measure.injection_time(t, measure.column(table, "drive"))
+    amplitude, peaking = measure.pulse_peak(t, measure.column(table, "out"), t_inject)
+    assert t_inject == pytest.approx(200e-9, abs=1e-9)
+    assert measure.column(table, "out")[0] == pytest.approx(read_parameters(path)["out_idle"], abs=1e-9)
+    assert 20.0 <= amplitude * 1e3 / model.STANDARD_CHARGE_FC <= 30.0
+    assert 140e-9 <= peaking <= 280e-9
