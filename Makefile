@@ -144,7 +144,6 @@ plots: $(VENV)/plots-ready
 # Model records
 # ----------------------------------------------------------------------------
 
-VERILATOR     ?= verilator
 RECORDS       := linearity leakage pileup tail
 RECORDS_DIR   := build/records
 RECORDS_FIT   := build/signoff/pisfe.sim.model/spec/model/tt

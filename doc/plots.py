@@ -135,10 +135,6 @@ def corner_series(records, name, unit, corners=CORNERS):
     return series, netlists
 
 
-def netlist_text(netlists):
-    return " and ".join(NETLIST_WORDS[word] for word in sorted(netlists))
-
-
 def setting_label(setting, plain):
     """Legend text of a setting, with the leakage written in amperes; plain
     where the row has no setting."""
@@ -502,8 +498,8 @@ def main(argv):
         }
         value_files = args.values or [os.path.join(args.run, "spec", "values.csv")]
         records = read_values(value_files)
-        gain, gain_netlists = corner_series(records, "gain", unit_of(rows, "gain"))
-        enc, enc_netlists = corner_series(records, "enc", unit_of(rows, "enc"))
+        gain, _ = corner_series(records, "gain", unit_of(rows, "gain"))
+        enc, _ = corner_series(records, "enc", unit_of(rows, "enc"))
 
         if not os.path.isfile(args.params):
             raise PlotError(f"{args.params}: missing (give the model parameter file with --params)")
@@ -522,7 +518,7 @@ def main(argv):
         made.append((path, draw_pulses(plt, shapes, path, note)))
 
         names = ", ".join(dict.fromkeys(run_name(path) for path in value_files))
-        note = f"Run {names}, values.csv, netlist: {netlist_text(gain_netlists | enc_netlists)}"
+        note = f"Run {names}, values.csv, netlist: {cells_text(extracted, schematic)}"
         path = os.path.join(args.out, "gain_enc_corners.png")
         made.append((path, draw_corners(plt, gain, enc, limits, path, note)))
 

@@ -153,7 +153,6 @@ def test_where_and_labels():
     assert plots.setting_label("ileak=0", "gain") == "leakage 0 A"
     assert plots.setting_label("", "ENC") == "ENC"
     assert plots.setting_label("ibsh=4u", "gain") == "ibsh=4u"
-    assert plots.netlist_text({"layout"}) == "extracted layout"
 
 
 # ----------------------------------------------------------------------------

@@ -1,0 +1,259 @@
+# pisfe pixel readout channel
+
+## 1. Description
+
+pisfe is one readout channel of a PET photosensor pixel on SKY130. It reads an a-Si:H n-i-p photodiode of 1 pF that is deposited above the channel and collects electrons, with 0 to 1 nA of leakage leaving the input node. A folded-cascode charge amplifier integrates the charge on a 100 fF MIM capacitor (CF). A diode-connected nfet_01v8_lvt in weak inversion (MF) discharges CF continuously and carries the minimum bias Imin plus the detector leakage, so the reset follows the leakage with no switch and no trim. A two-stage 10000:1 mirror sets Imin from the IFB pin. Ten copies of MF and of CF drive the shaper input SI as a pole-zero replica, which cancels the feedback pole and the exponential law of MF at any leakage and amplitude. A CR-RC shaper on a cascoded OTA peaks 195 ns after the standard input pulse at the typical corner, and an NMOS source follower drives 0.5 pF.
+
+At the typical corner the channel gives 24.8 mV/fC, 164.6 e- rms of noise with 1 nA of leakage and 502 uW from 1.8 V. Every bias is a current pin. The channel has no logic, so there is no digital testbench, reset test or place-and-route flow.
+
+The figures in this datasheet come from the runs named beside them. "Extracted" means that the charge amplifier, feedback and mirror (the drawn core) ran from Magic's extraction with capacitance, while the shaper and the buffer ran from their schematics with estimated wire loads. "Schematic" means that every cell ran from its schematic. "Model" means the real-number model of section 9. The main run is `signoff run signoff/pisfe.toml` on commit 9a6c254, over the five corners of section 3 (called the sign-off run below).
+
+## 2. Block diagram
+
+```
+                                     +--- MPZ = 10 x MF ---+
+                                     +--- CPZ = 10 x CF ---+
+                +--- CF (100 fF) ---+|                     |
+                +--- MF (lvt, diode)-+|                    SI --(-)OTA-- ota_out --R3--+-- SHOUT --follower-- OUT
+ detector --IN--+-(CSA, folded cascode)-- CSAOUT ----------+     VREF-(+)     |        |                   0.5 pF
+  1 pF          |                      |                   +----- R2 || C2 ---+       C3
+                FB                    VREF                 SFB, lift sink
+                pisfe_fbmirror: Imin = IFB/10000 out of FB, 10 Imin out of SI
+```
+
+The channel is built from the cells in the next table, each a hand-written SPICE subcircuit in `cells/`.
+
+| Cell | Ports | Content |
+|---|---|---|
+| pisfe_csa | IN CSAOUT VREF IBCSA VDD VSS | folded-cascode charge amplifier, VREF from a 1/8 copy |
+| pisfe_feedback | FB CSAOUT SI VSS | MF and CF, ten MPZ and ten CPZ units |
+| pisfe_fbmirror | IFB FB SI VSS | 99:1 degenerated PMOS stage, 100:1 weak-inversion unit array |
+| pisfe_core | IN FB CSAOUT SI VREF IBCSA IFB VDD VSS | the three cells above, drawn as one layout |
+| pisfe_shaper | SI SFB VREF SHOUT IBSH VDD VSS | cascoded OTA, R2 and C2, lift sink, R3 and C3 |
+| pisfe_buffer | SHOUT OUT IBBUF VDD VSS | nfet_01v8 follower with its body on OUT, 10 uA sink |
+| pisfe_channel | IN OUT IBCSA IFB IBSH IBBUF VDD VSS | core, shaper and buffer, FB joined to IN and SFB to SI |
+
+## 3. Pins and operating conditions
+
+The channel pins are listed below. Each bias pin is the drain of an NMOS diode and takes a current flowing into the pin.
+
+| Pin | Type | Nominal | Range | Function |
+|---|---|---|---|---|
+| IN | analog input | 0.534 V idle | 1 pF detector, 0 to 1 nA leakage out of the pin | charge input |
+| OUT | analog output | 0.650 V idle | 0.5 pF load, pulses go negative | shaped output |
+| IBCSA | bias current | 10 uA | 7 to 13 uA | charge amplifier |
+| IFB | bias current | 2 uA | 1 to 10 uA | minimum feedback bias, Imin = IFB/10000 |
+| IBSH | bias current | 5 uA | 4 to 6 uA | shaper OTA and lift |
+| IBBUF | bias current | 2 uA | 1.5 to 3 uA | follower sink, five times the pin current |
+| VDD | supply | 1.8 V | 1.71 to 1.89 V | supply |
+| VSS | ground | 0 V | | ground and substrate |
+
+The channel is characterised at the five corners of the following table. The MIM and resistor corners follow the MOS corner.
+
+| Corner | MOS | Supply | Temperature |
+|---|---|---|---|
+| tt | typical | 1.80 V | 27 C |
+| ss_cold | slow | 1.71 V | 0 C |
+| ss_hot | slow | 1.71 V | 70 C |
+| ff_cold | fast | 1.89 V | 0 C |
+| ff_hot | fast | 1.89 V | 70 C |
+
+The standard input is a charge injected through a 5 fF capacitor by a voltage with a 2 ns rise and a 50 ns exponential decay, into the 1 pF detector.
+
+## 4. Electrical characteristics
+
+### 4.1 Over the corners
+
+The main figures at each corner from the sign-off run are given below, extracted, at the nominal pin currents. ENC is taken from `.noise` on the whole channel with 1 nA of leakage and its 2qI noise. The gain is the slope of a line fitted from 0.5 to 10 fC, and the nonlinearity is the largest deviation from that line in percent of the fitted 10 fC amplitude. The return time is taken at IFB = 1 uA.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| ENC, 1 nA (e- rms) | 164.6 | 152.9 | 172.8 | 165.9 | 189.5 | at most 300, stretch 200 at tt |
+| Gain, 0 nA (mV/fC) | 24.81 | 22.57 | 22.60 | 26.79 | 26.89 | 20 to 30 |
+| Gain, 1 nA (mV/fC) | 24.78 | 22.55 | 22.57 | 26.76 | 26.84 | 20 to 30 |
+| Nonlinearity, 0 nA (%) | 0.038 | 0.050 | 0.044 | 0.036 | 0.029 | at most 2 |
+| Peaking, 2 fC (ns) | 195 | 222 | 230 | 164 | 171 | 180 to 220 at tt, 140 to 280 |
+| Return to 1 %, 10 fC, 0 nA (us) | 0.97 | 1.18 | 1.19 | 0.78 | 0.79 | at most 5 |
+| Return to 1 %, 10 fC, 1 nA (us) | 1.08 | 1.36 | 1.33 | 0.87 | 0.86 | at most 5 |
+| Phase margin, charge amplifier with 1 pF (deg) | 96.9 | 97.5 | 97.8 | 96.1 | 96.2 | at least 60 |
+| Phase margin, shaper (deg) | 93.5 | 90.9 | 93.6 | 93.6 | 95.3 | at least 60 |
+| Start-up, IFB 1 uA (us) | 122.1 | 142.5 | 105.1 | 142.2 | 69.9 | at most 500 |
+| OUT idle (mV) | 649.9 | 681.7 | 645.7 | 653.7 | 609.5 | |
+| Baseline shift, 0 to 1 nA (mV) | 8.82 | 9.68 | 9.89 | 7.67 | 7.85 | stretch, at most 15 |
+| SI excursion at 10 fC (mV) | 3.91 | 3.58 | 4.02 | 3.89 | 4.40 | at most 5 |
+| Lowest OUT at 10 fC (V) | 0.402 | 0.456 | 0.420 | 0.386 | 0.341 | at least 0.2 |
+
+The idle power at tt is 502.0 uW, supply and bias pins together, against a limit of 550 uW. Across the IBSH range of 4 to 6 uA the gain stays between 22.52 and 27.01 mV/fC and the lowest OUT at 10 fC is 0.316 V (ff_hot, 4 uA). With IFB at 10 uA and 1 nA of leakage, 289.2 mV of fold cascode headroom are left at the CSAOUT peak of a 10 fC pulse (ss_cold), against at least 100 mV.
+
+### 4.2 Mismatch
+
+The mismatch rows run 30 fixed-seed samples at tt and at the corner where each row is tightest, with the leakage at 1 nA, in the sign-off run. A random offset between SI and IN scales the replica current by exp(-dV/UT), so mismatch moves the pole-zero cancellation, the gain and the SI excursion. The results are listed below. Each is the worst sample unless the row is a sigma.
+
+| Figure | Worst | Where | Limit |
+|---|---|---|---|
+| OUT offset, sigma, no trim | 3.93 mV | tt | at most 8 mV |
+| Return to 1 % after 10 fC, IFB 1 uA | 3.04 us | ss_cold | at most 5 us |
+| Gain | 24.46 to 27.09 mV/fC | tt, ff_hot | 20 to 30 mV/fC |
+| Nonlinearity | 0.084 % | tt | at most 2 % |
+| SI excursion at 10 fC | 4.49 mV | ff_hot | at most 5 mV |
+| VREF against IN, sigma | 1.95 mV | tt | at most 3 mV |
+| Baseline shift, 0 to 1 nA | 11.37 mV | ss_hot | stretch, at most 15 mV |
+
+## 5. Design
+
+### 5.1 Input device
+
+The input device is an nfet_01v8_lvt of W/L = 100/0.7 um in eight 12.5 um fingers, at 120 uA and about 2.1 mS. It was chosen on a sweep of type, width and length with the noise, loop and pulse testbenches at tt on the schematic, with the VREF copy (1/8 of the width at the same length) changed with it. The sweep is listed below. The shaper tail is the OTA tail node, which needs about 0.1 V.
+
+| Device | W/L (um) | Copy gate (um2) | ENC (e- rms) | IN (V) | Shaper tail (V) | CSA phase margin (deg) |
+|---|---|---|---|---|---|---|
+| nfet_01v8 | 100/0.3 | 3.75 | 204.7 | 0.642 | 0.223 | 98.3 |
+| nfet_01v8 | 200/0.3 | 7.5 | 191.6 | 0.609 | 0.192 | 97.9 |
+| nfet_01v8 | 300/0.3 | 11.3 | 191.8 | 0.590 | 0.174 | 97.3 |
+| nfet_01v8 | 200/0.15 | 3.75 | 175.5 | 0.553 | 0.139 | 99.1 |
+| nfet_01v8 | 300/0.15 | 5.6 | 169.6 | 0.536 | 0.122 | 98.7 |
+| nfet_01v8 | 200/0.5 | 12.5 | 196.9 | 0.612 | 0.195 | 97.1 |
+| nfet_01v8 | 200/1.0 | 25 | 230.4 | 0.620 | 0.202 | 95.7 |
+| nfet_01v8_lvt | 200/0.35 | 8.75 | 150.5 | 0.495 | 0.084 | 98.2 |
+| nfet_01v8_lvt | 100/0.35 | 4.4 | 145.7 | 0.528 | 0.115 | 98.9 |
+| nfet_01v8_lvt | 200/0.25 | 6.25 | 145.1 | 0.510 | 0.098 | 98.6 |
+| nfet_01v8_lvt | 100/0.5 | 6.25 | 152.6 | 0.531 | 0.118 | 98.4 |
+| nfet_01v8_lvt | 100/0.7 | 8.75 | 162.3 | 0.534 | 0.121 | 97.8 |
+| nfet_01v8_lvt | 150/0.7 | 13.1 | 166.2 | 0.512 | 0.100 | 97.4 |
+| nfet_01v8_lvt | 60/1.0 | 7.5 | 176.8 | 0.577 | 0.162 | 97.1 |
+| nfet_01v8_lvt | 100/1.0 | 12.5 | 178.2 | 0.543 | 0.129 | 97.0 |
+
+The lvt devices are 30 to 45 e- lower than the nfet_01v8 because the kit's lvt flicker model leaves almost no 1/f noise in the shaper band. 100/0.7 is the lowest-noise lvt device whose 1/8 copy keeps the 7.5 um2 of gate that the VREF match needs, and it leaves the shaper tail room. The choice rests on the kit's lvt flicker model. With the flicker noise of the nfet_01v8 the channel would read close to 192 e-, still within the limit. The full sweep, with gain and peaking, is in `doc/design_notes.md`, section 10.
+
+### 5.2 Feedback, mirror and replica
+
+MF is an nfet_01v8_lvt of 0.5/8 um, diode-connected from CSAOUT to FB. Its length of 8 um keeps it in weak inversion from 100 pA to about 2 nA with a low DIBL, and the lvt device needs little gate drive, which keeps CSAOUT low. CF is one MIM unit (cap_mim_m3_1, 6.92 x 6.92 um, 100 fF) with its bottom plate on CSAOUT. With the wiring of the extraction and the gate of MF the effective CF is 100.6 to 129.5 fF over the corners (model testbench, section 9.2), of which about 12 % is the MIM corner.
+
+The mirror divides IFB by 10000 in two stages. A PMOS pair running from the IFB pin, degenerated by res_high_po, sources IFB/100 into a diode of 100 weak-inversion units (nfet_01v8 0.5/16), and one unit of that array sinks Imin from FB while ten units sink 10 Imin from SI. Its block testbench on the schematic reads 100.3 to 101.1 pA at IFB = 1 uA (80 to 120 pA allowed) and 984 to 1022 pA at 10 uA (800 to 1200 pA), and leaves the IFB pin 0.092 V below VDD - 0.3 V at 10 uA at ss_cold. The unit array is drawn in common centroid.
+
+The replica scales MF and CF by N = 10: ten MPZ devices of MF's size and ten CPZ units of CF's size, with MF drawn among the MPZ units and CF among the CPZ units. The model testbench measures the two ratios on the extracted core (section 9.2). The current ratio is 10.31 to 10.62, and the capacitance ratio 9.51 to 9.67, because the wiring between CSAOUT and FB (7.4 fF in the extraction) and the gate of MF add to CF without being copied ten times. The difference leaves a slow tail of about 1 % of the pulse, which the return rows hold.
+
+### 5.3 Shaper and buffer
+
+The shaper OTA has an nfet_01v8_lvt pair of 800/0.35 um on a tail of nineteen 80/1 units (about 80 uA), NMOS cascodes and a PMOS mirror load. R2 (six res_high_po segments, 874 kOhm at tt) and C2 (one 7.19 um MIM unit, 108 fF) feed ota_out back to SI. A lift sink degenerated by four R2 segments sets the ota_out level. R3 (about 430 kOhm) and C3 (0.25 pF) form the low-pass. The model testbench fits the shaper as a pole pair of 111.8 ns and Q = 0.527 at tt (86.2 to 142.2 ns over the corners). The follower is an nfet_01v8 of 100/0.15 um with its body on OUT in its own p-well, which gives it a gain of 0.963 to 0.968, and five 8/2 units sink 10 uA from OUT.
+
+### 5.4 Node headroom at 1.8 V
+
+The next table gives the idle level of each node at tt and 1.8 V, and what limits its swing. The idle levels of the channel nodes come from the operating point of the model testbench at tt on the extracted core. The fold, tail and ota_out figures come from the block testbenches `block_csa` and `block_shaper` on the schematic (`signoff sim signoff/pisfe.toml block_csa --corner tt`, and the same for block_shaper and for ss_cold), whose shaper runs with a fixed VREF of 0.55 V.
+
+| Node | Idle at tt | Swing at 10 fC | Limit and margin |
+|---|---|---|---|
+| IN, VREF, SI | 0.534 V | SI moves 3.9 mV | VREF within 0.23 mV of IN at every corner |
+| fold | 1.607 V (193 mV below VDD) | | fold source Vsd about 0.14 V above 50 mV across its degeneration |
+| CSAOUT | 0.915 V | +89 mV | 509 mV of fold cascode headroom left at the peak at tt, 289 mV at ss_cold with IFB 10 uA and 1 nA |
+| shaper tail | 0.136 V | | 0.089 V at ss_cold in the block testbench, 0.110 V in the channel with its own VREF |
+| ota_out | 1.143 V | down to 0.70 V | OTA output saturates near 0.12 V |
+| SHOUT | 1.143 V | down to about 0.89 V | follows ota_out through R3 C3 |
+| OUT | 0.650 V | down to 0.402 V | sink saturated above 0.2 V, 0.316 V lowest (ff_hot, IBSH 4 uA) |
+| IFB at 10 uA | 1.226 V | | 0.274 V below VDD - 0.3 V at tt, 0.092 V at ss_cold |
+
+## 6. Noise
+
+The noise testbench integrates `.noise` of the whole channel at OUT and divides it by the 1 fC pulse amplitude. It also prints the ENC of six groups of sources, which add in quadrature to the total. The table below gives them from the sign-off run, extracted, with 1 nA of leakage.
+
+| Group | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Input device | 94.6 | 78.2 | 94.3 | 100.5 | 120.0 |
+| CSA bias lines, VREF copy and filters | 36.7 | 34.5 | 37.0 | 38.7 | 42.9 |
+| Fold source and output sink | 66.3 | 56.4 | 64.4 | 72.7 | 83.4 |
+| Feedback and mirror | 63.3 | 66.6 | 70.6 | 57.1 | 60.2 |
+| Detector 2qI at 1 nA | 41.5 | 44.7 | 45.3 | 38.2 | 38.6 |
+| Shaper and buffer | 81.7 | 80.4 | 91.6 | 77.0 | 87.2 |
+| Total (e- rms) | 164.6 | 152.9 | 172.8 | 165.9 | 189.5 |
+
+Note that ngspice's devices are silent in a transient, so these are the figures of the small-signal noise analysis at the operating point.
+
+## 7. Layout
+
+The core (pisfe_core) is drawn by `layout/pisfe_core.py`, a klayout.db script that places the kit's Magic device cells. The input fingers are interdigitated with the VREF copy and dummies, the mirror's unit array is common centroid, MF sits among the MPZ units and CF among the CPZ units, and guard rings surround each group. The core measures 314.0 x 128.8 um. In its own configuration (`signoff run signoff/pisfe_core.toml`) it has no DRC error in the kit's KLayout deck or in Magic's full rules, matches its schematic in LVS (210 devices, 9 ports), and gives a charge amplifier phase margin of 85.7 to 86.3 deg with 1 pF attached and SI held at VREF. The shaper and the buffer are not drawn.
+
+![Core layout](pisfe_core_layout.png)
+
+## 8. Curves
+
+The pulse shapes below come from the pulse testbench of the sign-off run at tt, extracted.
+
+![Pulse shapes](pulse_shapes.png)
+
+The gain and the ENC over the corners come from the sign-off run, extracted.
+
+![Gain and ENC over the corners](gain_enc_corners.png)
+
+The tail after 10 fC against the leakage comes from the model at tt (section 9).
+
+![Tail against leakage](tail_leakage.png)
+
+## 9. Channel model
+
+### 9.1 Equations
+
+`model/pisfe_channel.sv` is a real-number SystemVerilog model of the channel for chip-level simulation. Its inputs are the charge drawn from IN since time zero (q_in) and the leakage (i_leak), its outputs CSAOUT, SHOUT and OUT, and its bias pin currents are module parameters. It steps at a fixed 0.5 ns and integrates the following, with v the gate-source voltage of MF above its level at Imin.
+
+| Stage | Equation |
+|---|---|
+| Charge amplifier rise | tau_csa di/dt = (dq_in/dt + i_leak) - i |
+| Integration on CF, weak-inversion law of MF | CF dv/dt = Imin + i - Imin exp(v / n UT), with Imin = IFB x imin/ifb of the file |
+| Replica into SI | tau_si di_si/dt = N_ac CF dv/dt + N_dc (Imin exp(v / n UT) - Imin) - i_si |
+| Shaper pole pair | tau^2 y'' + (tau / Q) y' + y = -R2 i_si, y clamped to the SHOUT limits |
+| Follower | OUT = OUT_idle + A_buf y, not below OUT_low |
+
+The law of MF is integrated exactly over each step (exp(-v / n UT) is linear in time for a constant current), and the shaper by the trapezoidal rule. For an ideal CR-RC shaper tau^2 = R2 C2 R3 C3 and tau / Q = R2 C2 + R3 C3. The OTA's finite bandwidth and the R3 C3 load lift Q to 0.52 to 0.54, so the pair is fitted as one section.
+
+### 9.2 Parameters and agreement
+
+The parameters come from the `model` command testbench (`benches/model.py`), which runs at each corner in the sign-off. It simulates the cells of the channel, with the core extracted, in one ngspice deck: a DC sweep of the leakage from 0 to 5 nA fits Imin and n UT, an AC run from the input current fits CF and tau_csa (from CSAOUT), N_dc, N_ac and tau_si (from the current at SI), and R2, tau and Q (from SHOUT over the SI current), and a DC sweep of a current into SI gives the saturation limits. The testbench writes the parameter file, builds the model under Verilator, runs the standard 5 fC pulse on the model and on the transistors, and prints the error of the model's peak. Its figures in the sign-off run are listed below.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Imin (pA) | 251.7 | 265.3 | 247.0 | 255.6 | 239.0 |
+| n UT (mV) | 38.7 | 36.7 | 43.0 | 36.1 | 42.5 |
+| CF (fF) | 114.3 | 129.5 | 129.2 | 100.8 | 100.6 |
+| tau_csa (ns) | 10.2 | 10.2 | 11.2 | 9.7 | 10.9 |
+| N_dc | 10.47 | 10.62 | 10.47 | 10.45 | 10.31 |
+| N_ac | 9.61 | 9.53 | 9.51 | 9.67 | 9.64 |
+| tau_si (ns) | 5.7 | 5.9 | 6.6 | 4.9 | 5.7 |
+| R2 (kOhm) | 874.5 | 950.6 | 985.6 | 761.8 | 789.7 |
+| tau (ns) | 111.8 | 136.8 | 142.2 | 86.2 | 90.0 |
+| Q | 0.527 | 0.532 | 0.539 | 0.522 | 0.529 |
+| A_buf | 0.967 | 0.965 | 0.963 | 0.968 | 0.967 |
+| Peak at 5 fC, model (mV) | 123.91 | 113.21 | 113.76 | 133.08 | 133.69 |
+| Peak at 5 fC, transistors (mV) | 123.80 | 112.58 | 112.75 | 133.70 | 134.23 |
+| Peak error (%) | 0.09 | 0.56 | 0.89 | 0.47 | 0.41 |
+| Peaking, model / transistors (ns) | 192 / 195 | 219 / 221 | 226 / 230 | 162 / 164 | 168 / 172 |
+
+The peak error is at most 0.89 % against the specification's 3 %. The fitted Imin (239 to 265 pA) lies 20 to 33 % above the 200 pA that the mirror's block testbench reads at IFB = 2 uA, because the law with one slope is fitted over 0 to 5 nA, where MF leaves weak inversion at the top. The law is an effective one and serves the model's range of leakage. The model's baseline shift at 1 nA, A_buf R2 N_dc x 1 nA, is 8.85 mV at tt, against 8.82 mV in the baseline testbench on the transistors.
+
+### 9.3 Time step and testbench
+
+The self-checking Verilator testbench `model/tb_pisfe_channel.sv`, run by `tests/test_model.py` in CI and by `make model-test`, drives the model with a parameter file of round numbers (`tests/cases/model_params_known.txt`) and compares it with closed-form answers: a charge step gives Q/CF at CSAOUT, a constant leakage moves CSAOUT by n UT ln(1 + I/Imin) and OUT by -A_buf R2 N_dc I and then stays put, an instant charge and the standard pulse peak at their analytic times and amplitudes, and zero input gives zero excursion. The same testbench runs the standard pulse at steps of 0.5 and 0.05 ns and requires their peaks to agree within 0.01 % (1.4e-5 % with the known file, 1.3e-4 % with the parameters of tt). Garbled parameter files (text for a number, trailing text, a missing, unknown, repeated, infinite or negative entry, idle levels outside the limits, another bias, an empty file) must be refused, and are.
+
+### 9.4 Records
+
+Sweeps too long for the sign-off run on the model as make targets, with one transistor point each. Their results are in `doc/model_records.md`, which `make records` writes.
+
+RECORDS_SUMMARY
+
+## 10. Use in a pixel array
+
+Each bias pin is the gate-drain node of an NMOS diode, so the pins of different channels must not be tied together. An array distributes each bias as one current per channel, for example from PMOS mirror outputs of a column bias generator. A channel draws 19 uA through its four pins at the nominal setting, and these currents are part of the 502 uW. The gain depends little on IBSH (22.52 to 27.01 mV/fC over 4 to 6 uA across the corners), and IFB sets the return time and the noise of the feedback, not the gain.
+
+The feedback carries Imin plus the leakage, so leakage beyond 1 nA is absorbed without a setting change. The baseline at OUT then moves by A_buf R2 N_dc per unit of leakage, 8.8 mV/nA at tt, which a discriminator threshold must follow or have margin for. The detector's 2qI noise grows as the square root of the leakage (41.5 e- at 1 nA at tt), and the lowest OUT at 10 fC falls by the baseline shift. The model records (section 9.4) give the gain, peaking and baseline to 5 nA.
+
+Mismatch leaves an OUT offset of 3.93 mV sigma and a gain spread of 24.46 to 25.05 mV/fC over the 30 samples at tt (section 4.2), with no trim. A charge-sharing or threshold stage after the channel must allow for both.
+
+## 11. Verification
+
+Two sign-off configurations hold the channel and its drawn core against the locked limits, and `make test` runs both with the unit tests. Three faults are planted, each a patch that signoff applies to a copy of the project. The two circuit faults are entries of the channel configuration (the C3 fault twice, once for each row), and the layout fault belongs to the core configuration. The sign-off run caught the circuit faults, and the core's run of the last full `make test` caught the layout fault.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| Nine of nineteen OTA tail units | `tests/faults/shaper_tail_units.patch` | SI excursion row, every corner |
+| C3 as four units instead of one | `tests/faults/shaper_c3_units.patch` | gain row and the model's gain row, every corner |
+| One input finger's drain open in the layout | `tests/faults/input_finger_open.patch` | LVS of the core |
+
+The C3 fault lowers the model's fitted tau to 161 ns and its gain to 12.8 mV/fC at ff_cold (from 86 ns and 26.6 mV/fC), and to 10.5 mV/fC at ss_hot, in `signoff sim signoff/pisfe.toml model` on a patched copy. Not run: antenna rules, which the sign-off does not check, the channel testbenches at the crossed corners (the block testbenches were, in `doc/crossed_corners.md`), and mismatch of layout effects other than capacitance.
