@@ -39,7 +39,7 @@ The pins take the currents given in the next table.
 
 ## 2. Results
 
-The figures below come from one whole run of `make test` on the cells, layout and testbenches of commit 345eb60, over the five corners of the specification (tt, ss_cold and ss_hot at 1.71 V, ff_cold and ff_hot at 1.89 V, 0 and 70 C). Every channel row ran with the extracted core (Magic, capacitance only, with the fingers of each transistor merged by `layout/merge_fingers.py`) and with the shaper and buffer on the schematic. signoff marks these rows "on the schematic" because two of the three cells are schematics. Each figure is the worst over the corners and conditions of its row, and the margin is its distance to the limit.
+The figures below come from one whole run of `signoff run signoff/pisfe.toml` on commit 9a6c254, over the five corners of the specification (tt, ss_cold and ss_hot at 1.71 V, ff_cold and ff_hot at 1.89 V, 0 and 70 C). Every channel row ran with the extracted core (Magic, capacitance only, with the fingers of each transistor merged by `layout/merge_fingers.py`) and with the shaper and buffer on the schematic. signoff marks these rows "on the schematic" because two of the three cells are schematics. Each figure is the worst over the corners and conditions of its row, and the margin is its distance to the limit.
 
 | Row | Limit | Worst | Where | Margin | Netlist |
 |---|---|---|---|---|---|
@@ -56,9 +56,9 @@ The figures below come from one whole run of `make test` on the cells, layout an
 | Start-up, IFB 1 uA | at most 500 us | 142.5 us | ss_cold | 357.5 us | core extracted |
 | Baseline shift 0 to 1 nA (stretch) | at most 15 mV | 9.89 mV | ss_hot | 5.11 mV | core extracted |
 | ENC at tt (stretch) | at most 200 e- rms | 164.7 e- rms | tt | 35.3 e- | core extracted |
-| Model peak error | at most 3 % | not measured, the model is not built | | | |
+| Model peak at 5 fC against the transistors | at most 3 % | 0.89 % | ss_hot | 2.11 % | core extracted |
 
-The drawn core has its own configuration, `signoff/pisfe_core.toml`, whose run in the same `make test` ended in SIGNOFF PASS. It found no DRC error in the kit's KLayout deck or in Magic's full rules, matched the schematic in LVS (210 devices and 9 ports), and gave a charge amplifier phase margin on the extracted core alone, with SI held at VREF and 1 pF attached, of 85.7 to 86.3 deg (worst at ss_cold, against at least 60 deg). The core measures 314.0 x 128.8 um.
+The channel configuration ended in SIGNOFF PASS. The drawn core has its own configuration, `signoff/pisfe_core.toml`, whose run in the last clean-clone `make test` ended in SIGNOFF PASS. It found no DRC error in the kit's KLayout deck or in Magic's full rules, matched the schematic in LVS (210 devices and 9 ports), and gave a charge amplifier phase margin on the extracted core alone, with SI held at VREF and 1 pF attached, of 85.7 to 86.3 deg (worst at ss_cold, against at least 60 deg). The core measures 314.0 x 128.8 um.
 
 The project's own rows from the same run are given below. The three mirror rows come from the mirror's block testbench on its schematic.
 
@@ -98,11 +98,15 @@ The noise testbench also prints the ENC of each group of sources, which add in q
 
 The input device was chosen on a noise sweep recorded in `doc/design_notes.md` (section 10). The block testbenches were also run at six crossed corners outside the sign-off, with the record in `doc/crossed_corners.md`.
 
-Two faults are planted by signoff in copies of the project, and both were caught in the same run. `tests/faults/shaper_tail_units.patch` leaves nine of the nineteen OTA tail units, which the SI excursion row catches at every corner. `tests/faults/input_finger_open.patch` leaves one input finger's drain open in the layout, which LVS catches.
+Three faults are planted by signoff in copies of the project. `tests/faults/shaper_tail_units.patch` leaves nine of the nineteen OTA tail units, which the SI excursion row catches at every corner. `tests/faults/shaper_c3_units.patch` draws C3 as four units instead of one, which the gain row catches on the transistors at every corner and the model's gain row catches on the model, whose fitted shaper time constant and gain it moves. The sign-off run caught both. `tests/faults/input_finger_open.patch` leaves one input finger's drain open in the layout, which LVS catches in the core configuration.
 
-## 3. Use
+## 3. Model
 
-The project needs the `signoff` command, the project's sign-off tool, which supplies the SKY130 models and corners, runs the testbenches, checks the drawn core and judges every figure against the locked limits. Only a last line of SIGNOFF PASS is signed off. While rows stand in `signoff/pending` the verdict is SIGNOFF OPEN at best. The project also needs ngspice, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`, else python3), python3 with numpy, make, and the sky130A kit under `$PDK_ROOT`.
+`model/pisfe_channel.sv` is a real-number SystemVerilog model of the channel for chip-level simulation, with a fixed step of 0.5 ns. It integrates the charge on CF against the exponential law of MF, copies the MF and CF currents into SI by their measured ratios, and passes them through the shaper's pole pair and the follower. The `model` testbench of the sign-off (`benches/model.py`) fits its parameters at each corner from simulations of the cells with the core extracted, builds it under Verilator and compares its peak for the standard 5 fC pulse with the transistors (0.09 to 0.89 % over the corners, limit 3 %). `model/tb_pisfe_channel.sv` checks it against closed-form answers and refuses garbled parameter files, and runs in the tests. `make records` runs the long sweeps on the model (linearity, leakage, pile-up and overload tails) and writes `doc/model_records.md`. The datasheet, `doc/datasheet.md`, gives the whole characterisation.
+
+## 4. Use
+
+The project needs the `signoff` command, the project's sign-off tool, which supplies the SKY130 models and corners, runs the testbenches, checks the drawn core and judges every figure against the locked limits. Only a last line of SIGNOFF PASS is signed off. It also needs ngspice, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`, else python3), Verilator 5, python3 with numpy, make, and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs any of ngspice, Magic, Netgen, KLayout, Verilator and make from Debian when the machine lacks it. The datasheet plots also need matplotlib, which `make plots` installs into the project's environment.
 
 On a fresh machine, the whole sign-off of the core and the channel runs with
 
@@ -112,17 +116,18 @@ and the tests pass with
 
     make test
 
-`make test` makes its own Python environment in `build/venv` (pytest from PyPI), draws the core (`make layout`), extracts it and merges its fingers (`make extracted`), runs the unit tests of the measurement scripts, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and ends with a line of the form "N passed, N failed". It took 7 minutes 13 seconds on 8 cores in a clean clone with an empty HOME. While designing, one testbench runs at one corner with, for example, `make pulse CORNER=ss_cold` (benches: noise, pulse, recovery, baseline, loop, power, startup, and the block testbenches block_csa, block_mirror and block_shaper, which run on the schematic cells). `make crossings` runs the block testbenches at the crossed corners, and `make layout-png` renders the core to `doc/pisfe_core_layout.png`.
+`make test` makes its own Python environment in `build/venv` (pytest from PyPI), draws the core (`make layout`), extracts it and merges its fingers (`make extracted`), runs the unit tests and the model's Verilator testbench, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and ends with a line of the form "N passed, N failed". While designing, one testbench runs at one corner with, for example, `make pulse CORNER=ss_cold` (benches: noise, pulse, recovery, baseline, loop, power, startup, and the block testbenches block_csa, block_mirror and block_shaper, which run on the schematic cells). `make model-test` runs the model's testbench alone, `make records` the model records, `make plots` the datasheet plots from the last sign-off run, `make crossings` the block testbenches at the crossed corners, and `make layout-png` renders the core to `doc/pisfe_core_layout.png`.
 
-## 4. Layout of the project
+## 5. Layout of the project
 
 | Path | Content |
 |---|---|
 | cells/ | the seven subcircuits |
 | layout/ | the core's drawing script, its Magic device script, the finger merge and the layout plot script |
-| benches/ | ngspice testbenches, `measure.py`, which turns their waveforms into figures, and the crossed-corner configuration |
+| benches/ | ngspice testbenches, `measure.py`, which turns their waveforms into figures, the model testbench `model.py`, and the crossed-corner configuration |
+| model/ | the channel model, its pulse driver, its Verilator testbench and the records script |
 | signoff/ | `pisfe.toml` and `pisfe_core.toml`, the locked limits copies, and `pending` |
-| tests/ | unit tests of the measurements and of the finger merge, the test runner, and the planted faults in `tests/faults/` |
-| doc/ | design review table, design notes, crossed corners, the ss_cold headroom run and the core layout plot |
+| tests/ | unit tests, the model tests, the test runner, test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| doc/ | datasheet and its plots, model records, design review table, design notes, crossed corners and the ss_cold headroom run |
 
-Everything not yet met or not yet built stands in `signoff/pending`: the real-number model and its testbench, the model's peak error, the planted fault that moves a figure of the model, and the datasheet.
+`signoff/pending` lists what is not yet met or built.

@@ -236,7 +236,21 @@ The self-checking Verilator testbench `model/tb_pisfe_channel.sv`, run by `tests
 
 Sweeps too long for the sign-off run on the model as make targets, with one transistor point each. Their results are in `doc/model_records.md`, which `make records` writes.
 
-RECORDS_SUMMARY
+The records below were made by `make records` at tt. Each gives one point on the transistors (extracted core) beside the model.
+
+| Record | Model | Transistors |
+|---|---|---|
+| Gain, line fit from 0.5 to 10 fC | 24.80 mV/fC, largest deviation 0.017 % | |
+| Peak at 20 fC against four times the 5 fC peak | +0.42 % | -0.37 % |
+| Baseline shift, 0 to 5 nA | -44.27 mV | -43.74 mV |
+| Peak change at 5 fC, 0 to 5 nA | +1.47 % | -0.19 % |
+| Amplitude error, 5 fC at 1 MHz, against the baseline before the train | +2.76 % | +1.39 % |
+| Baseline shift, 5 fC at 1 MHz | -2.99 mV | -2.81 mV |
+| OUT back within 1 mV after 30 fC | 3.30 us | 2.78 us |
+| OUT back within 1 mV after 50 fC | 3.35 us | 2.87 us |
+| CSAOUT peak at 50 fC | 267 mV | 300 mV |
+
+On the model the pile-up error passes 1 % near 350 kHz and 5 % near 1.2 MHz, measured against the baseline before the train. The model's gain rises with leakage and with charge, because it weights the charge that MF carries by N_dc and the charge that CF carries by N_ac, while the transistors' current ratio falls with the current (10.47 at zero leakage and 10.34 on average up to 5 nA, in the DC sweep of the model testbench at tt). Its shaper saturates at its DC limits, so after 30 and 50 fC it clips earlier and deeper than the transistors and returns about 0.5 us later. These differences are recorded, not corrected, and the model should not be used for overload timing closer than 0.5 us.
 
 ## 10. Use in a pixel array
 
