@@ -2,11 +2,6 @@
 # ============================================================================
 # model.py    model parameters from the blocks, model against transistors
 # ============================================================================
-"""Command testbench of the channel model. In $SIGNOFF_DIR it simulates the
-cells of $SIGNOFF_NETLIST at the corner of $SIGNOFF_HEADER, fits the model
-parameters, builds model/pisfe_channel.sv under Verilator, runs the standard
-5 fC pulse on the model and on the transistors, and prints the figures.
-Any failed simulation, fit or build exits non-zero."""
 
 import math
 import os
