@@ -534,10 +534,16 @@ def main(argv):
     except MeasureError as error:
         print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
         return 1
+    return print_figures(f"measure.py {argv[1]}", figures)
+
+
+def print_figures(tag, figures):
+    """Prints "name = number" lines; a non-finite figure prints nothing and fails."""
     for name, value in figures:
         if not math.isfinite(value):
-            print(f"measure.py {argv[1]}: {name} is not finite", file=sys.stderr)
+            print(f"{tag}: {name} is not finite", file=sys.stderr)
             return 1
+    for name, value in figures:
         print(f"{name} = {value:.6g}")
     return 0
 

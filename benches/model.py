@@ -375,12 +375,13 @@ def main():
             t = table["scale"]
             t_inject = measure.injection_time(t, measure.column(table, "drive", path))
             peaks[source] = measure.pulse_peak(t, measure.column(table, "out", path), t_inject)
+        error_pct = peak_error_pct(peaks["model"][0], peaks["transistors"][0])
     except (MeasureError, OSError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
 
     figures = [
-        ("peak_error_pct", peak_error_pct(peaks["model"][0], peaks["transistors"][0])),
+        ("peak_error_pct", error_pct),
         ("model_peak_mv", peaks["model"][0] * 1e3),
         ("transistor_peak_mv", peaks["transistors"][0] * 1e3),
         ("gain_mv_fc", peaks["model"][0] * 1e3 / STANDARD_CHARGE_FC),
@@ -398,12 +399,7 @@ def main():
         ("q_shaper", parameters["q_shaper"]),
         ("gain_buffer", parameters["gain_buffer"]),
     ]
-    for name, value in figures:
-        if not math.isfinite(value):
-            print(f"model.py: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return measure.print_figures("model.py", figures)
 
 
 if __name__ == "__main__":
