@@ -58,7 +58,7 @@ The figures below come from one whole run of `signoff run signoff/pisfe.toml` on
 | ENC at tt (stretch) | at most 200 e- rms | 164.7 e- rms | tt | 35.3 e- | core extracted |
 | Model peak at 5 fC against the transistors | at most 3 % | 0.89 % | ss_hot | 2.11 % | core extracted |
 
-The channel configuration ended in SIGNOFF PASS. The drawn core has its own configuration, `signoff/pisfe_core.toml`, whose run in the last clean-clone `make test` ended in SIGNOFF PASS. It found no DRC error in the kit's KLayout deck or in Magic's full rules, matched the schematic in LVS (210 devices and 9 ports), and gave a charge amplifier phase margin on the extracted core alone, with SI held at VREF and 1 pF attached, of 85.7 to 86.3 deg (worst at ss_cold, against at least 60 deg). The core measures 314.0 x 128.8 um.
+The channel configuration ended in SIGNOFF PASS, and the `make test` of commit 499fd6a in a clean clone gave the same figures. The drawn core has its own configuration, `signoff/pisfe_core.toml`, whose run in that `make test` ended in SIGNOFF PASS. It found no DRC error in the kit's KLayout deck or in Magic's full rules, matched the schematic in LVS (210 devices and 9 ports), and gave a charge amplifier phase margin on the extracted core alone, with SI held at VREF and 1 pF attached, of 85.7 to 86.3 deg (worst at ss_cold, against at least 60 deg). The core measures 314.0 x 128.8 um.
 
 The project's own rows from the same run are given below. The three mirror rows come from the mirror's block testbench on its schematic.
 
@@ -116,7 +116,7 @@ and the tests pass with
 
     make test
 
-`make test` makes its own Python environment in `build/venv` (pytest from PyPI), draws the core (`make layout`), extracts it and merges its fingers (`make extracted`), runs the unit tests and the model's Verilator testbench, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and ends with a line of the form "N passed, N failed". While designing, one testbench runs at one corner with, for example, `make pulse CORNER=ss_cold` (benches: noise, pulse, recovery, baseline, loop, power, startup, and the block testbenches block_csa, block_mirror and block_shaper, which run on the schematic cells). `make model-test` runs the model's testbench alone, `make records` the model records, `make plots` the datasheet plots from the last sign-off run, `make crossings` the block testbenches at the crossed corners, and `make layout-png` renders the core to `doc/pisfe_core_layout.png`.
+`make test` makes its own Python environment in `build/venv` (pytest from PyPI), draws the core (`make layout`), extracts it and merges its fingers (`make extracted`), runs the unit tests and the model's Verilator testbench, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and ends with a line of the form "N passed, N failed". At commit 499fd6a it took 6 minutes 9 seconds on 8 cores in a clean clone with an empty HOME and ended with "204 passed, 0 failed". While designing, one testbench runs at one corner with, for example, `make pulse CORNER=ss_cold` (benches: noise, pulse, recovery, baseline, loop, power, startup, and the block testbenches block_csa, block_mirror and block_shaper, which run on the schematic cells). `make model-test` runs the model's testbench alone, `make records` the model records, `make plots` the datasheet plots from the last sign-off run, `make crossings` the block testbenches at the crossed corners, and `make layout-png` renders the core to `doc/pisfe_core_layout.png`.
 
 ## 5. Layout of the project
 

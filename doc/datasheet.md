@@ -6,7 +6,7 @@ pisfe is one readout channel of a PET photosensor pixel on SKY130. It reads an a
 
 At the typical corner the channel gives 24.8 mV/fC, 164.6 e- rms of noise with 1 nA of leakage and 502 uW from 1.8 V. Every bias is a current pin. The channel has no logic, so there is no digital testbench, reset test or place-and-route flow.
 
-The figures in this datasheet come from the runs named beside them. "Extracted" means that the charge amplifier, feedback and mirror (the drawn core) ran from Magic's extraction with capacitance, while the shaper and the buffer ran from their schematics with estimated wire loads. "Schematic" means that every cell ran from its schematic. "Model" means the real-number model of section 9. The main run is `signoff run signoff/pisfe.toml` on commit 9a6c254, over the five corners of section 3 (called the sign-off run below).
+The figures in this datasheet come from the runs named beside them. "Extracted" means that the charge amplifier, feedback and mirror (the drawn core) ran from Magic's extraction with capacitance, while the shaper and the buffer ran from their schematics with estimated wire loads. "Schematic" means that every cell ran from its schematic. "Model" means the real-number model of section 9. The main run is `signoff run signoff/pisfe.toml` on commit 9a6c254, over the five corners of section 3 (called the sign-off run below). The `make test` of commit 499fd6a in a clean clone gave the same table of figures to the last digit.
 
 ## 2. Block diagram
 
@@ -262,7 +262,7 @@ Mismatch leaves an OUT offset of 3.93 mV sigma and a gain spread of 24.46 to 25.
 
 ## 11. Verification
 
-Two sign-off configurations hold the channel and its drawn core against the locked limits, and `make test` runs both with the unit tests. Three faults are planted, each a patch that signoff applies to a copy of the project. The two circuit faults are entries of the channel configuration (the C3 fault twice, once for each row), and the layout fault belongs to the core configuration. The sign-off run caught the circuit faults, and the core's run of the last full `make test` caught the layout fault.
+Two sign-off configurations hold the channel and its drawn core against the locked limits, and `make test` runs both with the unit tests. Three faults are planted, each a patch that signoff applies to a copy of the project. The two circuit faults are entries of the channel configuration (the C3 fault twice, once for each row), and the layout fault belongs to the core configuration. The sign-off run caught the circuit faults, and the clean-clone `make test` of commit 499fd6a caught all three.
 
 | Fault | Patch | Caught by |
 |---|---|---|
