@@ -139,7 +139,7 @@ The shaper OTA has an nfet_01v8_lvt pair of 800/0.35 um on a tail of nineteen 80
 
 ### 5.4 Node headroom at 1.8 V
 
-The next table gives the idle level of each node at tt and 1.8 V, and what limits its swing. The idle levels of the channel nodes come from the operating point of the model testbench at tt on the extracted core. The fold, tail and ota_out figures come from the block testbenches `block_csa` and `block_shaper` on the schematic (`signoff sim signoff/pisfe.toml block_csa --corner tt`, and the same for block_shaper and for ss_cold), whose shaper runs with a fixed VREF of 0.55 V.
+The next table gives the idle level of each node at tt and 1.8 V, and what limits its swing. The idle levels of CSAOUT, ota_out, SHOUT and OUT come from the DC operating point of the model testbench at tt on the extracted core (ota_out and SHOUT are equal at DC). IN, VREF, the fold node, the tail and the ota_out swing come from the block testbenches `block_csa` and `block_shaper` on the schematic (`signoff sim signoff/pisfe.toml block_csa --corner tt`, and the same for block_shaper and for ss_cold), whose shaper runs with a fixed VREF of 0.55 V.
 
 | Node | Idle at tt | Swing at 10 fC | Limit and margin |
 |---|---|---|---|
