@@ -170,28 +170,26 @@ def fit_law(leakage, v_feedback):
         raise MeasureError("leakage sweep holds a non-finite value")
     if len(leakage) < 4 or leakage[0] != 0 or np.any(np.diff(leakage) <= 0):
         raise MeasureError("leakage sweep must start at zero and rise, four points or more")
-    grid = np.geomspace(1e-12, 1e-7, 1001)
-    best = None
-    for imin in grid:
+
+    def fit_at(imin):
         x = np.log1p(leakage / imin)
         matrix = np.vstack([np.ones_like(x), x]).T
         coefficients, *_ = np.linalg.lstsq(matrix, v_feedback, rcond=None)
-        error = float(np.sum((matrix @ coefficients - v_feedback) ** 2))
-        if best is None or error < best[0]:
-            best = (error, imin, coefficients)
+        return float(np.sum((matrix @ coefficients - v_feedback) ** 2)), imin, coefficients
+
+    grid = np.geomspace(1e-12, 1e-7, 1001)
+    best = min((fit_at(imin) for imin in grid), key=lambda fit: fit[0])
     _, imin, (v0, n_ut) = best
     if n_ut <= 0:
         raise MeasureError("feedback voltage does not rise with leakage")
     if imin in (grid[0], grid[-1]):
         raise MeasureError(f"Imin at the edge of its search range ({imin:.3g} A)")
+
     # refine on a finer grid about the best point
-    for imin in np.geomspace(imin / 1.02, imin * 1.02, 201):
-        x = np.log1p(leakage / imin)
-        matrix = np.vstack([np.ones_like(x), x]).T
-        coefficients, *_ = np.linalg.lstsq(matrix, v_feedback, rcond=None)
-        error = float(np.sum((matrix @ coefficients - v_feedback) ** 2))
-        if error < best[0]:
-            best = (error, imin, coefficients)
+    finer = np.geomspace(imin / 1.02, imin * 1.02, 201)
+    refined = min((fit_at(value) for value in finer), key=lambda fit: fit[0])
+    if refined[0] < best[0]:
+        best = refined
     _, imin, (v0, n_ut) = best
     return float(imin), float(n_ut), float(v0)
 
@@ -210,7 +208,7 @@ def fit_csa(frequency, impedance):
     selected = band(frequency, CSA_BAND_HZ)
     s = 1j * w[selected]
     first, second = complex_lstsq([s, s * s], admittance[selected] - 1 / rf)
-    if rf <= 0 or first <= 0 or second <= 0:
+    if first <= 0 or second <= 0:
         raise MeasureError("charge amplifier response is not an integrator with a lag")
     cf = first
     for _ in range(100):
@@ -251,13 +249,13 @@ def fit_shaper(frequency, transimpedance):
 
 
 def fit_parameters(dc, ac, limits):
-    leakage = column(dc, "scale")
-    imin, n_ut, _ = fit_law(leakage[leakage <= LAW_LEAKAGE_MAX], column(dc, "vf")[leakage <= LAW_LEAKAGE_MAX])
-    frequency = column(ac, "scale").real
-    rf, cf, tau_csa = fit_csa(frequency, column(ac, "vf"))
-    n_dc, n_ac, tau_si = fit_replica(frequency, column(ac, "isi"), rf, cf, tau_csa)
-    r2, tau_shaper, q_shaper = fit_shaper(frequency, column(ac, "shout") / column(ac, "isi"))
-    gain_buffer = float((column(ac, "out")[0] / column(ac, "shout")[0]).real)
+    leakage = measure.column(dc, "scale")
+    imin, n_ut, _ = fit_law(leakage[leakage <= LAW_LEAKAGE_MAX], measure.column(dc, "vf")[leakage <= LAW_LEAKAGE_MAX])
+    frequency = measure.column(ac, "scale").real
+    rf, cf, tau_csa = fit_csa(frequency, measure.column(ac, "vf"))
+    n_dc, n_ac, tau_si = fit_replica(frequency, measure.column(ac, "isi"), rf, cf, tau_csa)
+    r2, tau_shaper, q_shaper = fit_shaper(frequency, measure.column(ac, "shout") / measure.column(ac, "isi"))
+    gain_buffer = float((measure.column(ac, "out")[0] / measure.column(ac, "shout")[0]).real)
     parameters = dict(BIAS)
     parameters.update({
         "imin": imin,
@@ -270,19 +268,15 @@ def fit_parameters(dc, ac, limits):
         "r2": r2,
         "tau_shaper": tau_shaper,
         "q_shaper": q_shaper,
-        "shout_low": float(np.min(column(limits, "shout"))),
-        "shout_high": float(np.max(column(limits, "shout"))),
+        "shout_low": float(np.min(measure.column(limits, "shout"))),
+        "shout_high": float(np.max(measure.column(limits, "shout"))),
         "gain_buffer": gain_buffer,
-        "out_low": float(np.min(column(limits, "out"))),
-        "csaout_idle": float(column(dc, "csaout")[0]),
-        "shout_idle": float(column(dc, "shout")[0]),
-        "out_idle": float(column(dc, "out")[0]),
+        "out_low": float(np.min(measure.column(limits, "out"))),
+        "csaout_idle": float(measure.column(dc, "csaout")[0]),
+        "shout_idle": float(measure.column(dc, "shout")[0]),
+        "out_idle": float(measure.column(dc, "out")[0]),
     })
     return parameters
-
-
-def column(table, name):
-    return measure.column(table, name)
 
 
 def write_parameters(path, parameters, corner):
