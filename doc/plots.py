@@ -5,10 +5,10 @@
 
 import argparse
 import csv
-import importlib.util
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -16,16 +16,9 @@ import tomllib
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-
-
-def _load_measure():
-    spec = importlib.util.spec_from_file_location("measure", os.path.join(ROOT, "benches", "measure.py"))
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-measure = _load_measure()
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+import measure  # noqa: E402
+import model  # noqa: E402
 
 CORNERS        = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 PULSE_CORNER   = "tt"
@@ -41,8 +34,6 @@ DPI             = 100
 FIGURE_LIMIT_KB = 100
 LAYOUT_LIMIT_KB = 300
 
-MODEL_SOURCES = ("model/pisfe_channel.sv", "model/pisfe_drive.sv")
-MODEL_TOP     = "pisfe_drive"
 
 NETLIST_WORDS = {
     "layout":     "extracted layout",
@@ -296,25 +287,16 @@ def parameter_corner(path):
 # ----------------------------------------------------------------------------
 
 def build_model(work):
-    """Verilate the drive and channel into work/obj unless the binary is newer
-    than both sources."""
-    objects = os.path.join(work, "obj")
-    binary = os.path.join(objects, f"V{MODEL_TOP}")
-    sources = [os.path.join(ROOT, name) for name in MODEL_SOURCES]
+    """Verilate the drive and channel into work/model_obj unless the binary is
+    newer than both sources."""
+    binary = os.path.join(work, "model_obj", "Vpisfe_drive")
+    sources = [os.path.join(ROOT, name) for name in model.MODEL_SOURCES]
     if os.path.isfile(binary) and all(os.path.getmtime(binary) > os.path.getmtime(source) for source in sources):
         return binary
+    if shutil.which("verilator") is None:
+        raise PlotError("verilator is not installed")
     os.makedirs(work, exist_ok=True)
-    log = os.path.join(work, "verilator.log")
-    command = [os.environ.get("VERILATOR") or "verilator", "--binary", "--timing", "-Wall", "-j", "1", "-Mdir", objects,
-               "--top-module", MODEL_TOP, *sources]
-    try:
-        with open(log, "w") as handle:
-            status = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT).returncode
-    except FileNotFoundError:
-        raise PlotError(f"{command[0]} is not installed") from None
-    if status != 0 or not os.path.isfile(binary):
-        raise PlotError(f"verilator failed, see {log}")
-    return binary
+    return model.build_model(work)
 
 
 def run_model(binary, params, work, leak_na):
