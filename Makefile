@@ -170,3 +170,13 @@ records: records-inputs $(RECORDS_MODEL)
 
 $(addprefix records-,$(RECORDS)): records-%: records-inputs $(RECORDS_MODEL)
 	python3 model/records.py $*
+
+# ----------------------------------------------------------------------------
+# Noise records at tt
+# ----------------------------------------------------------------------------
+
+.PHONY: enc-cdet noise-hits
+
+# each runs its cases one after another into doc/enc_cdet.md or doc/noise_hits.md
+enc-cdet noise-hits: $(MERGED)
+	SIGNOFF=$(SIGNOFF) python3 benches/noise_records.py $@

@@ -438,6 +438,198 @@ def test_core_loop_bench_fails_without_current_run(tmp_path):
     assert measure.main(["measure.py", "core_loop", str(tmp_path)]) == 1
 
 
+# ----------------------------------------------------------------------------
+# Supply rejection
+# ----------------------------------------------------------------------------
+
+def sweep(start=1e3, stop=100e6, per_decade=40):
+    count = int(round(per_decade * math.log10(stop / start))) + 1
+    return np.logspace(math.log10(start), math.log10(stop), count)
+
+
+def single_pole(frequency, gain, pole_hz):
+    return gain / (1 + 1j * frequency / pole_hz)
+
+
+def bumps(frequency, first, second):
+    """Two unequal peaks, first at 50 kHz and second at 2 MHz."""
+    def shape(centre):
+        return np.exp(-(np.log10(frequency / centre) / 0.2) ** 2)
+    return (1e-3 + first * shape(50e3) + second * shape(2e6)) * np.exp(1j * 0.3)
+
+
+def write_psrr_folder(folder, vdd, vddd, frequency=None, hit=0.0):
+    frequency = sweep() if frequency is None else frequency
+    write_table(os.path.join(folder, "psrr_op.txt"), ["out", "out", "hit"], [[0.6], [0.6], [hit]])
+    for name, response in (("vdd", vdd(frequency)), ("vddd", vddd(frequency))):
+        write_table(os.path.join(folder, f"psrr_{name}.txt"), ["frequency", "out", "out"],
+                    [frequency, response.real, response.imag])
+
+
+def test_psrr_single_pole_peaks_at_the_band_edge(tmp_path):
+    # 1.5 with a pole at 20 kHz: 3.52 dB at 1 kHz lies outside the band,
+    # so the figure is the 10 kHz value
+    write_psrr_folder(str(tmp_path), lambda f: single_pole(f, 1.5, 20e3),
+                      lambda f: single_pole(f, 0.01, 20e3))
+    figures = dict(measure.bench_psrr(str(tmp_path)))
+    assert figures["vdd_db"] == pytest.approx(20 * math.log10(1.5 / math.sqrt(1.25)), abs=1e-6)
+    assert figures["vdd_peak_hz"] == pytest.approx(1e4, rel=1e-6)
+    assert figures["vddd_db"] == pytest.approx(20 * math.log10(0.01 / math.sqrt(1.25)), abs=1e-6)
+
+
+@pytest.mark.parametrize("heights", [(2.0, 0.5), (0.5, 2.0)])
+def test_psrr_takes_the_larger_peak_in_either_order(tmp_path, heights):
+    write_psrr_folder(str(tmp_path), lambda f: bumps(f, *heights),
+                      lambda f: bumps(f, heights[1] / 100, heights[0] / 100))
+    figures = dict(measure.bench_psrr(str(tmp_path)))
+    louder = 50e3 if heights[0] > heights[1] else 2e6
+    assert figures["vdd_db"] == pytest.approx(20 * math.log10(2.0 + 1e-3), abs=0.01)
+    assert figures["vdd_peak_hz"] == pytest.approx(louder, rel=0.03)
+    assert figures["vddd_db"] == pytest.approx(20 * math.log10(0.02 + 1e-3), abs=0.01)
+    assert figures["vddd_peak_hz"] == pytest.approx(2e6 if louder == 50e3 else 50e3, rel=0.03)
+
+
+@pytest.mark.parametrize("frequency", [sweep(stop=5e6), sweep(start=20e3), sweep(per_decade=10)])
+def test_psrr_refuses_a_sweep_short_of_the_band(tmp_path, frequency):
+    write_psrr_folder(str(tmp_path), lambda f: single_pole(f, 1.0, 1e6),
+                      lambda f: single_pole(f, 1.0, 1e6), frequency=frequency)
+    assert measure.main(["measure.py", "psrr", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("name", ["psrr_vdd.txt", "psrr_vddd.txt", "psrr_op.txt"])
+def test_psrr_fails_on_a_missing_file(tmp_path, name):
+    write_psrr_folder(str(tmp_path), lambda f: single_pole(f, 1.0, 1e6),
+                      lambda f: single_pole(f, 1.0, 1e6))
+    os.remove(os.path.join(str(tmp_path), name))
+    assert measure.main(["measure.py", "psrr", str(tmp_path)]) == 1
+
+
+def test_psrr_refuses_a_garbled_row(tmp_path):
+    write_psrr_folder(str(tmp_path), lambda f: single_pole(f, 1.0, 1e6),
+                      lambda f: single_pole(f, 1.0, 1e6))
+    with open(os.path.join(str(tmp_path), "psrr_vdd.txt"), "a") as handle:
+        handle.write(" 2e8 0.1\n")
+    assert measure.main(["measure.py", "psrr", str(tmp_path)]) == 1
+
+
+def test_psrr_refuses_a_real_column_and_a_high_hit(tmp_path):
+    write_psrr_folder(str(tmp_path), lambda f: single_pole(f, 1.0, 1e6),
+                      lambda f: single_pole(f, 1.0, 1e6), hit=1.8)
+    assert measure.main(["measure.py", "psrr", str(tmp_path)]) == 1
+
+    write_psrr_folder(str(tmp_path), lambda f: single_pole(f, 1.0, 1e6),
+                      lambda f: single_pole(f, 1.0, 1e6))
+    frequency = sweep()
+    write_table(os.path.join(str(tmp_path), "psrr_vddd.txt"), ["frequency", "out"],
+                [frequency, np.abs(single_pole(frequency, 1.0, 1e6))])
+    assert measure.main(["measure.py", "psrr", str(tmp_path)]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Noise crossings
+# ----------------------------------------------------------------------------
+
+# white density of 1 uV/sqrt(Hz) cut at 3 MHz: sigma = 1 uV sqrt(B) and
+# f0 = B / sqrt(3), on a linear grid so the cut is a sample edge
+WHITE_BAND_HZ = 3e6
+WHITE_DENSITY = 1e-6
+
+
+def white_spectrum(stop=10 * WHITE_BAND_HZ, points=30001):
+    frequency = np.linspace(0.0, stop, points)
+    density = np.where(frequency <= WHITE_BAND_HZ, WHITE_DENSITY, 0.0)
+    return frequency, density
+
+
+def write_noise_hits_folder(folder, t1=0.60, t2=0.64, hit=0.0, total=None, spectrum=None):
+    frequency, density = spectrum or white_spectrum()
+    if total is None:
+        total = WHITE_DENSITY * math.sqrt(WHITE_BAND_HZ)
+    write_table(os.path.join(folder, "noise_hits_op.txt"), ["vdd_s", "t1", "t2", "hit"],
+                [[1.8], [t1], [t2], [hit]])
+    write_table(os.path.join(folder, "noise_hits_total.txt"), ["onoise_total", "onoise_total"],
+                [[total], [total]])
+    write_table(os.path.join(folder, "noise_hits_spectrum.txt"), ["frequency", "onoise_spectrum"],
+                [frequency, density])
+
+
+def test_white_band_gives_known_sigma_and_f0():
+    sigma, f0, top = measure.spectrum_moments(*white_spectrum())
+    assert sigma == pytest.approx(WHITE_DENSITY * math.sqrt(WHITE_BAND_HZ), rel=1e-3)
+    assert f0 == pytest.approx(WHITE_BAND_HZ / math.sqrt(3.0), rel=1e-3)
+    assert top < 1e-3
+
+    # a sweep ending at the band edge holds 1 - 1e-3 of the f^2 moment in its top decade
+    _, _, top = measure.spectrum_moments(*white_spectrum(stop=WHITE_BAND_HZ))
+    assert top == pytest.approx(0.999, abs=1e-3)
+
+
+def test_crossing_rate_known_answer():
+    # 3 sigma: 1 MHz exp(-4.5) = 11.1 kHz
+    log_rate = measure.log_crossing_rate(1e6, 1e-3, 3e-3)
+    assert 10 ** log_rate == pytest.approx(1e6 * math.exp(-4.5), rel=1e-9)
+
+
+@pytest.mark.parametrize("margins", [(2e-3, 4e-3), (4e-3, 2e-3)])
+def test_crossing_rate_falls_as_the_margin_rises(margins):
+    rates = [measure.log_crossing_rate(1e6, 1e-3, margin) for margin in margins]
+    assert (rates[0] > rates[1]) == (margins[0] < margins[1])
+
+
+@pytest.mark.parametrize("margin", [-4e-3, 0.0])
+def test_crossing_rate_refuses_a_margin_at_or_past_the_trip_point(margin):
+    with pytest.raises(measure.MeasureError):
+        measure.log_crossing_rate(1e6, 1e-3, margin)
+
+
+def test_noise_hits_bench_figures(tmp_path):
+    write_noise_hits_folder(str(tmp_path))
+    figures = dict(measure.bench_noise_hits(str(tmp_path)))
+    sigma = WHITE_DENSITY * math.sqrt(WHITE_BAND_HZ)
+    f0 = WHITE_BAND_HZ / math.sqrt(3.0)
+    assert figures["margin_mv"] == pytest.approx(40.0, rel=1e-6)
+    assert figures["sigma_uv"] == pytest.approx(sigma * 1e6, rel=1e-3)
+    assert figures["margin_sigma"] == pytest.approx(0.04 / sigma, rel=1e-3)
+    assert figures["f0_mhz"] == pytest.approx(f0 * 1e-6, rel=1e-3)
+    expected = math.log10(f0) - (0.04 / sigma) ** 2 / 2 / math.log(10)
+    assert figures["log10_rate_hz"] == pytest.approx(expected, abs=0.01 * abs(expected))
+    assert figures["rate_hz"] == pytest.approx(10 ** figures["log10_rate_hz"], rel=1e-9)
+
+
+def test_noise_hits_leaves_out_a_rate_below_double_range(tmp_path):
+    write_noise_hits_folder(str(tmp_path), t2=1.6)
+    figures = dict(measure.bench_noise_hits(str(tmp_path)))
+    assert figures["log10_rate_hz"] < -300
+    assert "rate_hz" not in figures
+
+
+@pytest.mark.parametrize("levels", [dict(t1=0.64, t2=0.60), dict(hit=1.8)])
+def test_noise_hits_refuses_a_swapped_margin_and_a_high_hit(tmp_path, levels):
+    write_noise_hits_folder(str(tmp_path), **levels)
+    assert measure.main(["measure.py", "noise_hits", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("name", ["noise_hits_op.txt", "noise_hits_total.txt", "noise_hits_spectrum.txt"])
+def test_noise_hits_fails_on_a_missing_file(tmp_path, name):
+    write_noise_hits_folder(str(tmp_path))
+    os.remove(os.path.join(str(tmp_path), name))
+    assert measure.main(["measure.py", "noise_hits", str(tmp_path)]) == 1
+
+
+def test_noise_hits_refuses_a_garbled_or_cut_spectrum(tmp_path):
+    write_noise_hits_folder(str(tmp_path))
+    path = os.path.join(str(tmp_path), "noise_hits_spectrum.txt")
+    with open(path, "a") as handle:
+        handle.write(" 4e7 1e-6x\n")
+    assert measure.main(["measure.py", "noise_hits", str(tmp_path)]) == 1
+
+    frequency, density = white_spectrum()
+    # cut at half the band, so it holds half the power of the total
+    cut = len(frequency) // 20
+    write_noise_hits_folder(str(tmp_path), spectrum=(frequency[:cut], density[:cut]))
+    assert measure.main(["measure.py", "noise_hits", str(tmp_path)]) == 1
+
+
 def test_main_refuses_missing_folder_and_unknown_bench(tmp_path):
     assert measure.main(["measure.py", "pulse", str(tmp_path / "none")]) == 2
     assert measure.main(["measure.py", "nobench", str(tmp_path)]) == 2
