@@ -509,6 +509,278 @@ def bench_core_loop(folder):
     yield "pm_csa_deg", loop_margin(folder, "csa", "fb", "input")
 
 
+# ----------------------------------------------------------------------------
+# Noise crossings of the comparator
+# ----------------------------------------------------------------------------
+
+NOISE_HITS_TOTAL_TOLERANCE = 0.01
+NOISE_HITS_HIT_IDLE_V = 0.1
+NOISE_HITS_LOG_RATE_FLOOR = -300.0
+
+
+def spectrum_moments(frequency, density):
+    """rms and mean upcrossing frequency of a one-sided noise density in
+    V/sqrt(Hz): sigma^2 = int S df and f0^2 = int f^2 S df / sigma^2. Also
+    the share of int f^2 S df that falls in the top decade of the sweep."""
+    f = np.asarray(frequency, dtype=float)
+    s = np.asarray(density, dtype=float) ** 2
+    if len(f) < 3 or len(f) != len(s) or np.any(np.diff(f) <= 0) or f[0] < 0:
+        raise MeasureError("frequencies must start at zero or above, rise and pair up with the density")
+    if np.iscomplexobj(density) or not np.all(np.isfinite(s)):
+        raise MeasureError("noise density is not a finite real vector")
+    power = float(np.sum(0.5 * (s[1:] + s[:-1]) * np.diff(f)))
+    weighted = f * f * s
+    moment = 0.5 * (weighted[1:] + weighted[:-1]) * np.diff(f)
+    if power <= 0 or np.sum(moment) <= 0:
+        raise MeasureError("noise density integrates to zero")
+    top = float(np.sum(moment[f[1:] > f[-1] / 10.0]) / np.sum(moment))
+    return math.sqrt(power), math.sqrt(float(np.sum(moment)) / power), top
+
+
+def log_crossing_rate(f0, sigma, margin):
+    """log10 of Rice's rate f0 exp(-m^2 / (2 sigma^2)) at which Gaussian noise
+    of rms sigma crosses a level margin above its mean, in Hz. The log
+    stands because the rate itself can fall below the range of a double."""
+    if f0 <= 0 or sigma <= 0:
+        raise MeasureError("f0 and sigma must both be positive")
+    if margin <= 0:
+        raise MeasureError(f"margin of {margin * 1e3:.3f} mV: the trip point is crossed at idle")
+    return math.log10(f0) - margin * margin / (2.0 * sigma * sigma) / math.log(10.0)
+
+
+def bench_noise_hits(folder):
+    op_path = os.path.join(folder, "noise_hits_op.txt")
+    op = read_table(op_path)
+    hit = float(column(op, "hit", op_path)[0])
+    if abs(hit) > NOISE_HITS_HIT_IDLE_V:
+        raise MeasureError(f"HIT idles at {hit:.3f} V, not low")
+    margin = float(column(op, "t2", op_path)[0] - column(op, "t1", op_path)[0])
+
+    path = os.path.join(folder, "noise_hits_spectrum.txt")
+    spectrum = read_table(path)
+    sigma, f0, top = spectrum_moments(spectrum["scale"], column(spectrum, "onoise_spectrum", path))
+
+    # a cut or thinned spectrum shows up against ngspice's own integral
+    total_path = os.path.join(folder, "noise_hits_total.txt")
+    total = float(column(read_table(total_path), "onoise_total", total_path)[0])
+    if abs(sigma / total - 1.0) > NOISE_HITS_TOTAL_TOLERANCE:
+        raise MeasureError(f"spectrum integrates to {sigma * 1e6:.1f} uV, "
+                           f"not the total {total * 1e6:.1f} uV")
+
+    log_rate = log_crossing_rate(f0, sigma, margin)
+    yield "margin_mv", margin * 1e3
+    yield "sigma_uv", sigma * 1e6
+    yield "margin_sigma", margin / sigma
+    yield "f0_mhz", f0 * 1e-6
+    yield "f0_top_decade_pct", top * 100.0
+    yield "log10_rate_hz", log_rate
+
+    # below about 1e-300 Hz the rate would print as zero, so only its log stands
+    if log_rate > NOISE_HITS_LOG_RATE_FLOOR:
+        yield "rate_hz", 10.0 ** log_rate
+
+
+# ----------------------------------------------------------------------------
+# Supply rejection
+# ----------------------------------------------------------------------------
+
+PSRR_BAND_HZ = (1e4, 1e7)
+PSRR_POINTS_PER_DECADE = 20
+PSRR_HIT_IDLE_V = 0.1
+
+
+def largest_gain(frequency, response, band=PSRR_BAND_HZ):
+    """Largest 20 log10 |response| over the band, in dB, and its frequency.
+    The sweep must cover the band at PSRR_POINTS_PER_DECADE or more."""
+    low, high = band
+    if not np.iscomplexobj(response):
+        raise MeasureError("response is not complex, so not an AC run")
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies do not rise")
+    # ngspice's decade points miss the band edges by rounding only
+    if frequency[0] > low * (1 + 1e-6) or frequency[-1] < high * (1 - 1e-6):
+        raise MeasureError(f"sweep {frequency[0]:.4g} to {frequency[-1]:.4g} Hz "
+                           f"does not cover {low:.4g} to {high:.4g} Hz")
+    inside = (frequency >= low * (1 - 1e-6)) & (frequency <= high * (1 + 1e-6))
+    decades = math.log10(high / low)
+    if np.count_nonzero(inside) < PSRR_POINTS_PER_DECADE * decades:
+        raise MeasureError(f"{np.count_nonzero(inside)} points over {decades:g} decades")
+    magnitude = np.abs(response[inside])
+    if np.any(magnitude <= 0):
+        raise MeasureError("response of zero")
+    index = int(np.argmax(magnitude))
+    return 20.0 * math.log10(magnitude[index]), float(frequency[inside][index])
+
+
+def bench_psrr(folder):
+    op_path = os.path.join(folder, "psrr_op.txt")
+    op = read_table(op_path)
+    hit = float(column(op, "hit", op_path)[0])
+    if abs(hit) > PSRR_HIT_IDLE_V:
+        raise MeasureError(f"HIT idles at {hit:.3f} V, not low")
+
+    for supply_name in ("vdd", "vddd"):
+        path = os.path.join(folder, f"psrr_{supply_name}.txt")
+        table = read_table(path)
+        gain_db, peak_hz = largest_gain(table["scale"], column(table, "out", path))
+        yield f"{supply_name}_db", gain_db
+        yield f"{supply_name}_peak_hz", peak_hz
+
+
+# ----------------------------------------------------------------------------
+# Discriminator firing charge
+# ----------------------------------------------------------------------------
+
+SEARCH_FILE = "search.txt"
+DISC_T_INJECT = 200e-9
+SEARCH_RESOLUTION_FC = 0.01
+HIT_IDLE_V = 0.3
+SI_PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def si_number(text):
+    """A number as ngspice writes a parameter: 1n, 0.4u, 2e-6 or 0."""
+    text = text.strip().lower()
+    scale = 1.0
+    if text and text[-1] in SI_PREFIXES:
+        scale = SI_PREFIXES[text[-1]]
+        text = text[:-1]
+    try:
+        value = float(text) * scale
+    except ValueError:
+        raise MeasureError(f"unparsed number {text!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"non-finite number {text!r}")
+    return value
+
+
+def read_search(path):
+    """Search steps grouped by (ITHR, leakage) in the order written:
+    [(ithr, leak, [(q, fired, pre, out_peak, cmp_peak), ...]), ...]."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    groups = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split()
+            if not words:
+                continue
+            if len(words) != 8 or words[0].lower() != "step":
+                raise MeasureError(f"{path} line {number}: unparsed {line.strip()!r}")
+            ithr, leak = si_number(words[1]), si_number(words[2])
+            q, fired, pre, out_peak, cmp_peak = (si_number(word) for word in words[3:])
+            if fired not in (0.0, 1.0):
+                raise MeasureError(f"{path} line {number}: fired flag {words[4]!r}")
+            if not groups or groups[-1][:2] != (ithr, leak):
+                groups.append((ithr, leak, []))
+            groups[-1][2].append((q, bool(fired), pre, out_peak, cmp_peak))
+    if not groups:
+        raise MeasureError(f"{path}: no search steps")
+    return groups
+
+
+def firing_charge(steps, resolution=SEARCH_RESOLUTION_FC):
+    """Bisection of one search: the two bracket ends, then halvings. Returns
+    the firing charge (middle of the last bracket) and the step of the
+    smallest charge that fired."""
+    if len(steps) < 3:
+        raise MeasureError("a search needs its two bracket ends and one halving")
+    for q, _, pre, _, _ in steps:
+        if pre > HIT_IDLE_V:
+            raise MeasureError(f"HIT at {pre:.2f} V before the {q:g} fC pulse")
+    (low, low_fired, *_), (high, high_fired, *_) = steps[:2]
+    if low_fired or not high_fired or not low < high:
+        raise MeasureError(f"bracket {low:g} to {high:g} fC does not hold the firing charge")
+    smallest = steps[1]
+    for step in steps[2:]:
+        q, fired = step[0], step[1]
+        if abs(q - (low + high) / 2) > 1e-4 * high:
+            raise MeasureError(f"step at {q:g} fC is not the middle of {low:g} to {high:g} fC")
+        if fired:
+            high, smallest = q, step
+        else:
+            low = q
+    if high - low > resolution:
+        raise MeasureError(f"bracket {low:g} to {high:g} fC is wider than {resolution:g} fC")
+    return (low + high) / 2, smallest
+
+
+def firing_charges(groups):
+    """Firing charge by (ITHR, leakage) from every search of a run."""
+    charges = {}
+    for ithr, leak, steps in groups:
+        if (ithr, leak) in charges:
+            raise MeasureError(f"two searches at {ithr:g} A and {leak:g} A")
+        charges[(ithr, leak)] = firing_charge(steps)[0]
+    return charges
+
+
+def charge_at(charges, ithr, leak):
+    for (run_ithr, run_leak), charge in charges.items():
+        if math.isclose(run_ithr, ithr, rel_tol=1e-6) and math.isclose(run_leak, leak, rel_tol=1e-6, abs_tol=1e-15):
+            return charge
+    raise MeasureError(f"no search at ITHR {ithr:g} A and {leak:g} A of leakage")
+
+
+def bench_disc(folder):
+    groups = read_search(os.path.join(folder, SEARCH_FILE))
+    charges = firing_charges(groups)
+    ithr, leak, _ = groups[0]
+    yield "threshold_fc", charges[(ithr, leak)]
+    at_zero = charge_at(charges, ithr, 0.0)
+    yield "tracking_fc", abs(charge_at(charges, ithr, 1e-9) - at_zero)
+    if leak == 0.0:
+        yield "tracking5_fc", abs(charge_at(charges, ithr, 5e-9) - at_zero)
+
+
+def idle_margin(t1, t2, cmp_peak):
+    """Idle distance of the comparator input t1 - t2 from its trip point, as
+    a share of the excursion that the pulse at the firing charge gives it."""
+    margin = t2 - t1
+    excursion = cmp_peak + margin
+    if excursion <= 0:
+        raise MeasureError("the pulse at the firing charge does not move the comparator input up")
+    return margin / excursion
+
+
+def crossing_delay(t, out, hit, t_inject, level, hit_level):
+    """Time from OUT falling level below its value at injection to HIT
+    rising through hit_level."""
+    base = float(np.interp(t_inject, t, out))
+    after = t >= t_inject
+    fallen = np.nonzero(after & (base - out >= level))[0]
+    risen = np.nonzero(after & (hit >= hit_level))[0]
+    if len(fallen) == 0:
+        raise MeasureError(f"OUT never falls {level * 1e3:.2f} mV")
+    if len(risen) == 0:
+        raise MeasureError("HIT never rises")
+    cross = np.interp(level, base - out[fallen[0] - 1:fallen[0] + 1], t[fallen[0] - 1:fallen[0] + 1])
+    fire = np.interp(hit_level, hit[risen[0] - 1:risen[0] + 1], t[risen[0] - 1:risen[0] + 1])
+    return float(fire - cross)
+
+
+def bench_disc_margin(folder):
+    groups = read_search(os.path.join(folder, SEARCH_FILE))
+    if len(groups) != 1:
+        raise MeasureError(f"{len(groups)} searches, one expected")
+    charge, (_, _, _, out_peak, cmp_peak) = firing_charge(groups[0][2])
+    yield "threshold_fc", charge
+
+    op_path = os.path.join(folder, "margin_op.txt")
+    op = read_table(op_path)
+    t1, t2 = (float(column(op, name, op_path)[0]) for name in ("t1", "t2"))
+    yield "idle_margin_mv", (t2 - t1) * 1e3
+    yield "idle_margin_vth", idle_margin(t1, t2, cmp_peak)
+
+    path = os.path.join(folder, "delay.txt")
+    table = read_table(path)
+    t = table["scale"]
+    hit_level = float(column(op, "vddd", op_path)[0]) / 2
+    delay = crossing_delay(t, column(table, "out", path), column(table, "hit", path),
+                           DISC_T_INJECT, out_peak, hit_level)
+    yield "delay_ns", delay * 1e9
+
+
 BENCHES = {
     "pulse": bench_pulse,
     "recovery": bench_recovery,
@@ -518,6 +790,10 @@ BENCHES = {
     "startup": bench_startup,
     "loop": bench_loop,
     "core_loop": bench_core_loop,
+    "noise_hits": bench_noise_hits,
+    "psrr": bench_psrr,
+    "disc": bench_disc,
+    "disc_margin": bench_disc_margin,
 }
 
 
