@@ -120,9 +120,10 @@ model-test:
 	rm -rf $(MODEL_TEST)
 	mkdir -p $(MODEL_TEST)
 	$(VERILATOR) --binary --timing -Wall -j 2 -Mdir $(MODEL_TEST) --top-module tb_pisfe_channel \
-	  model/pisfe_channel.sv model/tb_pisfe_channel.sv > $(MODEL_TEST)/verilator.log 2>&1 \
-	  || { tail -n 40 $(MODEL_TEST)/verilator.log; exit 1; }
-	$(MODEL_TEST)/Vtb_pisfe_channel +pisfe_params=tests/cases/model_params_known.txt
+	  model/pisfe_channel.sv model/pisfe_disc.sv model/pisfe_pixel.sv model/tb_pisfe_channel.sv \
+	  > $(MODEL_TEST)/verilator.log 2>&1 || { tail -n 40 $(MODEL_TEST)/verilator.log; exit 1; }
+	$(MODEL_TEST)/Vtb_pisfe_channel +pisfe_params=tests/cases/model_params_known.txt \
+	  +pisfe_disc_params=tests/cases/disc_params_known.txt
 
 # ----------------------------------------------------------------------------
 # Datasheet plots

@@ -17,6 +17,8 @@ from measure import MeasureError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL_SOURCES = ("model/pisfe_channel.sv", "model/pisfe_drive.sv")
+PIXEL_SOURCES = ("model/pisfe_channel.sv", "model/pisfe_disc.sv", "model/pisfe_pixel.sv",
+                 "model/pisfe_pixel_drive.sv")
 
 BIAS = {"ifb": 2e-6, "ibcsa": 10e-6, "ibsh": 5e-6, "ibbuf": 2e-6}
 STANDARD_CHARGE_FC = 5
@@ -24,6 +26,22 @@ LAW_LEAKAGE_MAX = 5e-9
 CSA_BAND_HZ = (1e5, 3e6)
 SHAPER_BAND_HZ = (1e5, 3e6)
 REPLICA_BAND_HZ = (1e5, 3e6)
+
+DISC_BIAS = {"ithr": 1e-6, "ibdisc": 1e-6}
+LOOP_BAND_HZ = (100, 3e3)
+PREAMP_BAND_HZ = (3e5, 3e6)
+OUT_RC = 3e3 * 0.5e-12
+RAMP_RATE = 2e3
+RAMP_DEPTH = 25e-3
+DOWN_STEP = 8e-3
+UP_STEP = 4e-3
+CATCH_STEP = 35e-3
+SLEW_WINDOW = 2e-6
+CATCH_SPAN = 10e-9
+MODEL_SEARCH_FC = (0.05, 2.0)
+MODEL_RESOLUTION_FC = 0.001
+TRANSISTOR_BRACKET_FC = 0.15
+TRANSISTOR_HALVINGS = 5
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -114,6 +132,145 @@ let drive = v(drive)
 let csaout = v(csaout)
 let shout = v(shout)
 wrdata pulse_transistors.txt out drive csaout shout
+.endc
+
+.end
+"""
+
+
+# The discriminator alone, OUT driven through 3 kOhm and 0.5 pF from a
+# source that starts at the channel's idle level.
+DISC_FIXTURE = """
+.param ithr={ithr} ibdisc={ibdisc}
+
+Vsup    vsupply  0      {{vdd}}
+Rvdd    vsupply  vdd_l  1
+Lvdd    vdd_l    vdd    1n
+Rvss    vss      0      1
+Vsupd   vsupplyd 0      {{vddd}}
+Rvddd   vsupplyd vddd_l 1
+Lvddd   vddd_l   vddd   1n
+Rvssd   vssd     0      1
+Iithr   vdd ithr   {{ithr}}
+Iibdisc vdd ibdisc {{ibdisc}}
+
+Vout  src vss PWL({wave}) ac 1
+Rout  src out 3k
+Cout  out vss 0.5p
+xdisc out hit ithr ibdisc vdd vss vddd vssd pisfe_disc
+Chit  hit vssd 0.3p
+"""
+
+DISC_RAMP_DECK = """model disc ramp
+.include {header}
+.include {netlist}
+{fixture}
+.save v(out) v(hit) v(vddd) v(xdisc.vbl) v(xdisc.t1) v(xdisc.t2) v(xdisc.frz)
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+ac dec 20 10 100Meg
+let vbl = v(xdisc.vbl) / v(out)
+let cmp = (v(xdisc.t1) - v(xdisc.t2)) / v(out)
+wrdata disc_ac.txt vbl cmp
+
+tran 10n {stop}
+let out = v(out)
+let hit = v(hit)
+let vddd = v(vddd)
+let vbl = v(xdisc.vbl)
+let frz = v(xdisc.frz)
+wrdata disc_ramp.txt out hit vddd vbl frz
+.endc
+
+.end
+"""
+
+DISC_TRAN_DECK = """model disc {name}
+.include {header}
+.include {netlist}
+{fixture}
+.save v(out) v(hit) v(vddd) v(xdisc.vbl) v(xdisc.frz)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran {step} {stop}
+let out = v(out)
+let hit = v(hit)
+let vddd = v(vddd)
+let vbl = v(xdisc.vbl)
+let frz = v(xdisc.frz)
+wrdata disc_{name}.txt out hit vddd vbl frz
+.endc
+
+.end
+"""
+
+# The pixel with the extracted core, searched by disc_search.inc in a
+# bracket about the model's firing charge, then run at twice the charge
+# found for the HIT delay.
+PIXEL_DECK = """model pixel
+.include {header}
+.include {netlist}
+.include {root}/cells/pisfe_channel.spice
+.include {root}/cells/pisfe_pixel.spice
+
+.param ileak=0 ithr={ithr} ifb={ifb} ibcsa={ibcsa} ibsh={ibsh} ibbuf={ibbuf} ibdisc={ibdisc}
+.param qfc=0.5 t0=200n
+
+Vsup    vsupply  0      {{vdd}}
+Rvdd    vsupply  vdd_l  1
+Lvdd    vdd_l    vdd    1n
+Rvss    vss      0      1
+Vsupd   vsupplyd 0      {{vddd}}
+Rvddd   vsupplyd vddd_l 1
+Lvddd   vddd_l   vddd   1n
+Rvssd   vssd     0      1
+
+Iibcsa  vdd ibcsa  {{ibcsa}}
+Iifb    vdd ifb    {{ifb}}
+Iibsh   vdd ibsh   {{ibsh}}
+Iibbuf  vdd ibbuf  {{ibbuf}}
+Iithr   vdd ithr   {{ithr}}
+Iibdisc vdd ibdisc {{ibdisc}}
+
+Cdet   in vss 1p
+Ileak  in vss {{ileak}}
+Vdecay decay vss   EXP(0 {{-qfc/5*50/48}} {{t0}} 50n 1 1)
+Vrise  drive decay EXP(0 {{qfc/5*2/48}}   {{t0}} 2n  1 1)
+Ctest  drive in 5f
+
+xdut  in out hit ibcsa ifb ibsh ibbuf ithr ibdisc vdd vss vddd vssd pisfe_pixel
+Cload out vss 0.5p
+Chit  hit vssd 0.3p
+
+.save v(out) v(hit) v(vddd) v(xdut.xdisc.t1) v(xdut.xdisc.t2)
+
+.control
+set ithrs = ( {ithr} )
+set leaks = ( 0 )
+let qlow = {qlow}
+let qhigh = {qhigh}
+let halvings = {halvings}
+.endc
+
+.include {root}/benches/disc_search.inc
+
+.control
+set wr_singlescale
+set wr_vecnames
+setplot const
+let twice = lo + hi
+alterparam qfc = $&twice
+reset
+tran 0.5n 1u
+let out = v(out)
+let hit = v(hit)
+let vddd = v(vddd)
+wrdata pixel_delay.txt out hit vddd
 .endc
 
 .end
@@ -279,12 +436,12 @@ def fit_parameters(dc, ac, limits):
     return parameters
 
 
-def write_parameters(path, parameters, corner):
+def write_parameters(path, parameters, corner, cell="pisfe_channel"):
     for name, value in parameters.items():
         if not math.isfinite(value):
             raise MeasureError(f"model parameter {name} is not finite")
     with open(path, "w") as handle:
-        handle.write(f"# pisfe_channel model parameters at {corner}, written by benches/model.py\n")
+        handle.write(f"# {cell} model parameters at {corner}, written by benches/model.py\n")
         for name, value in parameters.items():
             handle.write(f"{name:<14s} {value:.9e}\n")
 
@@ -295,6 +452,294 @@ def peak_error_pct(model_peak, transistor_peak):
     if transistor_peak <= 0 or model_peak <= 0:
         raise MeasureError("a peak amplitude is not positive")
     return abs(model_peak / transistor_peak - 1) * 100
+
+
+# ----------------------------------------------------------------------------
+# Discriminator fits
+# ----------------------------------------------------------------------------
+
+def pwl(points):
+    """PWL source text from (time, value) pairs."""
+    return " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
+
+
+def fit_loop_pole(frequency, vbl):
+    """VBL / OUT = g / (1 + s tau) in LOOP_BAND_HZ. Returns tau."""
+    frequency, vbl = sweep(frequency, vbl)
+    if np.any(vbl == 0):
+        raise MeasureError("held level response has a zero")
+    selected = band(frequency, LOOP_BAND_HZ)
+    s = 2j * np.pi * frequency[selected]
+    constant, slope = complex_lstsq([np.ones_like(s), s], 1 / vbl[selected])
+    if constant <= 0 or slope <= 0:
+        raise MeasureError("held level does not follow OUT through a low-pass")
+    return float(slope / constant)
+
+
+def fit_preamp(frequency, vbl, cmp):
+    """(t1 - t2) / (OUT - VBL) = -A / (1 + s tau) in PREAMP_BAND_HZ, the
+    held level's own response divided out. Returns A and tau."""
+    frequency, vbl, cmp = sweep(frequency, vbl, cmp)
+    excursion = cmp / (1 - vbl)
+    if np.any(excursion == 0):
+        raise MeasureError("preamplifier response has a zero")
+    selected = band(frequency, PREAMP_BAND_HZ)
+    s = 2j * np.pi * frequency[selected]
+    constant, slope = complex_lstsq([np.ones_like(s), s], 1 / excursion[selected])
+    if constant >= 0 or slope >= 0:
+        raise MeasureError("comparator input does not rise as OUT falls through a lag")
+    return float(-1 / constant), float(slope / constant)
+
+
+def series(t, *values):
+    t = np.asarray(t, dtype=float)
+    values = [np.asarray(value, dtype=float) for value in values]
+    if t.ndim != 1 or len(t) < 2 or any(value.shape != t.shape for value in values):
+        raise MeasureError("waveforms differ in length or have fewer than two samples")
+    if not np.all(np.isfinite(t)) or not all(np.all(np.isfinite(value)) for value in values):
+        raise MeasureError("waveform holds a non-finite value")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("waveform time does not rise")
+    return (t, *values)
+
+
+def crossing(t, y, level, rising, after=None):
+    """First time after `after` at which y passes level in the direction
+    given, interpolated between samples."""
+    t, y = series(t, y)
+    start = t[0] if after is None else after
+    above = y > level
+    passed = above[1:] != above[:-1]
+    if rising:
+        passed &= above[1:]
+    else:
+        passed &= ~above[1:]
+    passed &= t[1:] > start
+    indices = np.nonzero(passed)[0]
+    if len(indices) == 0:
+        direction = "rises" if rising else "falls"
+        raise MeasureError(f"waveform never {direction} through {level:g} after {start:g} s")
+    i = indices[0]
+    return float(t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i]))
+
+
+def window_mean(t, y, start, stop):
+    selected = (t >= start) & (t <= stop)
+    if np.count_nonzero(selected) < 2:
+        raise MeasureError(f"fewer than two samples between {start:g} and {stop:g} s")
+    return float(np.mean(y[selected]))
+
+
+def window_slope(t, y, start, stop):
+    selected = (t >= start) & (t <= stop)
+    if np.count_nonzero(selected) < 3:
+        raise MeasureError(f"fewer than three samples between {start:g} and {stop:g} s")
+    return float(np.polyfit(t[selected], y[selected], 1)[0])
+
+
+def slew_limit(above, rate, tau):
+    """S with S tanh(above / (S tau)) = rate, the slew limit of a loop of
+    small-signal time constant tau that moves at rate with OUT above it."""
+    if not (math.isfinite(above) and math.isfinite(rate) and math.isfinite(tau)) or tau <= 0:
+        raise MeasureError("slew fit needs finite numbers and a positive time constant")
+    if above == 0 or rate * above <= 0:
+        raise MeasureError(f"held level moves at {rate:g} V/s away from OUT {above:g} V above it")
+    share = abs(rate) * tau / abs(above)
+    if share >= 0.999:
+        raise MeasureError(f"a step of {above * 1e3:.2f} mV shows no slew limit of the loop")
+    low, high = 1e-9, 2 / share
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if math.tanh(middle) / middle > share:
+            low = middle
+        else:
+            high = middle
+    return abs(above) / (0.5 * (low + high) * tau)
+
+
+def fit_ramp(t, out, hit, vbl, frz, hit_level, idle):
+    """Trip and release of slow ramps of OUT, as excursions below the held
+    level (VBL less its idle offset), with their slopes, and the freeze
+    timer from a trip longer than it."""
+    t, out, hit, vbl, frz = series(t, out, hit, vbl, frz)
+    offset = window_mean(t, vbl - out, *idle)
+    excursion = vbl - offset - out
+    rise = crossing(t, hit, hit_level, True, idle[1])
+    fall = crossing(t, hit, hit_level, False, rise)
+    frozen_until = crossing(t, frz, hit_level, False, rise)
+    if frozen_until >= fall:
+        raise MeasureError("the freeze outlasts HIT on the ramp, so its timer is not seen")
+    # HIT's own edge kicks OUT and VBL, so each level is the line through
+    # the half microsecond before the edge, taken at the edge
+    levels = {}
+    for name, at in (("trip", rise), ("release", fall)):
+        selected = (t >= at - 0.5e-6) & (t <= at - 0.02e-6)
+        if np.count_nonzero(selected) < 3:
+            raise MeasureError(f"fewer than three samples before the {name} edge")
+        slope, intercept = np.polyfit(t[selected] - at, excursion[selected], 1)
+        levels[name] = (float(intercept), float(slope))
+    return {
+        "offset": offset,
+        "trip": levels["trip"],
+        "release": levels["release"],
+        "freeze_max": frozen_until - rise,
+    }
+
+
+def fit_catch(t, out, vbl, offset, start, stop, tau_loop, slew_up):
+    """Catch-up after OUT steps far above the held level, as a pull that
+    grows from zero at catch_level to its slew at catch_level + catch_span.
+    The loop's own share is taken out with its fitted law. Returns the
+    slew, catch_level and catch_span."""
+    t, out, vbl = series(t, out, vbl)
+    above = out - (vbl - offset)
+    selected = (t >= start) & (t <= stop)
+    if np.count_nonzero(selected) < 3:
+        raise MeasureError("no samples after the catch-up step")
+    t, above = t[selected], above[selected]
+    top = crossing(t, above, 0.8 * float(np.max(above)), False)
+    grid = np.arange(top, t[-1], CATCH_SPAN)
+    if len(grid) < 20:
+        raise MeasureError("catch-up run too short after the pull starts")
+    sampled = np.interp(grid, t, above)
+    level = 0.5 * (sampled[1:] + sampled[:-1])
+    loop = slew_up * np.tanh(level / (slew_up * tau_loop))
+    pull = (sampled[:-1] - sampled[1:]) / CATCH_SPAN - loop
+    slew = float(np.max(pull))
+    if slew <= 0:
+        raise MeasureError("catch-up does not pull the held level up")
+    found = []
+    for share in (0.9, 0.1):
+        below = np.nonzero(pull < share * slew)[0]
+        below = below[below > int(np.argmax(pull))]
+        if len(below) == 0:
+            raise MeasureError("catch-up never lets go")
+        i = below[0]
+        found.append(float(np.interp(share * slew, pull[i - 1:i + 1][::-1], level[i - 1:i + 1][::-1])))
+    span = (found[0] - found[1]) / 0.8
+    if span <= 0:
+        raise MeasureError("catch-up pull does not fall with OUT's distance above the held level")
+    return slew, found[1] - 0.1 * span, span
+
+
+def trip_levels(trip, release, tau_preamp, delay_rise, delay_fall):
+    """Static trip and release from the excursions and slopes at HIT's
+    edges on a ramp, less what the ramp moved during the lag and the delay."""
+    (trip_at, trip_slope), (release_at, release_slope) = trip, release
+    v_trip = trip_at - trip_slope * (tau_preamp + delay_rise)
+    v_release = release_at - release_slope * (tau_preamp + delay_fall)
+    if not 0 < v_release < v_trip:
+        raise MeasureError(f"release {v_release * 1e3:.2f} mV and trip {v_trip * 1e3:.2f} mV are out of order")
+    return v_trip, v_release
+
+
+def logic_delays(step, rise_time, fall_time, v_trip, v_release, tau_preamp):
+    """Delays to HIT's edges after a step of OUT step below the held level
+    and back, less the preamplifier lag's crossing of the trip and release."""
+    if not 0 < v_release < v_trip < step:
+        raise MeasureError(f"a step of {step * 1e3:.2f} mV does not pass the trip and release levels")
+    delay_rise = rise_time - tau_preamp * math.log(step / (step - v_trip))
+    delay_fall = fall_time - tau_preamp * math.log(step / v_release)
+    if delay_rise < 0 or delay_fall < 0:
+        raise MeasureError("HIT moves before the preamplifier lag allows")
+    return delay_rise, delay_fall
+
+
+def fit_disc(ac, ramp, steps, pulse, schedule):
+    """pisfe_disc model parameters from its block runs."""
+    frequency = measure.column(ac, "scale").real
+    tau_loop = fit_loop_pole(frequency, measure.column(ac, "vbl"))
+    _, tau_preamp = fit_preamp(frequency, measure.column(ac, "vbl"), measure.column(ac, "cmp"))
+
+    def waves(table):
+        names = ("out", "hit", "vddd", "vbl", "frz")
+        t, out, hit, vddd, vbl, frz = series(table["scale"], *(measure.column(table, name) for name in names))
+        return t, out, hit, float(np.median(vddd)) / 2, vbl, frz
+
+    t, out, hit, hit_level, vbl, frz = waves(ramp)
+    found = fit_ramp(t, out, hit, vbl, frz, hit_level, schedule["idle"])
+
+    t, out, hit, hit_level, vbl, frz = waves(steps)
+    offset = window_mean(t, vbl - out, *schedule["idle_steps"])
+    held = vbl - offset
+    slews = {}
+    for name, start in (("slew_down", schedule["down"]), ("slew_up", schedule["up"])):
+        stop = start + SLEW_WINDOW
+        slews[name] = slew_limit(window_mean(t, out - held, start, stop), window_slope(t, held, start, stop), tau_loop)
+    slew_catch, catch_level, catch_span = fit_catch(t, out, vbl, offset, schedule["catch"], schedule["catch_end"],
+                                                    tau_loop, slews["slew_up"])
+    rise = crossing(t, hit, hit_level, True, schedule["catch_end"])
+    fall = crossing(t, hit, hit_level, False, rise)
+    hold_after = crossing(t, frz, hit_level, False, fall) - fall
+
+    t, out, hit, hit_level, _, _ = waves(pulse)
+    bottom = window_mean(t, out, schedule["pulse_back"] - 0.1e-6, schedule["pulse_back"])
+    step = window_mean(t, out, 0, schedule["pulse"]) - bottom
+    rise_time = crossing(t, hit, hit_level, True, schedule["pulse"]) - schedule["pulse"] - OUT_RC
+    fall_time = crossing(t, hit, hit_level, False, schedule["pulse_back"]) - schedule["pulse_back"] - OUT_RC
+
+    delays = (0.0, 0.0)
+    for _ in range(4):
+        levels = trip_levels(found["trip"], found["release"], tau_preamp, *delays)
+        delays = logic_delays(step, rise_time, fall_time, *levels, tau_preamp)
+
+    parameters = dict(DISC_BIAS)
+    parameters.update({
+        "v_trip": levels[0],
+        "v_release": levels[1],
+        "tau_preamp": tau_preamp,
+        "delay_rise": delays[0],
+        "delay_fall": delays[1],
+        "tau_loop": tau_loop,
+        "slew_down": slews["slew_down"],
+        "slew_up": slews["slew_up"],
+        "catch_level": catch_level,
+        "catch_span": catch_span,
+        "slew_catch": slew_catch,
+        "hold_after": hold_after,
+        "freeze_max": found["freeze_max"],
+    })
+    return parameters
+
+
+# ----------------------------------------------------------------------------
+# Firing charge
+# ----------------------------------------------------------------------------
+
+def hit_edges(t, hit, start):
+    """Rising edges of a model's HIT (0 or 1) after start, which must be low
+    until then."""
+    t, hit = series(t, hit)
+    if not np.all((hit == 0) | (hit == 1)):
+        raise MeasureError("HIT holds a value other than 0 and 1")
+    if np.any(hit[t < start] != 0):
+        raise MeasureError("HIT is high before the pulse")
+    rising = np.nonzero((hit[1:] == 1) & (hit[:-1] == 0))[0] + 1
+    return [float(t[i]) for i in rising if t[i] >= start]
+
+
+def bisect_firing(fires, low, high, resolution):
+    """Charge at which fires(q) first holds, by bisection from a bracket
+    whose low end does not fire and whose high end does."""
+    if not 0 < low < high or resolution <= 0:
+        raise MeasureError(f"bracket {low:g} to {high:g} fC is not a rising pair of positive charges")
+    if fires(low) or not fires(high):
+        raise MeasureError(f"bracket {low:g} to {high:g} fC does not hold the firing charge")
+    while high - low > resolution:
+        middle = 0.5 * (low + high)
+        if fires(middle):
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high), high
+
+
+def threshold_error_fc(model_charge, transistor_charge):
+    if not (math.isfinite(model_charge) and math.isfinite(transistor_charge)):
+        raise MeasureError("a firing charge is not finite")
+    if model_charge <= 0 or transistor_charge <= 0:
+        raise MeasureError("a firing charge is not positive")
+    return abs(model_charge - transistor_charge)
 
 
 # ----------------------------------------------------------------------------
@@ -325,6 +770,98 @@ def build_model(folder):
     run(["verilator", "--binary", "--timing", "-Wall", "-j", "1", "-Mdir", objects,
          "--top-module", "pisfe_drive", *sources], folder, "verilator.log")
     return os.path.join(objects, "Vpisfe_drive")
+
+
+def build_pixel_model(folder):
+    objects = os.path.join(folder, "pixel_obj")
+    shutil.rmtree(objects, ignore_errors=True)
+    sources = [os.path.join(ROOT, source) for source in PIXEL_SOURCES]
+    run(["verilator", "--binary", "--timing", "-Wall", "-j", "1", "-Mdir", objects,
+         "--top-module", "pisfe_pixel_drive", *sources], folder, "verilator_pixel.log")
+    return os.path.join(objects, "Vpisfe_pixel_drive")
+
+
+def disc_schedule():
+    """Times of the discriminator's block runs, s."""
+    ramp = RAMP_DEPTH / RAMP_RATE
+    return {
+        "idle": (4e-6, 5e-6),
+        "ramp": (5e-6, 5e-6 + ramp, 35e-6, 35e-6 + ramp, 37.5e-6 + ramp),
+        "idle_steps": (1.5e-6, 2e-6),
+        "down": 2.5e-6,
+        "up": 5.5e-6,
+        "catch": 8e-6,
+        "catch_end": 18e-6,
+        "trip": 20e-6,
+        "steps_end": 24e-6,
+        "pulse": 0.2e-6,
+        "pulse_back": 0.6e-6,
+        "pulse_end": 1e-6,
+    }
+
+
+def run_disc_blocks(folder, header, netlist, base):
+    """Ramp with the AC run, steps, and the trip pulse of pisfe_disc alone;
+    the two later runs trip at twice the threshold seen on the ramp."""
+    plan = disc_schedule()
+    edge = 0.1e-9
+
+    def fixture(points):
+        return DISC_FIXTURE.format(wave=pwl(points), **DISC_BIAS)
+
+    t_down, t_bottom, t_hold, t_top, t_end = plan["ramp"]
+    ramp = [(0, base), (t_down, base), (t_bottom, base - RAMP_DEPTH), (t_hold, base - RAMP_DEPTH),
+            (t_top, base), (t_end, base)]
+    ngspice(folder, "disc_ramp.sp", DISC_RAMP_DECK.format(
+        header=header, netlist=netlist, fixture=fixture(ramp), stop=f"{t_end:.6e}"))
+    table = measure.read_table(os.path.join(folder, "disc_ramp.txt"))
+    names = ("out", "hit", "vddd", "vbl", "frz")
+    t, out, hit, vddd, vbl, frz = series(table["scale"], *(measure.column(table, name) for name in names))
+    found = fit_ramp(t, out, hit, vbl, frz, float(np.median(vddd)) / 2, plan["idle"])
+    depth = 2 * found["trip"][0]
+
+    high = base + CATCH_STEP
+    steps = [(0, base), (2e-6, base), (2e-6 + edge, base - DOWN_STEP), (5e-6, base - DOWN_STEP),
+             (5e-6 + edge, base + UP_STEP), (plan["catch"], base + UP_STEP), (plan["catch"] + edge, high),
+             (plan["trip"], high), (plan["trip"] + edge, high - depth), (plan["trip"] + 0.4e-6, high - depth),
+             (plan["trip"] + 0.4e-6 + edge, high), (plan["steps_end"], high)]
+    ngspice(folder, "disc_steps.sp", DISC_TRAN_DECK.format(
+        header=header, netlist=netlist, fixture=fixture(steps), name="steps",
+        step="10n", stop=f"{plan['steps_end']:.6e}"))
+
+    pulse = [(0, base), (plan["pulse"], base), (plan["pulse"] + edge, base - depth),
+             (plan["pulse_back"], base - depth), (plan["pulse_back"] + edge, base),
+             (plan["pulse_end"], base)]
+    ngspice(folder, "disc_pulse.sp", DISC_TRAN_DECK.format(
+        header=header, netlist=netlist, fixture=fixture(pulse), name="pulse",
+        step="0.5n", stop=f"{plan['pulse_end']:.6e}"))
+
+    tables = [measure.read_table(os.path.join(folder, f"disc_{name}.txt")) for name in ("ac", "ramp", "steps", "pulse")]
+    return fit_disc(*tables, plan)
+
+
+class PixelModel:
+    """Runs of the pixel model's binary, one pulse each."""
+
+    def __init__(self, binary, folder, parameter_file, disc_file):
+        self.binary = binary
+        self.folder = folder
+        self.files = (f"+pisfe_params={parameter_file}", f"+pisfe_disc_params={disc_file}")
+
+    def pulse(self, charge, name, length_ns=1000):
+        dump = os.path.join(self.folder, f"{name}.txt")
+        if os.path.exists(dump):
+            os.remove(dump)
+        run([self.binary, *self.files, f"+charge_fc={charge:.6f}", f"+length_ns={length_ns}",
+             "+sample_ns=0.5", f"+dump={dump}"], self.folder, f"{name}.log")
+        table = measure.read_table(dump)
+        t = table["scale"]
+        t_inject = measure.injection_time(t, measure.column(table, "drive", dump))
+        return table, t_inject
+
+    def fires(self, charge):
+        table, t_inject = self.pulse(charge, "search_model")
+        return len(hit_edges(table["scale"], measure.column(table, "hit"), t_inject)) > 0
 
 
 def main():
@@ -358,9 +895,13 @@ def main():
         parameter_file = os.path.join(folder, "model_params.txt")
         write_parameters(parameter_file, parameters, corner)
 
-        binary = build_model(folder)
-        run([binary, f"+pisfe_params={parameter_file}", f"+charge_fc={STANDARD_CHARGE_FC}",
-             "+dump=pulse_model.txt"], folder, "model_run.log")
+        disc = run_disc_blocks(folder, header, netlist, parameters["out_idle"])
+        disc_file = os.path.join(folder, "disc_params.txt")
+        write_parameters(disc_file, disc, corner, "pisfe_disc")
+
+        # the pixel model's OUT is the channel model's, so one build serves both
+        pixel = PixelModel(build_pixel_model(folder), folder, parameter_file, disc_file)
+        pixel.pulse(STANDARD_CHARGE_FC, "pulse_model", length_ns=3000)
 
         peaks = {}
         for source in ("model", "transistors"):
@@ -370,6 +911,33 @@ def main():
             t_inject = measure.injection_time(t, measure.column(table, "drive", path))
             peaks[source] = measure.pulse_peak(t, measure.column(table, "out", path), t_inject)
         error_pct = peak_error_pct(peaks["model"][0], peaks["transistors"][0])
+
+        # firing charge of the standard pulse, model then transistors
+        microamps = DISC_BIAS["ithr"] * 1e6
+        model_charge, model_fired = bisect_firing(
+            pixel.fires, MODEL_SEARCH_FC[0] * microamps, MODEL_SEARCH_FC[1] * microamps, MODEL_RESOLUTION_FC)
+        table, t_inject = pixel.pulse(model_fired, "fired_model")
+        out_peak = measure.pulse_peak(table["scale"], measure.column(table, "out"), t_inject)[0]
+        table, t_inject = pixel.pulse(2 * model_charge, "delay_model")
+        model_delay = measure.crossing_delay(table["scale"], measure.column(table, "out"),
+                                             measure.column(table, "hit"), t_inject, out_peak, 0.5)
+
+        bracket = TRANSISTOR_BRACKET_FC / microamps
+        ngspice(folder, "pixel.sp", PIXEL_DECK.format(
+            header=header, netlist=netlist, root=ROOT, **BIAS, **DISC_BIAS,
+            qlow=f"{max(model_charge / microamps - bracket, MODEL_SEARCH_FC[0]):.6f}",
+            qhigh=f"{model_charge / microamps + bracket:.6f}", halvings=TRANSISTOR_HALVINGS))
+        groups = measure.read_search(os.path.join(folder, measure.SEARCH_FILE))
+        if len(groups) != 1:
+            raise MeasureError(f"{len(groups)} searches on the pixel, one expected")
+        transistor_charge, fired = measure.firing_charge(groups[0][2])
+        path = os.path.join(folder, "pixel_delay.txt")
+        table = measure.read_table(path)
+        hit_level = float(np.median(measure.column(table, "vddd", path))) / 2
+        transistor_delay = measure.crossing_delay(
+            table["scale"], measure.column(table, "out", path), measure.column(table, "hit", path),
+            measure.DISC_T_INJECT, fired[3], hit_level)
+        threshold_error = threshold_error_fc(model_charge, transistor_charge)
     except (MeasureError, OSError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
@@ -392,6 +960,24 @@ def main():
         ("tau_shaper_ns", parameters["tau_shaper"] * 1e9),
         ("q_shaper", parameters["q_shaper"]),
         ("gain_buffer", parameters["gain_buffer"]),
+        ("disc_threshold_error_fc", threshold_error),
+        ("model_threshold_fc", model_charge),
+        ("transistor_threshold_fc", transistor_charge),
+        ("model_delay_ns", model_delay * 1e9),
+        ("transistor_delay_ns", transistor_delay * 1e9),
+        ("v_trip_mv", disc["v_trip"] * 1e3),
+        ("v_release_mv", disc["v_release"] * 1e3),
+        ("tau_preamp_ns", disc["tau_preamp"] * 1e9),
+        ("delay_rise_ns", disc["delay_rise"] * 1e9),
+        ("delay_fall_ns", disc["delay_fall"] * 1e9),
+        ("tau_loop_us", disc["tau_loop"] * 1e6),
+        ("slew_down_mv_us", disc["slew_down"] * 1e-3),
+        ("slew_up_mv_us", disc["slew_up"] * 1e-3),
+        ("catch_level_mv", disc["catch_level"] * 1e3),
+        ("catch_span_mv", disc["catch_span"] * 1e3),
+        ("slew_catch_mv_us", disc["slew_catch"] * 1e-3),
+        ("hold_after_us", disc["hold_after"] * 1e6),
+        ("freeze_max_us", disc["freeze_max"] * 1e6),
     ]
     return measure.print_figures("model.py", figures)
 

@@ -1,5 +1,5 @@
 // ============================================================================
-// tb_pisfe_channel.sv    known answers for the channel model
+// tb_pisfe_channel.sv    known answers for the channel and pixel models
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -53,6 +53,31 @@ module tb_pisfe_channel;
     localparam real E = 2.718281828459045;
 
     // ------------------------------------------------------------------------
+    // Known discriminator parameters, as in tests/cases/disc_params_known.txt
+    // ------------------------------------------------------------------------
+
+    localparam real V_TRIP     = 10.0e-3;
+    localparam real V_RELEASE  = 5.0e-3;
+    localparam real DELAY_RISE = 20.0e-9;
+    localparam real DELAY_FALL = 30.0e-9;
+    localparam real TAU_LOOP   = 20.0e-6;
+    localparam real SLEW       = 500.0;       // both directions
+    localparam real SLEW_CATCH = 10.0e3;
+
+    // Pixel stimuli. The loop drags the held level by at most SLEW times the
+    // 0.3 us that a pulse near the threshold spends below it, 1.5 % of
+    // V_TRIP, so the charges either side of the firing charge are 3 % away.
+    localparam int  PIXEL_STEPS  = 162000;    // 81 us
+    localparam int  TRAIN_STEPS  = 40000;     // 20 us from one event of the train to the next
+    localparam int  EVENTS       = 4;
+    localparam real SIDE         = 0.03;
+    localparam real RELAX_START  = 8.0e-3;    // held level above OUT at time zero
+    localparam real RISE_START   = -4.0e-3;
+    localparam real CATCH_START  = -30.0e-3;
+    localparam int  RELAX_STEPS  = 40000;     // 20 us
+    localparam int  CATCH_STEPS  = 2000;      // 1 us
+
+    // ------------------------------------------------------------------------
     // Channels
     // ------------------------------------------------------------------------
 
@@ -92,6 +117,40 @@ module tb_pisfe_channel;
         .csaout(fine_csaout), .shout(fine_shout), .out(fine_out));
 
     // ------------------------------------------------------------------------
+    // Pixels
+    // ------------------------------------------------------------------------
+
+    localparam int PIXELS = 10;
+
+    // below and above the firing charge, at ITHR 1 uA, 2 uA and with leakage;
+    // the train; the held level relaxing down and up, and catching up
+    localparam int LOW = 0, HIGH = 1, DOUBLE_LOW = 2, DOUBLE_HIGH = 3, LEAK_LOW = 4,
+                   LEAK_HIGH = 5, TRAIN = 6, RELAX = 7, CLIMB = 8, CATCH = 9;
+
+    real  pixel_drawn [PIXELS];
+    real  pixel_out   [PIXELS];
+    real  pixel_held  [PIXELS];
+    logic pixel_hit   [PIXELS];
+
+    /* verilator lint_off UNUSEDSIGNAL */
+    real pixel_csaout [PIXELS];
+    real pixel_shout  [PIXELS];
+    /* verilator lint_on UNUSEDSIGNAL */
+
+    localparam real PIXEL_ITHR  [PIXELS] = '{1.0e-6, 1.0e-6, 2.0e-6, 2.0e-6, 1.0e-6,
+                                             1.0e-6, 1.0e-6, 1.0e-6, 1.0e-6, 1.0e-6};
+    localparam real PIXEL_LEAK  [PIXELS] = '{0.0, 0.0, 0.0, 0.0, LEAK, LEAK, 0.0, 0.0, 0.0, 0.0};
+    localparam real PIXEL_START [PIXELS] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0,
+                                             RELAX_START, RISE_START, CATCH_START};
+
+    for (genvar i = 0; i < PIXELS; i++) begin : pixels
+        pisfe_pixel #(.ITHR(PIXEL_ITHR[i]), .HELD_START(PIXEL_START[i]), .STEP_NS(STEP_NS)) pixel (
+            .q_in(pixel_drawn[i]), .i_leak(PIXEL_LEAK[i]),
+            .csaout(pixel_csaout[i]), .shout(pixel_shout[i]), .out(pixel_out[i]),
+            .hit(pixel_hit[i]), .held(pixel_held[i]));
+    end
+
+    // ------------------------------------------------------------------------
     // Closed forms
     // ------------------------------------------------------------------------
 
@@ -113,6 +172,15 @@ module tb_pisfe_channel;
     function automatic real pulse_response(input real t);
         return -N_REPLICA * R2 * PULSE_CHARGE / (TAU * TAU * (DECAY - RISE))
                * (convolved(t, DECAY) - convolved(t, RISE));
+    endfunction
+
+    // OUT above the held level after time t, from above at time zero, for
+    // a loop of slope 1 / TAU_LOOP limited to SLEW: sinh(above / (SLEW
+    // TAU_LOOP)) decays as exp(-t / TAU_LOOP)
+    function automatic real relaxed(input real above, input real t);
+        real scale;
+        scale = SLEW * TAU_LOOP;
+        return scale * $asinh($sinh(above / scale) * $exp(-t / TAU_LOOP));
     endfunction
 
     // The slope of g_T is t exp(-t/TAU) - g_T / T, so the response peaks
@@ -198,6 +266,106 @@ module tb_pisfe_channel;
     end
 
     // ------------------------------------------------------------------------
+    // Pixels: firing charge, single hits, HIT delays, freeze and the loop
+    // ------------------------------------------------------------------------
+
+    bit pixel_done = 0;
+
+    initial begin
+        real threshold, charge [PIXELS], train_charge [EVENTS], excursion, t;
+        real held_least, held_most, relax_above, rise_above, catch_rise;
+        int  hits [PIXELS], train_hits [EVENTS], tripped_at, risen_at, released_at, fallen_at;
+        logic last [PIXELS];
+
+        // standard-pulse charge whose OUT peak is V_TRIP below the idle level
+        threshold = V_TRIP * PULSE_CHARGE / (-GAIN_BUFFER * pulse_response(pulse_peaking()));
+        charge = '{(1.0 - SIDE) * threshold, (1.0 + SIDE) * threshold,
+                   2.0 * (1.0 - SIDE) * threshold, 2.0 * (1.0 + SIDE) * threshold,
+                   (1.0 - SIDE) * threshold, (1.0 + SIDE) * threshold, 0.0, 0.0, 0.0, 0.0};
+        train_charge = '{2.0 * threshold, 10.0e-15, 50.0e-15, 1000.0e-15};
+
+        for (int i = 0; i < PIXELS; i++) begin
+            hits[i] = 0;
+            last[i] = 1'b0;
+            pixel_drawn[i] = 0.0;
+        end
+        for (int n = 0; n < EVENTS; n++) train_hits[n] = 0;
+        tripped_at = -1;
+        risen_at = -1;
+        released_at = -1;
+        fallen_at = -1;
+        held_least = 1.0e30;
+        held_most = -1.0e30;
+        relax_above = 0.0;
+        rise_above = 0.0;
+        catch_rise = 0.0;
+
+        #(STEP_NS / 2.0);
+        for (int k = 0; k <= PIXEL_STEPS; k++) begin
+            for (int i = 0; i < PIXELS; i++) begin
+                if (pixel_hit[i] && !last[i]) begin
+                    hits[i]++;
+                    if (i == TRAIN) train_hits[k / TRAIN_STEPS]++;
+                end
+                last[i] = pixel_hit[i];
+            end
+
+            // delays and freeze on the pulse just above the firing charge
+            excursion = pixel_held[HIGH] - pixel_out[HIGH];
+            if (tripped_at < 0 && excursion > V_TRIP) tripped_at = k;
+            if (risen_at < 0 && pixel_hit[HIGH]) risen_at = k;
+            if (risen_at >= 0 && released_at < 0 && excursion < V_RELEASE) released_at = k;
+            if (risen_at >= 0 && fallen_at < 0 && !pixel_hit[HIGH]) fallen_at = k;
+            if (pixel_hit[HIGH]) begin
+                held_least = smaller(held_least, pixel_held[HIGH]);
+                held_most  = larger(held_most, pixel_held[HIGH]);
+            end
+
+            if (k == 0) catch_rise = pixel_held[CATCH];
+            if (k == CATCH_STEPS) catch_rise = pixel_held[CATCH] - catch_rise;
+            if (k == RELAX_STEPS) begin
+                relax_above = pixel_out[RELAX] - pixel_held[RELAX];
+                rise_above  = pixel_out[CLIMB] - pixel_held[CLIMB];
+            end
+
+            t = (k + 1 - INJECT_STEP) * STEP_NS * 1.0e-9;
+            for (int i = 0; i < TRAIN; i++)
+                pixel_drawn[i] = charge[i] * pulse_charge(t);
+            pixel_drawn[TRAIN] = 0.0;
+            for (int n = 0; n < EVENTS; n++)
+                pixel_drawn[TRAIN] += train_charge[n] * pulse_charge(t - n * TRAIN_STEPS * STEP_NS * 1.0e-9);
+            #(STEP_NS);
+        end
+
+        // firing charge, scaled by ITHR and unmoved by leakage
+        compare("hits_below", hits[LOW], 0.0, 0.0);
+        compare("hits_above", hits[HIGH], 1.0, 0.0);
+        compare("hits_below_ithr2", hits[DOUBLE_LOW], 0.0, 0.0);
+        compare("hits_above_ithr2", hits[DOUBLE_HIGH], 1.0, 0.0);
+        compare("hits_below_leak", hits[LEAK_LOW], 0.0, 0.0);
+        compare("hits_above_leak", hits[LEAK_HIGH], 1.0, 0.0);
+
+        // one HIT an event, up to an overload of 1 pC
+        compare("hits_twice", train_hits[0], 1.0, 0.0);
+        compare("hits_10fc", train_hits[1], 1.0, 0.0);
+        compare("hits_50fc", train_hits[2], 1.0, 0.0);
+        compare("hits_1pc", train_hits[3], 1.0, 0.0);
+        compare("hits_train", hits[TRAIN], EVENTS, 0.0);
+
+        // logic delays after the trip and the release, and the frozen loop
+        compare("hit_rise_delay", (risen_at - tripped_at) * STEP_NS * 1.0e-9, DELAY_RISE, STEP_NS * 1.0e-9);
+        compare("hit_fall_delay", (fallen_at - released_at) * STEP_NS * 1.0e-9, DELAY_FALL, STEP_NS * 1.0e-9);
+        compare("freeze_drift", held_most - held_least, 0.0, QUIET_TOLERANCE);
+
+        // held level, down and up through the loop, and by the catch-up
+        compare("relax_down", relax_above, relaxed(-RELAX_START, RELAX_STEPS * STEP_NS * 1.0e-9), LEVEL_TOLERANCE);
+        compare("relax_up", rise_above, relaxed(-RISE_START, RELAX_STEPS * STEP_NS * 1.0e-9), LEVEL_TOLERANCE);
+        compare("catch_rise", catch_rise, (SLEW_CATCH + SLEW) * CATCH_STEPS * STEP_NS * 1.0e-9,
+                0.05 * SLEW * CATCH_STEPS * STEP_NS * 1.0e-9);
+        pixel_done = 1;
+    end
+
+    // ------------------------------------------------------------------------
     // Coarse channels and the comparisons
     // ------------------------------------------------------------------------
 
@@ -277,6 +445,7 @@ module tb_pisfe_channel;
         // time step
         compare("step_error_pct", 100.0 * magnitude(amplitude / fine_amplitude - 1.0), 0.0, STEP_ERROR_PCT);
 
+        wait (pixel_done);
         if (failed > 0)
             $fatal(1, "tb_pisfe_channel: %0d of %0d comparisons failed", failed, compared);
         $display("tb_pisfe_channel: %0d comparisons passed", compared);

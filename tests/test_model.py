@@ -1,5 +1,5 @@
 # ============================================================================
-# test_model.py    channel model testbench and its parameter files
+# test_model.py    model testbench, pixel driver and parameter files
 # ============================================================================
 
 import os
@@ -17,11 +17,16 @@ import model  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 KNOWN = os.path.join(CASES, "model_params_known.txt")
+DISC_KNOWN = os.path.join(CASES, "disc_params_known.txt")
 CHANNEL = os.path.join(ROOT, "model", "pisfe_channel.sv")
+PIXEL = [CHANNEL] + [os.path.join(ROOT, "model", name) for name in ("pisfe_disc.sv", "pisfe_pixel.sv")]
 
 COMPARED = ("step_csaout", "leak_csaout", "leak_out", "leak_csaout_drift", "leak_out_drift",
             "instant_peak", "instant_peaking", "standard_peak", "standard_peaking",
-            "standard_peaking_fine", "quiet_csaout", "quiet_shout", "quiet_out", "step_error_pct")
+            "standard_peaking_fine", "quiet_csaout", "quiet_shout", "quiet_out", "step_error_pct",
+            "hits_below", "hits_above", "hits_below_ithr2", "hits_above_ithr2", "hits_below_leak",
+            "hits_above_leak", "hits_twice", "hits_10fc", "hits_50fc", "hits_1pc", "hits_train",
+            "hit_rise_delay", "hit_fall_delay", "freeze_drift", "relax_down", "relax_up", "catch_rise")
 LINE = re.compile(r"^compared: (\w+) model=(\S+) expected=(\S+) tolerance=(\S+)$", re.M)
 
 GARBLED = {
@@ -35,6 +40,21 @@ GARBLED = {
     "bias":     "was taken at other IBCSA, IBSH or IBBUF",
     "idle":     "idle levels lie outside the saturation limits",
     "empty":    "lacks ifb",
+}
+
+DISC_GARBLED = {
+    "text":     "line 6 is not 'name value'",
+    "trailing": "line 6 is not 'name value'",
+    "missing":  "lacks tau_preamp",
+    "unknown":  "unknown parameter tau_lop",
+    "negative": "tau_loop must be positive",
+    "repeated": "v_trip given twice",
+    "infinite": "slew_down is not finite",
+    "bias":     "was taken at another IBDISC",
+    "order":    "v_release must lie below v_trip",
+    "range":    "a level above 0.2 V is out of range",
+    "freeze":   "hold_after must be shorter than freeze_max",
+    "empty":    "lacks ithr",
 }
 
 
@@ -54,7 +74,7 @@ def verilate(folder, top, sources):
 
 @pytest.fixture(scope="session")
 def testbench(tmp_path_factory):
-    sources = [CHANNEL, os.path.join(ROOT, "model", "tb_pisfe_channel.sv")]
+    sources = PIXEL + [os.path.join(ROOT, "model", "tb_pisfe_channel.sv")]
     return verilate(tmp_path_factory.mktemp("tb_pisfe_channel"), "tb_pisfe_channel", sources)
 
 
@@ -62,6 +82,12 @@ def testbench(tmp_path_factory):
 def drive(tmp_path_factory):
     sources = [CHANNEL, os.path.join(ROOT, "model", "pisfe_drive.sv")]
     return verilate(tmp_path_factory.mktemp("pisfe_drive"), "pisfe_drive", sources)
+
+
+@pytest.fixture(scope="session")
+def pixel_drive(tmp_path_factory):
+    sources = [os.path.join(ROOT, source) for source in model.PIXEL_SOURCES]
+    return verilate(tmp_path_factory.mktemp("pisfe_pixel_drive"), "pisfe_pixel_drive", sources)
 
 
 def run(binary, *arguments, folder=None):
@@ -83,8 +109,8 @@ def read_parameters(path):
 # Known answers
 # ----------------------------------------------------------------------------
 
-def check_known(testbench, parameter_file):
-    status, output = run(testbench, f"+pisfe_params={parameter_file}")
+def check_known(testbench, parameter_file, disc_file=DISC_KNOWN):
+    status, output = run(testbench, f"+pisfe_params={parameter_file}", f"+pisfe_disc_params={disc_file}")
     assert status == 0, output
     found = {name: (float(value), float(expected), float(tolerance))
              for name, value, expected, tolerance in LINE.findall(output)}
@@ -101,7 +127,9 @@ def test_known_answers(testbench):
 def test_known_answers_from_written_file(testbench, tmp_path):
     path = tmp_path / "model_params.txt"
     model.write_parameters(str(path), read_parameters(KNOWN), "known")
-    check_known(testbench, path)
+    disc_path = tmp_path / "disc_params.txt"
+    model.write_parameters(str(disc_path), read_parameters(DISC_KNOWN), "known", "pisfe_disc")
+    check_known(testbench, path, disc_path)
 
 
 def test_other_feedback_capacitance_fails_the_run(testbench, tmp_path):
@@ -109,10 +137,29 @@ def test_other_feedback_capacitance_fails_the_run(testbench, tmp_path):
         text = handle.read()
     path = tmp_path / "model_params.txt"
     path.write_text(text.replace("cf             100.0e-15", "cf             200.0e-15"))
-    status, output = run(testbench, f"+pisfe_params={path}")
+    status, output = run(testbench, f"+pisfe_params={path}", f"+pisfe_disc_params={DISC_KNOWN}")
     assert status != 0
     assert "comparisons failed" in output
     assert "tb_pisfe_channel: step_csaout is off by" in output
+
+
+@pytest.mark.parametrize("line, changed, caught", [
+    ("v_trip         10.0e-3", "v_trip         20.0e-3", "hits_above"),
+    ("v_trip         10.0e-3", "v_trip         7.0e-3", "hits_below"),
+    ("slew_catch     10.0e3", "slew_catch     5.0e3", "catch_rise"),
+    ("slew_down      500.0", "slew_down      1000.0", "relax_down"),
+    ("delay_rise     20.0e-9", "delay_rise     40.0e-9", "hit_rise_delay"),
+], ids=["trip doubled", "trip lowered", "catch-up halved", "loop slew doubled", "delay doubled"])
+def test_other_disc_parameter_fails_the_run(testbench, tmp_path, line, changed, caught):
+    with open(DISC_KNOWN) as handle:
+        text = handle.read()
+    assert line in text
+    path = tmp_path / "disc_params.txt"
+    path.write_text(text.replace(line, changed))
+    status, output = run(testbench, f"+pisfe_params={KNOWN}", f"+pisfe_disc_params={path}")
+    assert status != 0
+    assert "comparisons failed" in output
+    assert f"tb_pisfe_channel: {caught} is off by" in output
 
 
 # ----------------------------------------------------------------------------
@@ -122,17 +169,39 @@ def test_other_feedback_capacitance_fails_the_run(testbench, tmp_path):
 @pytest.mark.parametrize("case", sorted(GARBLED))
 def test_garbled_file_refused(testbench, case):
     path = os.path.join(CASES, f"model_params_garbled_{case}.txt")
-    status, output = run(testbench, f"+pisfe_params={path}")
+    status, output = run(testbench, f"+pisfe_params={path}", f"+pisfe_disc_params={DISC_KNOWN}")
     assert status != 0, output
     assert f"pisfe_channel: {path}" in output
     assert GARBLED[case] in output
     assert "compared:" not in output
 
 
+@pytest.mark.parametrize("case", sorted(DISC_GARBLED))
+def test_garbled_disc_file_refused(testbench, case):
+    path = os.path.join(CASES, f"disc_params_garbled_{case}.txt")
+    status, output = run(testbench, f"+pisfe_params={KNOWN}", f"+pisfe_disc_params={path}")
+    assert status != 0, output
+    assert f"pisfe_disc: {path}" in output
+    assert DISC_GARBLED[case] in output
+    assert "compared:" not in output
+
+
 def test_missing_file_refused(testbench, tmp_path):
-    status, output = run(testbench, f"+pisfe_params={tmp_path / 'none.txt'}")
+    status, output = run(testbench, f"+pisfe_params={tmp_path / 'none.txt'}", f"+pisfe_disc_params={DISC_KNOWN}")
     assert status != 0
     assert "pisfe_channel: cannot open" in output
+
+
+def test_missing_disc_file_refused(testbench, tmp_path):
+    status, output = run(testbench, f"+pisfe_params={KNOWN}", f"+pisfe_disc_params={tmp_path / 'none.txt'}")
+    assert status != 0
+    assert "pisfe_disc: cannot open" in output
+
+
+def test_absent_disc_file_refused(testbench):
+    status, output = run(testbench, f"+pisfe_params={KNOWN}")
+    assert status != 0
+    assert "pisfe_disc: no parameter file" in output
 
 
 def test_corner_file_gives_standard_pulse(drive, tmp_path):
@@ -148,3 +217,23 @@ def test_corner_file_gives_standard_pulse(drive, tmp_path):
     assert measure.column(table, "out")[0] == pytest.approx(read_parameters(path)["out_idle"], abs=1e-9)
     assert 20.0 <= amplitude * 1e3 / model.STANDARD_CHARGE_FC <= 30.0
     assert 140e-9 <= peaking <= 280e-9
+
+
+def test_corner_files_fire_the_pixel(pixel_drive, tmp_path):
+    channel = os.path.join(CASES, "model_params_tt.txt")
+    disc = os.path.join(CASES, "disc_params_tt.txt")
+    fired = {}
+    for charge in (0.3, 1.0):
+        dump = f"pixel_{charge:g}.txt"
+        status, output = run(pixel_drive, f"+pisfe_params={channel}", f"+pisfe_disc_params={disc}",
+                             f"+charge_fc={charge:g}", "+length_ns=2000", "+sample_ns=0.5", f"+dump={dump}",
+                             folder=str(tmp_path))
+        assert status == 0, output
+        table = measure.read_table(str(tmp_path / dump))
+        t = table["scale"]
+        t_inject = measure.injection_time(t, measure.column(table, "drive"))
+        fired[charge] = model.hit_edges(t, measure.column(table, "hit"), t_inject)
+        assert measure.column(table, "held")[0] == pytest.approx(measure.column(table, "out")[0], abs=1e-9)
+    assert fired[0.3] == []
+    assert len(fired[1.0]) == 1
+    assert 200e-9 < fired[1.0][0] < 500e-9

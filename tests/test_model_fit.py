@@ -2,6 +2,7 @@
 # test_model_fit.py    known answers for the model parameter fits
 # ============================================================================
 
+import math
 import os
 import sys
 
@@ -203,3 +204,270 @@ def test_parameter_file_written_as_read(tmp_path):
     written = tmp_path / "model_params.txt"
     model.write_parameters(str(written), parameters, "tt")
     assert written.read_text() == text
+
+
+# ----------------------------------------------------------------------------
+# Discriminator: loop pole and preamplifier lag
+# ----------------------------------------------------------------------------
+
+def held_response(tau, gain=0.998):
+    return gain / (1 + S * tau)
+
+
+def comparator_response(tau_loop, amplification, tau_preamp):
+    return -amplification * (1 - held_response(tau_loop)) / (1 + S * tau_preamp)
+
+
+@pytest.mark.parametrize("tau", [15e-6, 30e-6, 8e-6])
+def test_loop_pole_known_answer(tau):
+    assert model.fit_loop_pole(FREQUENCY, held_response(tau)) == pytest.approx(tau, rel=1e-6)
+
+
+@pytest.mark.parametrize("frequency, vbl", [
+    (FREQUENCY[FREQUENCY < 50], held_response(15e-6)[FREQUENCY < 50]),
+    (FREQUENCY, -held_response(15e-6)),
+    (FREQUENCY, 1 + S * 15e-6),
+    pytest.param(FREQUENCY, spoiled(held_response(15e-6), 30)),
+    (FREQUENCY[::-1], held_response(15e-6)[::-1]),
+], ids=["no band", "wrong sign", "high-pass", "nan", "falling sweep"])
+def test_loop_pole_refuses(frequency, vbl):
+    with pytest.raises(measure.MeasureError):
+        model.fit_loop_pole(frequency, vbl)
+
+
+@pytest.mark.parametrize("amplification, tau_preamp", [(3.8, 13e-9), (3.8, 26e-9), (2.0, 10e-9)])
+def test_preamp_known_answer(amplification, tau_preamp):
+    fitted = model.fit_preamp(FREQUENCY, held_response(15e-6), comparator_response(15e-6, amplification, tau_preamp))
+    assert fitted == pytest.approx((amplification, tau_preamp), rel=1e-6)
+
+
+@pytest.mark.parametrize("cmp", [
+    -comparator_response(15e-6, 3.8, 13e-9),
+    -3.8 * (1 - held_response(15e-6)) * (1 + S * 13e-9),
+    spoiled(comparator_response(15e-6, 3.8, 13e-9), 110),
+], ids=["wrong sign", "lead", "nan"])
+def test_preamp_refuses(cmp):
+    with pytest.raises(measure.MeasureError):
+        model.fit_preamp(FREQUENCY, held_response(15e-6), cmp)
+
+
+# ----------------------------------------------------------------------------
+# Discriminator: waveforms
+# ----------------------------------------------------------------------------
+
+T = np.arange(0, 50e-6, 10e-9)
+
+
+def test_crossing_known_answer():
+    y = 2e3 * T
+    assert model.crossing(T, y, 0.0123, True) == pytest.approx(6.15e-6, rel=1e-9)
+    assert model.crossing(T, -y, -0.0123, False) == pytest.approx(6.15e-6, rel=1e-9)
+    pulse = np.where((T > 10e-6) & (T < 20e-6), 1.0, 0.0)
+    assert model.crossing(T, pulse, 0.5, True) == pytest.approx(10.005e-6, abs=1e-12)
+    assert model.crossing(T, pulse, 0.5, False) == pytest.approx(19.995e-6, abs=1e-12)
+    pulses = np.where((T > 10e-6) & (T < 20e-6) | (T > 30e-6), 1.0, 0.0)
+    assert model.crossing(T, pulses, 0.5, True, after=15e-6) == pytest.approx(30.005e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("t, y, rising, after", [
+    (T, 2e3 * T, False, None),
+    (T, 2e3 * T, True, 10e-6),
+    (T, np.zeros_like(T), True, None),
+    (T[::-1], 2e3 * T, True, None),
+    (T, (2e3 * T)[:-1], True, None),
+    (T, spoiled(2e3 * T, 5).real, True, None),
+], ids=["never falls", "risen before", "flat", "falling time", "unequal lengths", "nan"])
+def test_crossing_refuses(t, y, rising, after):
+    with pytest.raises(measure.MeasureError):
+        model.crossing(t, y, 0.0123, rising, after)
+
+
+@pytest.mark.parametrize("slew, tau, above", [
+    (350.0, 15e-6, -8e-3), (280.0, 15e-6, 4e-3), (800.0, 20e-6, -8e-3), (200.0, 10e-6, 5e-3)])
+def test_slew_known_answer(slew, tau, above):
+    rate = slew * math.tanh(above / (slew * tau))
+    assert model.slew_limit(above, rate, tau) == pytest.approx(slew, rel=1e-6)
+
+
+@pytest.mark.parametrize("above, rate", [
+    (-8e-3, 300.0), (4e-3, -300.0), (0.0, 300.0), (-8e-3, -8e-3 / 15e-6), (float("nan"), 300.0),
+], ids=["away from OUT, down", "away from OUT, up", "no step", "no slew limit", "nan"])
+def test_slew_refuses(above, rate):
+    with pytest.raises(measure.MeasureError):
+        model.slew_limit(above, rate, 15e-6)
+
+
+def ramp(trip=11.6e-3, release=10.7e-3, offset=2.9e-3, freeze=10.4e-6, drift=-100.0):
+    """A slow ramp of OUT down 25 mV and back, a held level drifting at
+    drift V/s, and HIT where the excursion passes trip and release."""
+    base = 0.65
+    out = np.interp(T, [0, 5e-6, 17.5e-6, 35e-6, 47.5e-6, 50e-6],
+                    [base, base, base - 25e-3, base - 25e-3, base, base])
+    held = base + drift * np.maximum(T - 5e-6, 0)
+    excursion = held - out
+    risen = int(np.nonzero(excursion > trip)[0][0])
+    fallen = risen + int(np.nonzero(excursion[risen:] < release)[0][0])
+    hit = np.zeros_like(T)
+    hit[risen:fallen] = 1.8
+    frz = np.where((T >= T[risen]) & (T < T[risen] + freeze), 1.8, 0.0)
+    return T, out, hit, held + offset, frz
+
+
+def test_ramp_known_answer():
+    found = model.fit_ramp(*ramp(), 0.9, (4e-6, 5e-6))
+    assert found["offset"] == pytest.approx(2.9e-3, abs=1e-9)
+    assert found["trip"][0] == pytest.approx(11.6e-3, abs=0.03e-3)
+    assert found["trip"][1] == pytest.approx(2e3 - 100, rel=1e-3)
+    assert found["release"][0] == pytest.approx(10.7e-3, abs=0.03e-3)
+    assert found["release"][1] == pytest.approx(-2e3 - 100, rel=1e-3)
+    assert found["freeze_max"] == pytest.approx(10.4e-6, abs=20e-9)
+
+
+def test_ramp_known_answer_other_levels():
+    found = model.fit_ramp(*ramp(trip=14e-3, release=7e-3, offset=-1e-3, freeze=5e-6, drift=50.0), 0.9, (4e-6, 5e-6))
+    assert found["trip"][0] == pytest.approx(14e-3, abs=0.03e-3)
+    assert found["release"][0] == pytest.approx(7e-3, abs=0.03e-3)
+    assert found["freeze_max"] == pytest.approx(5e-6, abs=20e-9)
+
+
+def test_ramp_refuses_garbled():
+    t, out, hit, vbl, frz = ramp()
+    with pytest.raises(measure.MeasureError):
+        model.fit_ramp(t, out, np.zeros_like(hit), vbl, frz, 0.9, (4e-6, 5e-6))
+    with pytest.raises(measure.MeasureError):
+        model.fit_ramp(t, out, hit, vbl, np.where(t > 5e-6, 1.8, 0.0), 0.9, (4e-6, 5e-6))
+    with pytest.raises(measure.MeasureError):
+        model.fit_ramp(t, out, hit, vbl[:-1], frz, 0.9, (4e-6, 5e-6))
+    with pytest.raises(measure.MeasureError):
+        model.fit_ramp(t, out, hit, vbl, frz, 0.9, (50e-6, 60e-6))
+
+
+def catch_up(slew, level, span, tau=15e-6, loop_slew=300.0, start=35e-3, offset=2.9e-3):
+    """OUT held above the held level, which the catch-up and the loop pull up."""
+    step = 1e-9
+    t = np.arange(0, 10e-6, step)
+    above = np.empty_like(t)
+    above[0] = start
+    for k in range(1, len(t)):
+        a = above[k - 1]
+        pull = slew * min(max((a - level) / span, 0.0), 1.0)
+        above[k] = a - step * (pull + loop_slew * math.tanh(a / (loop_slew * tau)))
+    out = np.full_like(t, 0.68)
+    return t[::10], out[::10], (out - above + offset)[::10]
+
+
+@pytest.mark.parametrize("slew, level, span", [
+    (10e3, 3.2e-3, 1.3e-3), (8e3, 6.5e-3, 4e-3), (20e3, 3e-3, 1e-3), (10e3, 3e-3, 0.5e-3)])
+def test_catch_known_answer(slew, level, span):
+    t, out, vbl = catch_up(slew, level, span)
+    fitted = model.fit_catch(t, out, vbl, 2.9e-3, 0, 10e-6, 15e-6, 300.0)
+    assert fitted[0] == pytest.approx(slew, rel=0.01)
+    assert fitted[1] == pytest.approx(level, abs=0.05 * span + 0.02e-3)
+    assert fitted[2] == pytest.approx(span, rel=0.1)
+
+
+def test_catch_refuses_garbled():
+    t, out, vbl = catch_up(10e3, 3.2e-3, 1.3e-3)
+    with pytest.raises(measure.MeasureError):
+        model.fit_catch(t, out, out + 2.9e-3 - 35e-3, 2.9e-3, 0, 10e-6, 15e-6, 300.0)
+    with pytest.raises(measure.MeasureError):
+        model.fit_catch(t, out, vbl, 2.9e-3, 0, 2e-6, 15e-6, 300.0)
+    with pytest.raises(measure.MeasureError):
+        model.fit_catch(t, out, vbl, 2.9e-3, 20e-6, 30e-6, 15e-6, 300.0)
+    with pytest.raises(measure.MeasureError):
+        model.fit_catch(t, out, spoiled(vbl, 40).real, 2.9e-3, 0, 10e-6, 15e-6, 300.0)
+
+
+# ----------------------------------------------------------------------------
+# Discriminator: levels and delays
+# ----------------------------------------------------------------------------
+
+def test_trip_levels_known_answer():
+    levels = model.trip_levels((11.7e-3, 2e3), (10.6e-3, -2e3), 13e-9, 18e-9, 22e-9)
+    assert levels == pytest.approx((11.7e-3 - 2e3 * 31e-9, 10.6e-3 + 2e3 * 35e-9), rel=1e-12)
+
+
+@pytest.mark.parametrize("trip, release", [
+    ((10e-3, 2e3), (11e-3, -2e3)), ((11e-3, 2e3), (-1e-3, -2e3)),
+], ids=["release above trip", "negative release"])
+def test_trip_levels_refuse(trip, release):
+    with pytest.raises(measure.MeasureError):
+        model.trip_levels(trip, release, 13e-9, 18e-9, 22e-9)
+
+
+def test_logic_delays_known_answer():
+    step, tau = 24e-3, 13e-9
+    rise = 18e-9 + tau * math.log(2)
+    fall = 22e-9 + tau * math.log(24 / 10.7)
+    delays = model.logic_delays(step, rise, fall, 12e-3, 10.7e-3, tau)
+    assert delays == pytest.approx((18e-9, 22e-9), rel=1e-9)
+
+
+@pytest.mark.parametrize("step, rise, fall", [
+    (10e-3, 30e-9, 30e-9), (24e-3, 5e-9, 30e-9), (24e-3, 30e-9, 5e-9),
+], ids=["step below the trip", "rise before the lag", "fall before the lag"])
+def test_logic_delays_refuse(step, rise, fall):
+    with pytest.raises(measure.MeasureError):
+        model.logic_delays(step, rise, fall, 12e-3, 10.7e-3, 13e-9)
+
+
+# ----------------------------------------------------------------------------
+# Firing charge
+# ----------------------------------------------------------------------------
+
+def test_hit_edges_known_answer():
+    t = np.arange(10) * 1e-9
+    hit = np.array([0, 0, 0, 1, 1, 0, 0, 1, 0, 0])
+    assert model.hit_edges(t, hit, 2e-9) == pytest.approx([3e-9, 7e-9])
+    assert model.hit_edges(t, hit, 0.0) == pytest.approx([3e-9, 7e-9])
+    assert model.hit_edges(t, np.zeros(10), 2e-9) == []
+
+
+@pytest.mark.parametrize("hit", [
+    [0, 0, 0, 1, 0.5, 0, 0, 0, 0, 0], [0, 1, 0, 0, 0, 0, 0, 0, 0, 0], [0, 0, 0, 1, 1, 0, 0, np.nan, 0, 0],
+], ids=["half level", "high before the pulse", "nan"])
+def test_hit_edges_refuse(hit):
+    with pytest.raises(measure.MeasureError):
+        model.hit_edges(np.arange(10) * 1e-9, np.array(hit, dtype=float), 2e-9)
+
+
+@pytest.mark.parametrize("threshold", [0.4837, 0.6012, 0.0613])
+def test_bisection_known_answer(threshold):
+    calls = []
+
+    def fires(charge):
+        calls.append(charge)
+        return charge > threshold
+
+    charge, fired = model.bisect_firing(fires, 0.05, 2.0, 0.001)
+    assert abs(charge - threshold) <= 0.0005
+    assert fired > threshold and fired - threshold <= 0.001
+    assert len(calls) <= 14
+
+
+@pytest.mark.parametrize("low, high", [(0.5, 2.0), (0.05, 0.4), (2.0, 0.05), (0.0, 2.0)],
+                         ids=["low end fires", "high end quiet", "falling bracket", "zero low end"])
+def test_bisection_refuses(low, high):
+    with pytest.raises(measure.MeasureError):
+        model.bisect_firing(lambda charge: charge > 0.4837, low, high, 0.001)
+
+
+@pytest.mark.parametrize("model_charge, transistor_charge, error", [
+    (0.475, 0.480, 0.005), (0.480, 0.475, 0.005), (0.40, 0.60, 0.20), (0.60, 0.40, 0.20),
+], ids=["model low", "model high", "model far low", "model far high"])
+def test_threshold_error_both_ways(model_charge, transistor_charge, error):
+    assert model.threshold_error_fc(model_charge, transistor_charge) == pytest.approx(error, rel=1e-9)
+
+
+@pytest.mark.parametrize("model_charge, transistor_charge", [
+    (0.0, 0.48), (0.48, -0.1), (float("nan"), 0.48), (0.48, float("inf"))])
+def test_threshold_error_refuses(model_charge, transistor_charge):
+    with pytest.raises(measure.MeasureError):
+        model.threshold_error_fc(model_charge, transistor_charge)
+
+
+def test_disc_parameter_file_header(tmp_path):
+    path = tmp_path / "disc_params.txt"
+    model.write_parameters(str(path), {"v_trip": 11.65e-3}, "ss_hot", "pisfe_disc")
+    assert path.read_text() == ("# pisfe_disc model parameters at ss_hot, written by benches/model.py\n"
+                                "v_trip         1.165000000e-02\n")
