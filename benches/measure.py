@@ -781,6 +781,128 @@ def bench_disc_margin(folder):
     yield "delay_ns", delay * 1e9
 
 
+RANGE_ITHR = {"0u4": 0.4e-6, "1u": 1e-6, "2u": 2e-6, "4u": 4e-6}
+
+
+def bench_disc_range(folder):
+    charges = firing_charges(read_search(os.path.join(folder, SEARCH_FILE)))
+    series = [charge_at(charges, ithr, 0.0) for ithr in RANGE_ITHR.values()]
+    for label, charge in zip(RANGE_ITHR, series):
+        yield f"thr_{label}_fc", charge
+    yield "rise_min_fc", float(np.min(np.diff(series)))
+
+
+# ----------------------------------------------------------------------------
+# Baseline drag, single hits, pixel start-up and power
+# ----------------------------------------------------------------------------
+
+DRAG_PROBE_FC = 0.5
+DRAG_STEP_FC = 0.25
+DRAG_PROBE_T = {"lone": 200e-9, "lone_high": 200e-9, "train": 60.2e-6}
+DRAG_WINDOW = 1e-6
+DRAG_TRAIN_PULSES = 6
+HIT_LOW_V = 0.5
+HIT_HIGH_V = 1.2
+HITS_CHARGES_FC = (1, 3, 10, 30, 50)
+HITS_LEAKAGES = ("0", "1n")
+STARTUP_VBL_MV = 1.0
+
+
+def count_pulses(v, low=HIT_LOW_V, high=HIT_HIGH_V):
+    """Rising edges of a logic waveform, each counted when it passes high
+    after it was last below low. It must start low."""
+    if v[0] > low:
+        raise MeasureError(f"starts at {v[0]:.2f} V, not low")
+    count, armed = 0, True
+    for value in v:
+        if armed and value > high:
+            count, armed = count + 1, False
+        elif not armed and value < low:
+            armed = True
+    return count
+
+
+def window_peak(t, v, start, length=DRAG_WINDOW):
+    inside = (t >= start) & (t <= start + length)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples from {start * 1e6:.2f} us")
+    return float(np.max(v[inside]))
+
+
+def drag_shift(peak_lone, peak_high, peak_train, step=DRAG_STEP_FC):
+    """Rise of the firing charge under the train, from the comparator input
+    peaks of a lone probe, a lone probe larger by step, and the same probe
+    after the train."""
+    slope = (peak_high - peak_lone) / step
+    if slope <= 0:
+        raise MeasureError("a larger probe does not move the comparator input further")
+    return (peak_lone - peak_train) / slope
+
+
+def bench_disc_drag(folder):
+    peaks = {}
+    for run, start in DRAG_PROBE_T.items():
+        path = os.path.join(folder, f"drag_{run}.txt")
+        table = read_table(path)
+        t = table["scale"]
+        hit = column(table, "hit", path)
+        before = t < start
+        if count_pulses(hit[before]) != (DRAG_TRAIN_PULSES if run == "train" else 0):
+            raise MeasureError(f"{run}: {count_pulses(hit[before])} HIT pulses before the probe")
+        if hit[before][-1] > HIT_LOW_V:
+            raise MeasureError(f"{run}: HIT high when the probe arrives")
+        peaks[run] = window_peak(t, column(table, "cmp", path), start)
+    shift = drag_shift(peaks["lone"], peaks["lone_high"], peaks["train"])
+    yield "drag_signed_fc", shift
+    yield "drag_fc", abs(shift)
+
+
+def bench_disc_hits(folder):
+    counts = []
+    for leak in HITS_LEAKAGES:
+        for charge in HITS_CHARGES_FC:
+            path = os.path.join(folder, f"hits_{leak}_{charge}.txt")
+            table = read_table(path)
+            try:
+                counts.append(count_pulses(column(table, "hit", path)))
+            except MeasureError as error:
+                raise MeasureError(f"{path}: {error}") from None
+    yield "hits_min", min(counts)
+    yield "hits_max", max(counts)
+
+
+def bench_pixel_startup(folder):
+    reference_path = os.path.join(folder, "pixel_startup_op.txt")
+    reference = read_table(reference_path)
+    if float(column(reference, "hit", reference_path)[0]) > HIT_LOW_V:
+        raise MeasureError("HIT is high at the operating point")
+    path = os.path.join(folder, "pixel_startup.txt")
+    table = read_table(path)
+    t = table["scale"]
+    times = {}
+    for node, tolerance in (("out", STARTUP_OUT_MV), ("csaout", STARTUP_CSAOUT_MV), ("vbl", STARTUP_VBL_MV)):
+        level = float(column(reference, node, reference_path)[0])
+        times[node] = settle_time(t, column(table, node, path), level, tolerance * 1e-3)
+    hit = column(table, "hit", path)
+    high = np.nonzero(hit > HIT_LOW_V)[0]
+    if len(high) and high[-1] == len(t) - 1:
+        raise MeasureError("HIT is high at the end of the run")
+    times["hit"] = float(t[high[-1]] - t[0]) if len(high) else 0.0
+    for node, value in times.items():
+        yield f"t_settle_{node}_us", value * 1e6
+    yield "t_settle_us", max(times.values()) * 1e6
+
+
+def bench_pixel_power(folder):
+    path = os.path.join(folder, "pixel_power.txt")
+    table = read_table(path)
+    t = table["scale"]
+    total = 0.0
+    for current, supply in (("supply_current", "vdd"), ("digital_current", "vddd")):
+        total += steady_mean(t, column(table, current, path), drift=1e-6) * steady_mean(t, column(table, supply, path))
+    yield "total_uw", total * 1e6
+
+
 BENCHES = {
     "pulse": bench_pulse,
     "recovery": bench_recovery,
@@ -794,6 +916,11 @@ BENCHES = {
     "psrr": bench_psrr,
     "disc": bench_disc,
     "disc_margin": bench_disc_margin,
+    "disc_range": bench_disc_range,
+    "disc_drag": bench_disc_drag,
+    "disc_hits": bench_disc_hits,
+    "pixel_startup": bench_pixel_startup,
+    "pixel_power": bench_pixel_power,
 }
 
 

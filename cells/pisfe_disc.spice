@@ -44,9 +44,9 @@ XMP1 d1 OUT s1 tail sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5
 XMP2 d2 VBL s2 tail sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* 4 kOhm keeps the pair linear to the 4 uA end of ITHR
-XRS1 s1 tail VSS sky130_fd_pr__res_high_po w=0.35 l=4
-XRS2 s2 tail VSS sky130_fd_pr__res_high_po w=0.35 l=4
+* 6 kOhm keeps the pair linear to the 4 uA end of ITHR
+XRS1 s1 tail VSS sky130_fd_pr__res_high_po w=0.35 l=6
+XRS2 s2 tail VSS sky130_fd_pr__res_high_po w=0.35 l=6
 
 * 4 uA each, 1 uA more than the pair, so the load chains never reverse
 XMS1 d1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 m=8
@@ -54,29 +54,33 @@ XMS1 d1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 m=8
 XMS2 d2 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 m=8
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Load chains d - 300 kOhm - t - 100 kOhm - cm. The loop nulls d1 against
+* Load chains d - 200 kOhm - t - 200 kOhm - cm. The loop nulls d1 against
 * d2 and the comparator reads t1 against t2, so the threshold current that
-* enters at t2 is seen by the comparator and only a quarter of it by the loop.
-XRT1A d1  rt1a VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XRT1B rt1a rt1b VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XRT1C rt1b t1  VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XRL1  t1  cm   VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XRT2A d2  rt2a VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XRT2B rt2a rt2b VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XRT2C rt2b t2  VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XRL2  t2  cm   VSS sky130_fd_pr__res_high_po w=0.35 l=100
+* enters at t is seen whole by the comparator and half by the loop.
+XRT1A d1  rt1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRT1B rt1 t1  VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRL1A t1  rl1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRL1B rl1 cm  VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRT2A d2  rt2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRT2B rt2 t2  VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRL2A t2  rl2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XRL2B rl2 cm  VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
 * common node, about 0.7 V at 2 uA plus the threshold current
 XMM cm cm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
-* Threshold, 0.6 x ITHR into t2
+* Threshold, 0.4 x ITHR out of t1 and 0.4 x ITHR into t2
 * ----------------------------------------------------------------------------
 
+* Half leaves t1 and half enters t2, so the common level of t does not move
+* with ITHR and the comparator keeps its headroom at 4 uA.
 XMH0 ITHR ITHR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 m=10
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMH1 pth ITHR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 m=6
+XMH4 t1 ITHR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 m=4
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH1 pth ITHR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 m=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMH2 pth pth VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 m=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -92,7 +96,7 @@ XMCT ctail IBDISC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=6
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * 4/1: a larger gate on t1 and t2 costs more HIT delay than the offset it
-* saves, which is divided by the gain of about 4 from OUT to t
+* saves, which is divided by the gain of about 7 from OUT to t
 XMC1 cout t1 ctail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMC2 c2   t2 ctail VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=1
@@ -133,35 +137,30 @@ XOP HIT g3 VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 * Baseline loop
 * ----------------------------------------------------------------------------
 
-* About 3 nA tail. With the 10 pF hold capacitor and a gain near 16 from OUT
-* to d, the small-signal time constant is about 15 us. The pair is small
-* because its gates load d, and d's time constant is part of the HIT delay.
+* About 3 nA tail. With the 10 pF hold capacitor and a gain near 15 from OUT
+* to d, the small-signal time constant is about 15 us. The pair's gates load
+* d, whose time constant is part of the HIT delay.
 XMLT ltail nlo VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XML1 lpa d1 ltail VSS sky130_fd_pr__nfet_01v8 w=1 l=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XML2 lpb d2 ltail VSS sky130_fd_pr__nfet_01v8 w=1 l=1
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
+XML1 lpa d1 ltail VSS sky130_fd_pr__nfet_01v8 w=2 l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XML2 lpb d2 ltail VSS sky130_fd_pr__nfet_01v8 w=2 l=2
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Bleeds keep both mirror inputs alive while the pair is switched over
-XMLBA lpa nlo VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8
+* Three mirrors, so no pair drain touches the hold node. Their mismatch adds
+* to the loop's offset one for one in weak inversion. Larger units recover
+* from a pulse more slowly than the freeze's hold-off and drag VBL after it.
+XMLPA  lpa lpa VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLBB lpb nlo VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8
+XMLPB  lpb lpb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Three small mirrors, so no pair drain touches the hold node and the nA
-* nodes recover within a pulse width
-XMLPA  lpa lpa VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+XMLPA2 lna lpa VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLPB  lpb lpb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+XMLPB2 lo  lpb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLPA2 lna lpa VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
+XMLNA  lna lna VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLPB2 lo  lpb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLNA  lna lna VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
-+ ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMLNA2 lo  lna VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+XMLNA2 lo  lna VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * 10 pF hold capacitor, eight 25 um units
@@ -178,7 +177,7 @@ XCB7 VBL VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * Loop freeze
 * ----------------------------------------------------------------------------
 
-* While tripped and for about 1.5 us after, the loop output is steered into
+* While tripped and for about 3 us after, the loop output is steered into
 * OUT, which sits near VBL, so the loop pair can saturate and recover
 * without dragging VBL. The timer ends a freeze after about 12 us, so a real
 * step of the baseline is still tracked.
@@ -187,12 +186,12 @@ XSA lo frzb VBL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 XSB lo frz  OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* hold-off: fast set, 50 nA into 40 fF on release
+* hold-off: fast set, 50 nA into 0.16 pF on release
 XHP hold g3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 XHN hold IBDISC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCH hold VSS sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+XCH hold VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 XI3N holdb hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XI3P holdb hold VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
