@@ -633,3 +633,272 @@ def test_noise_hits_refuses_a_garbled_or_cut_spectrum(tmp_path):
 def test_main_refuses_missing_folder_and_unknown_bench(tmp_path):
     assert measure.main(["measure.py", "pulse", str(tmp_path / "none")]) == 2
     assert measure.main(["measure.py", "nobench", str(tmp_path)]) == 2
+
+
+# ----------------------------------------------------------------------------
+# Discriminator firing charge
+# ----------------------------------------------------------------------------
+
+def search_lines(threshold, ithr="1u", leak="0", low=0.2, high=1.2, halvings=7, out_per_fc=24.8e-3,
+                 idle=-0.08):
+    """Search steps as the deck writes them, for a pixel that fires at
+    threshold fC: out_peak scales with the charge, cmp_peak crosses zero
+    at the threshold."""
+    lines = []
+
+    def step(q):
+        fired = int(q >= threshold)
+        lines.append(f"step {ithr} {leak} {q:.6g} {fired} 3.5e-07 {q * out_per_fc:.6g} "
+                     f"{idle * (1 - q / threshold):.6g}")
+        return fired
+
+    step(low)
+    step(high)
+    for _ in range(halvings):
+        middle = (low + high) / 2
+        if step(middle):
+            high = middle
+        else:
+            low = middle
+    return lines
+
+
+def write_search(folder, groups):
+    with open(os.path.join(folder, "search.txt"), "w") as handle:
+        for lines in groups:
+            handle.write("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("text, value", [("1n", 1e-9), ("0.4u", 0.4e-6), ("2e-6", 2e-6), ("0", 0.0),
+                                         ("1E-06", 1e-6), ("5N", 5e-9)])
+def test_si_number_reads_ngspice_parameters(text, value):
+    assert measure.si_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["x", "1q", "nan", "", "1..2"])
+def test_si_number_refuses_garbled(text):
+    with pytest.raises(measure.MeasureError):
+        measure.si_number(text)
+
+
+def test_firing_charge_of_a_known_search():
+    fields = [[measure.si_number(word) for word in line.split()[3:]] for line in search_lines(0.4731)]
+    steps = [(q, bool(fired), pre, out, cmp) for q, fired, pre, out, cmp in fields]
+    charge, smallest = measure.firing_charge(steps)
+    assert abs(charge - 0.4731) <= 0.01
+    assert smallest[1] and smallest[0] >= 0.4731
+    assert smallest[0] == min(step[0] for step in steps if step[1])
+
+
+def test_firing_charge_refuses_a_bracket_that_misses():
+    steps = [(q, True, 0.0, 0.0, 0.0) for q in (0.2, 1.2, 0.7)]
+    with pytest.raises(measure.MeasureError):
+        measure.firing_charge(steps)
+    steps = [(0.2, False, 0.0, 0.0, 0.0), (1.2, False, 0.0, 0.0, 0.0), (0.7, False, 0.0, 0.0, 0.0)]
+    with pytest.raises(measure.MeasureError):
+        measure.firing_charge(steps)
+
+
+def test_firing_charge_refuses_a_high_hit_before_the_pulse_a_stray_step_and_a_wide_bracket():
+    base = [(0.2, False, 0.0, 0.0, 0.0), (1.2, True, 0.0, 0.0, 0.0)]
+    with pytest.raises(measure.MeasureError):
+        measure.firing_charge([(0.2, False, 1.8, 0.0, 0.0)] + base[1:] + [(0.7, True, 0.0, 0.0, 0.0)])
+    with pytest.raises(measure.MeasureError):
+        measure.firing_charge(base + [(0.6, True, 0.0, 0.0, 0.0)])
+    with pytest.raises(measure.MeasureError):
+        measure.firing_charge(base + [(0.7, True, 0.0, 0.0, 0.0), (0.45, False, 0.0, 0.0, 0.0)])
+
+
+def test_read_search_groups_and_refuses_garbled(tmp_path):
+    write_search(str(tmp_path), [search_lines(0.5), search_lines(0.52, leak="1n")])
+    groups = measure.read_search(str(tmp_path / "search.txt"))
+    assert [(ithr, leak) for ithr, leak, _ in groups] == [(1e-6, 0.0), (1e-6, 1e-9)]
+    for text in ("step 1u 0 0.2 0 0 0\n", "step 1u 0 0.2 0.5 0 0 0\n", "stop 1u 0 0.2 0 0 0 0\n", ""):
+        (tmp_path / "search.txt").write_text(text)
+        with pytest.raises(measure.MeasureError):
+            measure.read_search(str(tmp_path / "search.txt"))
+    os.remove(str(tmp_path / "search.txt"))
+    with pytest.raises(measure.MeasureError):
+        measure.read_search(str(tmp_path / "search.txt"))
+
+
+@pytest.mark.parametrize("at_zero, at_one", [(0.50, 0.53), (0.53, 0.50)])
+def test_disc_bench_tracking_in_either_order(tmp_path, at_zero, at_one):
+    write_search(str(tmp_path), [search_lines(at_zero), search_lines(at_one, leak="1n"),
+                                 search_lines(0.47, leak="5n")])
+    figures = dict(measure.bench_disc(str(tmp_path)))
+    assert figures["threshold_fc"] == pytest.approx(at_zero, abs=0.01)
+    assert figures["tracking_fc"] == pytest.approx(0.03, abs=0.011)
+    assert figures["tracking5_fc"] == pytest.approx(abs(0.47 - at_zero), abs=0.011)
+
+
+def test_disc_bench_takes_the_first_search_as_the_row(tmp_path):
+    write_search(str(tmp_path), [search_lines(0.58, leak="1n"), search_lines(0.50)])
+    figures = dict(measure.bench_disc(str(tmp_path)))
+    assert figures["threshold_fc"] == pytest.approx(0.58, abs=0.01)
+    assert "tracking5_fc" not in figures
+
+
+def test_disc_bench_refuses_a_missing_leakage_and_a_repeated_search(tmp_path):
+    write_search(str(tmp_path), [search_lines(0.5)])
+    assert measure.main(["measure.py", "disc", str(tmp_path)]) == 1
+    write_search(str(tmp_path), [search_lines(0.5), search_lines(0.52, leak="1n"), search_lines(0.5)])
+    assert measure.main(["measure.py", "disc", str(tmp_path)]) == 1
+
+
+def test_idle_margin_known_answer_and_refusal():
+    assert measure.idle_margin(0.80, 0.84, 0.002) == pytest.approx(0.04 / 0.042)
+    assert measure.idle_margin(0.84, 0.80, 0.05) == pytest.approx(-0.04 / 0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.idle_margin(0.80, 0.84, -0.05)
+
+
+def test_crossing_delay_known_answer_and_sign():
+    t = np.arange(0.0, 1e-6, 0.1e-9)
+    out = 0.65 - np.clip(t - 200e-9, 0.0, None) * 0.1e6
+    hit = np.where(t >= 350e-9, 1.8, 0.0)
+    # OUT is 12 mV down 120 ns after injection, HIT rises 150 ns after it
+    assert measure.crossing_delay(t, out, hit, 200e-9, 12e-3, 0.9) == pytest.approx(30e-9, abs=0.2e-9)
+    early = np.where(t >= 300e-9, 1.8, 0.0)
+    assert measure.crossing_delay(t, out, early, 200e-9, 12e-3, 0.9) == pytest.approx(-20e-9, abs=0.2e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_delay(t, out, np.zeros_like(t), 200e-9, 12e-3, 0.9)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_delay(t, out, hit, 200e-9, 1.0, 0.9)
+
+
+def test_disc_range_bench_figures(tmp_path):
+    thresholds = {"0.4u": 0.19, "1u": 0.49, "2u": 0.99, "4u": 2.2}
+    write_search(str(tmp_path), [search_lines(value, ithr=ithr, low=0.2 * measure.si_number(ithr) * 1e6,
+                                              high=1.2 * measure.si_number(ithr) * 1e6, halvings=9)
+                                 for ithr, value in thresholds.items()])
+    figures = dict(measure.bench_disc_range(str(tmp_path)))
+    assert figures["thr_0u4_fc"] == pytest.approx(0.19, abs=0.01)
+    assert figures["thr_4u_fc"] == pytest.approx(2.2, abs=0.01)
+    assert figures["rise_min_fc"] == pytest.approx(0.30, abs=0.02)
+
+
+def test_disc_range_bench_shows_a_fall_as_a_negative_rise(tmp_path):
+    thresholds = {"0.4u": 0.19, "1u": 0.49, "2u": 0.45, "4u": 2.2}
+    write_search(str(tmp_path), [search_lines(value, ithr=ithr, low=0.1, high=3.0, halvings=9)
+                                 for ithr, value in thresholds.items()])
+    assert dict(measure.bench_disc_range(str(tmp_path)))["rise_min_fc"] == pytest.approx(-0.04, abs=0.02)
+
+
+# ----------------------------------------------------------------------------
+# Drag, single hits, pixel start-up and power
+# ----------------------------------------------------------------------------
+
+def logic(t, edges, high=1.8):
+    v = np.zeros_like(t)
+    for start, stop in edges:
+        v[(t >= start) & (t < stop)] = high
+    return v
+
+
+def test_count_pulses_known_answers():
+    t = np.arange(0.0, 10e-6, 1e-9)
+    assert measure.count_pulses(logic(t, [(1e-6, 2e-6), (3e-6, 3.2e-6)])) == 2
+    assert measure.count_pulses(logic(t, [(1e-6, 2e-6)], high=1.0)) == 0
+    assert measure.count_pulses(logic(t, [])) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.count_pulses(logic(t, [(0.0, 1e-6)]))
+
+
+@pytest.mark.parametrize("train, shift", [(0.010, 0.0625), (0.030, -0.0625)])
+def test_drag_shift_known_answer_and_sign(train, shift):
+    assert measure.drag_shift(0.020, 0.060, train, step=0.25) == pytest.approx(shift)
+
+
+def test_drag_shift_refuses_a_flat_slope():
+    with pytest.raises(measure.MeasureError):
+        measure.drag_shift(0.020, 0.020, 0.01)
+
+
+def write_drag_folder(folder, train_pulses=6, peaks=(0.02, 0.06, 0.018)):
+    for run, peak in zip(("lone", "lone_high", "train"), peaks):
+        start = measure.DRAG_PROBE_T[run]
+        t = np.arange(0.0, start + 1.2e-6, 2e-9)
+        cmp = -0.08 + (peak + 0.08) * np.exp(-((t - start - 200e-9) / 100e-9) ** 2)
+        edges = [(0.3e-6 + 10e-6 * k, 1.0e-6 + 10e-6 * k) for k in range(train_pulses if run == "train" else 0)]
+        write_table(os.path.join(folder, f"drag_{run}.txt"), ["time", "cmp", "hit"], [t, cmp, logic(t, edges)])
+
+
+def test_disc_drag_bench_figures(tmp_path):
+    write_drag_folder(str(tmp_path))
+    figures = dict(measure.bench_disc_drag(str(tmp_path)))
+    assert figures["drag_signed_fc"] == pytest.approx(0.0125, rel=0.01)
+    assert figures["drag_fc"] == pytest.approx(0.0125, rel=0.01)
+
+
+def test_disc_drag_bench_refuses_a_missing_train_and_a_missing_file(tmp_path):
+    write_drag_folder(str(tmp_path), train_pulses=5)
+    assert measure.main(["measure.py", "disc_drag", str(tmp_path)]) == 1
+    write_drag_folder(str(tmp_path))
+    os.remove(os.path.join(str(tmp_path), "drag_lone_high.txt"))
+    assert measure.main(["measure.py", "disc_drag", str(tmp_path)]) == 1
+
+
+def write_hits_folder(folder, extra=None):
+    t = np.arange(0.0, 12e-6, 5e-9)
+    for leak in measure.HITS_LEAKAGES:
+        for charge in measure.HITS_CHARGES_FC:
+            edges = [(0.3e-6, 0.3e-6 + 0.1e-6 * charge)]
+            if extra == (leak, charge):
+                edges.append((8e-6, 8.05e-6))
+            write_table(os.path.join(folder, f"hits_{leak}_{charge}.txt"), ["time", "hit"], [t, logic(t, edges)])
+
+
+def test_disc_hits_bench_counts_every_run(tmp_path):
+    write_hits_folder(str(tmp_path))
+    assert dict(measure.bench_disc_hits(str(tmp_path))) == {"hits_min": 1, "hits_max": 1}
+    write_hits_folder(str(tmp_path), extra=("1n", 50))
+    assert dict(measure.bench_disc_hits(str(tmp_path))) == {"hits_min": 1, "hits_max": 2}
+
+
+def test_disc_hits_bench_refuses_a_missing_run(tmp_path):
+    write_hits_folder(str(tmp_path))
+    os.remove(os.path.join(str(tmp_path), "hits_0_30.txt"))
+    assert measure.main(["measure.py", "disc_hits", str(tmp_path)]) == 1
+
+
+def write_pixel_startup(folder, settle=(50e-6, 120e-6, 180e-6), hit_edges=((5e-6, 9e-6),), hit_op=0.0):
+    t = np.arange(0.0, 1e-3, 100e-9)
+    levels = {"out": 0.65, "csaout": 0.9, "vbl": 0.66}
+    columns = [t]
+    for (name, level), stop in zip(levels.items(), settle):
+        columns.append(np.where(t < stop, level + 0.05, level))
+    columns.append(logic(t, hit_edges))
+    write_table(os.path.join(folder, "pixel_startup.txt"), ["time", "out", "csaout", "vbl", "hit"], columns)
+    write_table(os.path.join(folder, "pixel_startup_op.txt"), ["time", "out", "csaout", "vbl", "hit"],
+                [[0.0], [0.65], [0.9], [0.66], [hit_op]])
+
+
+@pytest.mark.parametrize("settle, latest", [((50e-6, 120e-6, 180e-6), 180e-6), ((50e-6, 220e-6, 180e-6), 220e-6)])
+def test_pixel_startup_takes_the_latest_part(tmp_path, settle, latest):
+    write_pixel_startup(str(tmp_path), settle=settle)
+    figures = dict(measure.bench_pixel_startup(str(tmp_path)))
+    assert figures["t_settle_us"] == pytest.approx(latest * 1e6, abs=0.2)
+    assert figures["t_settle_hit_us"] == pytest.approx(9.0, abs=0.2)
+
+
+def test_pixel_startup_counts_a_late_hit(tmp_path):
+    write_pixel_startup(str(tmp_path), hit_edges=((300e-6, 301e-6),))
+    assert dict(measure.bench_pixel_startup(str(tmp_path)))["t_settle_us"] == pytest.approx(301.0, abs=0.2)
+
+
+def test_pixel_startup_refuses_hit_high_at_the_end_or_at_the_operating_point(tmp_path):
+    write_pixel_startup(str(tmp_path), hit_edges=((900e-6, 2e-3),))
+    assert measure.main(["measure.py", "pixel_startup", str(tmp_path)]) == 1
+    write_pixel_startup(str(tmp_path), hit_op=1.8)
+    assert measure.main(["measure.py", "pixel_startup", str(tmp_path)]) == 1
+
+
+def test_pixel_power_known_answer_and_missing_file(tmp_path):
+    t = np.arange(0.0, 20e-6, 20e-9)
+    write_table(os.path.join(str(tmp_path), "pixel_power.txt"),
+                ["time", "supply_current", "vdd", "digital_current", "vddd"],
+                [t, np.full_like(t, 290e-6), np.full_like(t, 1.8), np.full_like(t, 2e-6), np.full_like(t, 1.8)])
+    assert dict(measure.bench_pixel_power(str(tmp_path)))["total_uw"] == pytest.approx(292e-6 * 1.8 * 1e6)
+    os.remove(os.path.join(str(tmp_path), "pixel_power.txt"))
+    assert measure.main(["measure.py", "pixel_power", str(tmp_path)]) == 1
