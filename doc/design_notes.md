@@ -1,6 +1,6 @@
 # pisfe design notes
 
-Each entry is a failure met while building the first transistor-level channel, with its cause and the fix now in the cells. Figures are from the schematic, from the runs named in each entry.
+Each entry is a failure met while building the channel and the pixel, with its cause and the fix now in the cells. Figures are from the schematic, from the runs named in each entry.
 
 ## 1. CSA stuck at zero current after power-up
 
@@ -122,3 +122,63 @@ The same comparison without a lag between the detector current and the replica c
 ## 16. Replica capacitance short of ten
 
 The model bench measures the replica as two ratios at every corner: the current of the ten MPZ devices over that of MF (10.31 to 10.62) and the capacitance of the ten CPZ units over the effective CF (9.51 to 9.67). The effective CF is 100.6 to 129.5 fF (MIM corner included), because the extraction adds 7.4 fF of wiring between CSAOUT and FB and MF's own gate capacitance to the drawn 100 fF, and neither is copied ten times in the replica. The mismatch of about 8 % between the two ratios leaves a small slow tail after each pulse, which the return rows hold (1.36 us worst against 5 us). It is recorded here, not corrected, because adding 74 fF of CPZ would also add it to the CSAOUT load.
+
+## 17. PMOS preamplifier on OUT
+
+The first discriminator compared OUT with VBL on a pfet_01v8 pair. The kit's pfet_01v8 has a threshold near 1.0 V at tt, so with OUT at 0.65 V the pair's common source sat at 1.61 V and left the tail source 0.15 V at 1.8 V (operating point of a scratch pixel deck at tt), and nothing at ss_cold and 1.71 V. The preamplifier is now an nfet_01v8_lvt pair in its own p-well with its body on the tail. Its drains are fed by PMOS current sources, and resistor chains return the surplus current to a diode node (cm) near 0.7 V, so every node that the loop, the catch-up and the comparator read lies between 0.6 and 1.2 V at every corner.
+
+## 18. Load chains reversed at ss_cold
+
+In the first cut of that structure the PMOS sources (3.5/4) and the NMOS tail (12/4) were scaled from their references by width. At ss_cold the kit's narrow-width shift gave the PMOS sources 1.50 uA each instead of 1.72 uA and the tail 3.11 uA instead of 3 uA, so the chains had to carry current upward, the common node fell to 0.21 V and the comparator tail lost its headroom (operating points at ss_cold with ITHR 0.4 uA). Every ratio is now a count of equal units, and the sources carry 1 uA more than the pair, so the chains keep their sign at every corner.
+
+## 19. Baseline dragged by pulses
+
+The held level must not follow the pulses. With a plain OTA loop (a 5-transistor OTA at a few nA on 5 pF) a train of 10 fC pulses at 100 kHz pulled VBL 1.6 mV below its idle level at tt, 0.065 fC at the threshold, against 0.05 fC (scratch pixel transient of ten pulses). Three causes were found, each in a block transient of the discriminator alone with a 250 mV pulse on OUT:
+
+| Cause | Effect on VBL after one pulse | Cure |
+|---|---|---|
+| The loop pair's tail node follows d1 up during the pulse and, above VBL, discharges into it through the pair device whose drain is VBL | +3 mV during the pulse, -0.5 mV after | three-mirror OTA, so no pair drain touches VBL |
+| The loop saturates for the whole pulse and its nA mirrors recover for about 1 us after it | -0.6 mV after the pulse | loop output steered into OUT while HIT is high and for a hold-off after it |
+| A switch in the loop tail injected charge into the tail node when it opened | -1 mV during the pulse | freeze by steering the output, not by cutting the tail |
+
+A full freeze alone would leave HIT high for ever after a real step of the baseline larger than the threshold, so a timer ends a freeze after about 10 us and the loop then tracks the step at its slew (a 30 mV step recovered in about 80 us in the block testbench). With the freeze the same train moves VBL by 0.35 mV, which is the shift of OUT's own average under the train, and the drag testbench reads 0.009 fC at tt.
+
+## 20. HIT delay of 75 ns
+
+The delay row (at most 50 ns from OUT passing the firing-charge amplitude to HIT, at twice the firing charge) first read 75 ns at tt in `signoff sim signoff/pisfe.toml disc_margin --corner tt`. A pulse at twice the threshold still rises slowly at the crossing, so the delay is set by how fast the comparator input follows OUT and how much overdrive the comparator needs. The gate capacitance on d and t, and the comparator's current, dominated:
+
+| Step | Change | Delay at tt |
+|---|---|---|
+| 0 | first cut, 3 uA preamp, 800 kOhm chains, comparator pair 8/2 at 2 uA | 76 ns |
+| 1 | loop pair 1/1 and catch-up pair 0.42/1 off d | 68 ns |
+| 2 | comparator pair 4/1 | 51 ns |
+| 3 | preamp at 6 uA with 400 kOhm chains, same gains | 40 ns |
+| 4 | comparator tail 3 uA | 35 ns |
+
+Steps 1 to 4 were judged in scratch pixel transients. The sign-off testbench then read 37.6 ns at tt and 43.9 ns at ss_hot.
+
+## 21. Threshold dispersion twice its limit
+
+The first design that met the delay gave a threshold sigma of 0.085 fC over 30 samples at tt, against 0.04 fC (`signoff sim signoff/pisfe.toml disc_margin --corner tt`). Thirty fixed-seed operating points of the discriminator alone split it. The loop nulls its own input offset, and that offset reached d1 - d2 with a sigma of 23 mV, mostly from the mismatch of its three nA mirrors, which in weak inversion adds to the offset one for one. The comparator's own offset was divided by a gain of only about 3 from OUT to t.
+
+| Step | Change | sigma of d1 - d2 | sigma of the static trip |
+|---|---|---|---|
+| 0 | mirrors 1/2 with bleeds, threshold into t2 only, chains 300 + 100 kOhm | 23 mV | 1.83 mV |
+| 1 | mirrors 2/16, no bleeds | 4.0 mV | 1.25 mV |
+| 2 | comparator pair 8/2 and loads 8/2 | 4.0 mV | 0.87 mV |
+| 3 | chains 200 + 200 kOhm, threshold current split between t1 and t2, comparator back to 4/1 | 3.2 mV | 0.70 mV |
+| 4 | mirrors 1/4 | 6.1 mV | 0.76 mV |
+
+Step 3 doubles the gain from OUT to t without raising the common level of t at 4 uA of ITHR, because half of the threshold current leaves t1 and half enters t2. Step 4 undoes most of step 1 because the 2/16 mirrors recovered in about 13 us after each pulse, longer than the freeze's hold-off, and dragged VBL by 0.059 fC in the drag testbench, while 1/4 mirrors recover within the hold-off. The sign-off testbench then read a sigma of 0.032 fC at tt and 0.034 fC at ss_hot.
+
+## 22. Firing charge at the low end of ITHR
+
+At ITHR 0.4 uA the firing charge read 0.23 fC against at most 0.22 fC, while 1 uA read 0.53 fC (scratch pixel searches at tt). The low end is not proportional because the comparator needs a fixed overdrive for a fixed time near the pulse's peak, which weighs more on a small threshold. A comparator tail of 3 uA instead of 2 uA brought the low end to 0.18 fC (`disc_range` at tt).
+
+## 23. Supply rejection from VDD
+
+The supply rejection testbench reads +3.99 dB at tt, +2.93 dB at ss_cold and +5.16 dB at ff_hot from VDD to OUT, near 1.4 to 1.8 MHz, against at most -20 dB, with every supply fed through 1 Ohm and 1 nH and the core extracted (`signoff sim signoff/pisfe.toml psrr`). Feeding each block's VDD from its own source in a scratch copy put +3.36 dB of it in the core at tt. The fold node follows VDD through the PMOS cascode's gate filter, which returns to VDD, and the input device's drain follows with it, so CSAOUT carries the ripple at -9 dB and the shaper passes it as signal. The shaper (-27.5 dB) and the buffer (-18.7 dB at 7.5 MHz, through the follower's drain) add -16.7 dB together. Three changes to the buffer alone were tried in scratch copies: an lvt cascode on the follower's drain with its gate filtered from VDD (+3.52 dB in all at tt), the same in nfet_01v8 (+3.35 dB) and an RC filter on the follower's drain (+3.89 dB). None moved the total by more than 0.6 dB, and the cascodes cost 1.3 to 2.9 % of follower gain, so no cell was changed. The cure is a cascode on the input device's drain in the core, which is redrawn for the pixel pitch, so the row stays pending. The buffer will need its own drain cascode, with a VSS-referenced gate bias, once the core is repaired.
+
+## 24. Search steps that all counted as fired
+
+The first firing-charge search wrote every step as fired. In ngspice's control language `let fired = hit_after > level` is read as an output redirection into a file named after the level, so fired took the value of hit_after, which is never zero. The comparisons in the search now use `gt` and `lt`, and measure.py refuses a fired flag other than 0 or 1.
