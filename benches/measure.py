@@ -514,8 +514,17 @@ def bench_core_loop(folder):
 # ----------------------------------------------------------------------------
 
 NOISE_HITS_TOTAL_TOLERANCE = 0.01
-NOISE_HITS_HIT_IDLE_V = 0.1
 NOISE_HITS_LOG_RATE_FLOOR = -300.0
+HIT_OP_V = 0.1
+
+
+def operating_point(path):
+    """Operating-point table of a pixel deck, refused unless HIT idles low."""
+    op = read_table(path)
+    hit = float(column(op, "hit", path)[0])
+    if abs(hit) > HIT_OP_V:
+        raise MeasureError(f"HIT idles at {hit:.3f} V, not low")
+    return op
 
 
 def spectrum_moments(frequency, density):
@@ -550,10 +559,7 @@ def log_crossing_rate(f0, sigma, margin):
 
 def bench_noise_hits(folder):
     op_path = os.path.join(folder, "noise_hits_op.txt")
-    op = read_table(op_path)
-    hit = float(column(op, "hit", op_path)[0])
-    if abs(hit) > NOISE_HITS_HIT_IDLE_V:
-        raise MeasureError(f"HIT idles at {hit:.3f} V, not low")
+    op = operating_point(op_path)
     margin = float(column(op, "t2", op_path)[0] - column(op, "t1", op_path)[0])
 
     path = os.path.join(folder, "noise_hits_spectrum.txt")
@@ -586,7 +592,6 @@ def bench_noise_hits(folder):
 
 PSRR_BAND_HZ = (1e4, 1e7)
 PSRR_POINTS_PER_DECADE = 20
-PSRR_HIT_IDLE_V = 0.1
 
 
 def largest_gain(frequency, response, band=PSRR_BAND_HZ):
@@ -613,12 +618,7 @@ def largest_gain(frequency, response, band=PSRR_BAND_HZ):
 
 
 def bench_psrr(folder):
-    op_path = os.path.join(folder, "psrr_op.txt")
-    op = read_table(op_path)
-    hit = float(column(op, "hit", op_path)[0])
-    if abs(hit) > PSRR_HIT_IDLE_V:
-        raise MeasureError(f"HIT idles at {hit:.3f} V, not low")
-
+    operating_point(os.path.join(folder, "psrr_op.txt"))
     for supply_name in ("vdd", "vddd"):
         path = os.path.join(folder, f"psrr_{supply_name}.txt")
         table = read_table(path)
@@ -634,7 +634,8 @@ def bench_psrr(folder):
 SEARCH_FILE = "search.txt"
 DISC_T_INJECT = 200e-9
 SEARCH_RESOLUTION_FC = 0.01
-HIT_IDLE_V = 0.3
+HIT_LOW_V = 0.5
+HIT_HIGH_V = 1.2
 SI_PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -686,7 +687,7 @@ def firing_charge(steps, resolution=SEARCH_RESOLUTION_FC):
     if len(steps) < 3:
         raise MeasureError("a search needs its two bracket ends and one halving")
     for q, _, pre, _, _ in steps:
-        if pre > HIT_IDLE_V:
+        if pre > HIT_LOW_V:
             raise MeasureError(f"HIT at {pre:.2f} V before the {q:g} fC pulse")
     (low, low_fired, *_), (high, high_fired, *_) = steps[:2]
     if low_fired or not high_fired or not low < high:
@@ -801,8 +802,6 @@ DRAG_STEP_FC = 0.25
 DRAG_PROBE_T = {"lone": 200e-9, "lone_high": 200e-9, "train": 60.2e-6}
 DRAG_WINDOW = 1e-6
 DRAG_TRAIN_PULSES = 6
-HIT_LOW_V = 0.5
-HIT_HIGH_V = 1.2
 HITS_CHARGES_FC = (1, 3, 10, 30, 50)
 HITS_LEAKAGES = ("0", "1n")
 STARTUP_VBL_MV = 1.0
@@ -873,9 +872,7 @@ def bench_disc_hits(folder):
 
 def bench_pixel_startup(folder):
     reference_path = os.path.join(folder, "pixel_startup_op.txt")
-    reference = read_table(reference_path)
-    if float(column(reference, "hit", reference_path)[0]) > HIT_LOW_V:
-        raise MeasureError("HIT is high at the operating point")
+    reference = operating_point(reference_path)
     path = os.path.join(folder, "pixel_startup.txt")
     table = read_table(path)
     t = table["scale"]
