@@ -294,3 +294,478 @@ def test_png_size(tmp_path):
         plots.png_size_kb(str(path), 300)
     with pytest.raises(plots.PlotError, match="missing"):
         plots.png_size_kb(str(tmp_path / "none.png"), 300)
+
+
+# ----------------------------------------------------------------------------
+# Configuration with its included limits
+# ----------------------------------------------------------------------------
+
+CONFIG = os.path.join(ROOT, "signoff", "pisfe.toml")
+
+
+def test_configuration_limits_with_include():
+    rows = plots.read_limits(CONFIG)
+    assert plots.limit(rows, "gain", "min") == 20
+    assert plots.limit(rows, "disc_range_low", "max") == pytest.approx(0.22)
+    assert plots.limit(rows, "disc_range_high", "min") == pytest.approx(1.8)
+    assert plots.limit(rows, "supply_rejection_vdd", "max") == -20
+    assert plots.limit(rows, "supply_rejection_vddd", "max") == -40
+    assert plots.unit_of(rows, "baseline_shift") == "mV"
+    assert os.path.samefile(plots.options([]).limits, CONFIG)
+
+
+def test_include_known_answer_and_refusals(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text("[[spec]]\nname = 'enc'\nmax = 300\nunit = 'e- rms'\n")
+    config = tmp_path / "config.toml"
+    config.write_text(f"include = '{limits}'\n[[spec]]\nname = 'psrr'\nmax = -20\nunit = 'dB'\n")
+    rows = plots.read_limits(str(config))
+    assert plots.limit(rows, "enc", "max") == 300
+    assert plots.limit(rows, "psrr", "max") == -20
+
+    config.write_text(f"include = '{limits}'\n[[spec]]\nname = 'enc'\nmax = 200\nunit = 'e- rms'\n")
+    with pytest.raises(plots.PlotError, match="given again"):
+        plots.read_limits(str(config))
+    config.write_text(f"include = '{config}'\n")
+    with pytest.raises(plots.PlotError, match="includes itself"):
+        plots.read_limits(str(config))
+    config.write_text(f"include = '{tmp_path / 'none.toml'}'\n")
+    with pytest.raises(plots.PlotError, match="missing"):
+        plots.read_limits(str(config))
+    config.write_text("include = 3\n")
+    with pytest.raises(plots.PlotError, match="include"):
+        plots.read_limits(str(config))
+
+
+# ----------------------------------------------------------------------------
+# Discriminator searches
+# ----------------------------------------------------------------------------
+
+CELLS = ("* The cells of bench disc\n* pisfe_core, extracted by the project\n.subckt pisfe_core IN VSS\n.ends\n"
+         "* pisfe_disc\n.subckt pisfe_disc OUT HIT\n.ends\n")
+RANGE = {"0.4u": 0.19, "1u": 0.49, "2u": 0.99, "4u": 2.2}
+LEAKAGE = {"0": 0.50, "1n": 0.53, "5n": 0.47}
+
+
+def search_lines(threshold, ithr="1u", leak="0", low=0.1, high=3.0, halvings=9):
+    """Bisection steps as disc_search.inc writes them, for a pixel that fires
+    at threshold fC."""
+    lines = []
+
+    def step(q):
+        fired = int(q >= threshold)
+        lines.append(f"step {ithr} {leak} {q:.6g} {fired} 3.5e-07 {q * 0.0248:.6g} {0.08 * (q / threshold - 1):.6g}")
+        return fired
+
+    step(low)
+    step(high)
+    for _ in range(halvings):
+        middle = (low + high) / 2
+        if step(middle):
+            high = middle
+        else:
+            low = middle
+    return lines
+
+
+def write_search(folder, groups, cells=CELLS):
+    os.makedirs(folder, exist_ok=True)
+    with open(os.path.join(folder, "search.txt"), "w") as handle:
+        for lines in groups:
+            handle.write("\n".join(lines) + "\n")
+    with open(os.path.join(folder, "cells.spice"), "w") as handle:
+        handle.write(cells)
+    return os.path.join(folder, "search.txt")
+
+
+def range_groups(thresholds=RANGE):
+    return [search_lines(value, ithr=ithr) for ithr, value in thresholds.items()]
+
+
+def leakage_groups(thresholds=LEAKAGE):
+    return [search_lines(value, leak=leak) for leak, value in thresholds.items()]
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_range_charges_and_line_in_either_order(tmp_path, order):
+    groups = range_groups()
+    if order == "reversed":
+        groups.reverse()
+    charges = plots.range_charges(write_search(str(tmp_path), groups))
+    assert list(charges) == pytest.approx([0.4e-6, 1e-6, 2e-6, 4e-6])
+    assert list(charges.values()) == pytest.approx([0.19, 0.49, 0.99, 2.2], abs=0.01)
+    slope = plots.proportional_slope(charges)
+    assert slope * 4e-6 == pytest.approx(4 * 0.49, abs=0.04)
+
+
+@pytest.mark.parametrize("charges", [
+    {0.4e-6: 0.19, 1e-6: 0.5, 2e-6: 0.99, 4e-6: 2.2},
+    {4e-6: 2.2, 2e-6: 0.99, 1e-6: 0.5, 0.4e-6: 0.19},
+])
+def test_proportional_slope_takes_the_reference_point(charges):
+    assert plots.proportional_slope(charges) == pytest.approx(0.5e6)
+
+
+def test_proportional_slope_refuses_a_missing_or_negative_point():
+    with pytest.raises(plots.PlotError, match="no search"):
+        plots.proportional_slope({0.4e-6: 0.19, 2e-6: 0.99})
+    with pytest.raises(plots.PlotError):
+        plots.proportional_slope({1e-6: -0.1})
+
+
+@pytest.mark.parametrize("damage", ["missing", "no_ithr", "garbled", "twice"])
+def test_range_charges_refuse_damage(tmp_path, damage):
+    groups = range_groups()
+    if damage == "no_ithr":
+        groups = groups[:3]
+    elif damage == "twice":
+        groups.append(groups[0])
+    path = write_search(str(tmp_path), groups)
+    if damage == "missing":
+        os.remove(path)
+    elif damage == "garbled":
+        with open(path, "a") as handle:
+            handle.write("step 4u 0 1.2 1\n")
+    with pytest.raises(plots.PlotError, match="search.txt"):
+        plots.range_charges(path)
+
+
+def test_range_limit_points_of_the_project():
+    points = plots.range_limit_points(plots.read_limits(CONFIG))
+    assert [(name, key) for name, _, key, _ in points] == [("disc_range_low", "max"), ("disc_range_high", "min")]
+    assert [ithr for _, ithr, _, _ in points] == pytest.approx([0.4e-6, 4e-6])
+    assert [value for *_, value in points] == pytest.approx([0.22, 1.8])
+
+
+@pytest.mark.parametrize("entry", [
+    {"figure": "disc_range.rise_min_fc", "max": 0.22, "unit": "fC"},
+    {"figure": "disc_range.thr_3u_fc", "max": 0.22, "unit": "fC"},
+    {"figure": "disc_range.thr_0u4_fc", "unit": "fC"},
+    {"figure": "disc_range.thr_0u4_fc", "max": 0.22, "unit": "mV"},
+    {"figure": "disc_range.thr_0u4_fc", "max": "0.22", "unit": "fC"},
+])
+def test_range_limit_points_refuse_garbled_rows(entry):
+    rows = {"disc_range_low": dict(entry, name="disc_range_low")}
+    with pytest.raises(plots.PlotError):
+        plots.range_limit_points(rows, ("disc_range_low",))
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_leakage_charges_in_either_order(tmp_path, order):
+    groups = leakage_groups()
+    if order == "reversed":
+        groups.reverse()
+    charges = plots.leakage_charges(write_search(str(tmp_path), groups))
+    assert charges == pytest.approx([0.50, 0.53, 0.47], abs=0.01)
+
+
+def test_leakage_charges_refuse_a_missing_leakage_or_file(tmp_path):
+    path = write_search(str(tmp_path), leakage_groups()[:2])
+    with pytest.raises(plots.PlotError, match="search.txt"):
+        plots.leakage_charges(path)
+    os.remove(path)
+    with pytest.raises(plots.PlotError, match="missing"):
+        plots.leakage_charges(path)
+
+
+def test_disc_run_folder_takes_the_run_without_leakage(tmp_path):
+    for name in ("tt", "tt_ileak_1n", "tt_ileak_0", "ss_cold", "ss_cold_ileak_0.0", "ss_hot_ileak_0_sample_3",
+                 "ss_hot", "ff_cold_ileak_1n"):
+        (tmp_path / name).mkdir()
+    assert plots.disc_run_folder(str(tmp_path), "tt") == str(tmp_path / "tt_ileak_0")
+    assert plots.disc_run_folder(str(tmp_path), "ss_cold") == str(tmp_path / "ss_cold_ileak_0.0")
+    assert plots.disc_run_folder(str(tmp_path), "ss_hot") == str(tmp_path / "ss_hot")
+    with pytest.raises(plots.PlotError, match="no run at ff_cold"):
+        plots.disc_run_folder(str(tmp_path), "ff_cold")
+    with pytest.raises(plots.PlotError, match="missing"):
+        plots.disc_run_folder(str(tmp_path / "none"), "tt")
+
+
+@pytest.mark.parametrize("series", [
+    {"ileak=0": [24.8, 22.6], "ileak=1n": [24.7, 22.5]},
+    {"ileak=1n": [24.7, 22.5], "ileak=0.0": [24.8, 22.6]},
+])
+def test_zero_leak_series_in_either_order(series):
+    assert plots.zero_leak_series(series, "gain") == [24.8, 22.6]
+
+
+@pytest.mark.parametrize("series", [
+    {"ileak=1n": [24.7]},
+    {"": [24.7]},
+    {"ileak=0": [24.8], "ileak=0.0": [24.9]},
+    {"ileak=zero": [24.8]},
+])
+def test_zero_leak_series_refuses(series):
+    with pytest.raises(plots.PlotError):
+        plots.zero_leak_series(series, "gain")
+
+
+def test_fixed_voltage_charges_known_answer():
+    charges = plots.fixed_voltage_charges(0.5, 8.82, 24.81)
+    assert charges == pytest.approx([0.5, 0.5 + 8.82 / 24.81, 0.5 + 5 * 8.82 / 24.81])
+    assert charges[2] == pytest.approx(2.2775, abs=1e-3)
+    assert plots.fixed_voltage_charges(0.5, 4.41, 24.81)[2] == pytest.approx(1.3888, abs=1e-3)
+    with pytest.raises(plots.PlotError):
+        plots.fixed_voltage_charges(0.5, 8.82, 0.0)
+
+
+def test_same_netlist(tmp_path):
+    write_search(str(tmp_path / "a"), leakage_groups())
+    write_search(str(tmp_path / "b"), leakage_groups())
+    folders = [str(tmp_path / "a"), str(tmp_path / "b")]
+    assert plots.same_netlist(folders) == "pisfe_core extracted, pisfe_disc schematic"
+    (tmp_path / "b" / "cells.spice").write_text(".subckt pisfe_core IN VSS\n.ends\n.subckt pisfe_disc OUT HIT\n.ends\n")
+    with pytest.raises(plots.PlotError, match="one netlist"):
+        plots.same_netlist(folders)
+    (tmp_path / "b" / "cells.spice").unlink()
+    with pytest.raises(plots.PlotError, match="missing"):
+        plots.same_netlist(folders)
+
+
+SHIFT = {"tt": 8.82, "ss_cold": 9.68, "ss_hot": 9.89, "ff_cold": 7.67, "ff_hot": 7.85}
+
+
+def write_disc_run(run, drop=""):
+    for index, corner in enumerate(plots.CORNERS):
+        thresholds = {leak: value + 0.01 * index for leak, value in LEAKAGE.items()}
+        write_search(str(run / "spec" / "disc" / f"{corner}_ileak_0"), leakage_groups(thresholds))
+        write_search(str(run / "spec" / "disc" / f"{corner}_ileak_1n"), leakage_groups({"1n": 0.9, "0": 0.9}))
+    lines = [line for line in sample_lines() if not line.startswith("enc")]
+    lines += [f"baseline_shift,{corner},{SHIFT[corner]},mV,layout" for corner in plots.CORNERS]
+    write_values(run / "spec" / "values.csv", [line for line in lines if not line.startswith(drop or "-")])
+
+
+def test_leakage_figure_data(tmp_path):
+    write_disc_run(tmp_path / "pisfe")
+    args = plots.options(["--run", str(tmp_path / "pisfe")])
+    draw, (simulated, fixed), note = plots.plan_disc_threshold_leakage(args, plots.read_limits(CONFIG))
+    assert draw is plots.draw_leakage
+    assert list(simulated) == list(plots.CORNERS)
+    assert simulated["ss_hot"] == pytest.approx([0.52, 0.55, 0.49], abs=0.01)
+    zero = simulated["ss_cold"][0]
+    assert fixed["ss_cold"] == pytest.approx([zero, zero + 9.68 / 26.89, zero + 5 * 9.68 / 26.89])
+    assert fixed["ff_hot"][2] == pytest.approx(simulated["ff_hot"][0] + 5 * 7.85 / 22.55)
+    assert note.startswith("Run pisfe, disc testbench and values.csv, netlist: pisfe_core extracted")
+    assert "computed, not simulated" in note
+
+
+@pytest.mark.parametrize("drop", ["baseline_shift,ss_hot", "baseline_shift", "gain,tt ileak=0,"])
+def test_leakage_figure_refuses_missing_rows(tmp_path, drop):
+    write_disc_run(tmp_path / "pisfe", drop)
+    args = plots.options(["--run", str(tmp_path / "pisfe")])
+    with pytest.raises(plots.PlotError):
+        plots.plan_disc_threshold_leakage(args, plots.read_limits(CONFIG))
+
+
+def test_leakage_figure_refuses_a_missing_corner(tmp_path):
+    write_disc_run(tmp_path / "pisfe")
+    os.remove(str(tmp_path / "pisfe" / "spec" / "disc" / "ff_cold_ileak_0" / "search.txt"))
+    args = plots.options(["--run", str(tmp_path / "pisfe")])
+    with pytest.raises(plots.PlotError, match="ff_cold_ileak_0"):
+        plots.plan_disc_threshold_leakage(args, plots.read_limits(CONFIG))
+
+
+def test_leakage_figure_at_chosen_corners(tmp_path):
+    write_disc_run(tmp_path / "pisfe")
+    args = plots.options(["--disc-folder", str(tmp_path / "pisfe" / "spec" / "disc"), "--corners", "ff_hot,tt",
+                          "--values", str(tmp_path / "pisfe" / "spec" / "values.csv")])
+    _, (simulated, fixed), _ = plots.plan_disc_threshold_leakage(args, plots.read_limits(CONFIG))
+    assert list(simulated) == ["tt", "ff_hot"]
+    assert list(fixed) == ["tt", "ff_hot"]
+
+
+def test_range_figure_data(tmp_path):
+    write_search(str(tmp_path / "pisfe" / "spec" / "disc_range" / "tt"), range_groups())
+    args = plots.options(["--run", str(tmp_path / "pisfe")])
+    draw, (charges, slope, points), note = plots.plan_disc_threshold_ithr(args, plots.read_limits(CONFIG))
+    assert draw is plots.draw_range
+    assert charges[4e-6] == pytest.approx(2.2, abs=0.01)
+    assert slope == pytest.approx(0.49e6, rel=0.02)
+    assert len(points) == 2
+    assert note.startswith("Run pisfe, disc_range testbench at tt")
+    with pytest.raises(plots.PlotError, match="missing"):
+        plots.plan_disc_threshold_ithr(plots.options(["--run", str(tmp_path / "other")]), {})
+
+
+# ----------------------------------------------------------------------------
+# Supply rejection
+# ----------------------------------------------------------------------------
+
+def sweep(start=1e3, stop=1e8, per_decade=40):
+    return 10 ** np.linspace(np.log10(start), np.log10(stop), int(round(np.log10(stop / start) * per_decade)) + 1)
+
+
+def bumps(frequency, low_height, high_height):
+    """A floor of -60 dB with two bumps in the band, at 100 kHz and 3 MHz."""
+    x = np.log10(frequency)
+    magnitude = 1e-3 * (1 + low_height * np.exp(-(x - 5) ** 2 / 0.02) + high_height * np.exp(-(x - 6.5) ** 2 / 0.02))
+    return magnitude * np.exp(-1j * x)
+
+
+def write_response(path, frequency, response, names=("frequency", "out", "out")):
+    columns = [frequency, response.real, response.imag][:len(names)]
+    write_table(str(path), list(names), columns)
+    return str(path)
+
+
+def test_supply_response_known_answer(tmp_path):
+    frequency = sweep()
+    response = 0.1 / (1 + 1j * frequency / 20e3)
+    path = write_response(tmp_path / "psrr_vdd.txt", frequency, response)
+    f, gain_db, (peak_hz, peak_db) = plots.supply_response(path)
+    assert gain_db[0] == pytest.approx(-20.0, abs=0.02)
+    assert np.interp(2e6, f, gain_db) == pytest.approx(-60.0, abs=0.1)
+    assert peak_hz == pytest.approx(1e4, rel=1e-3)
+    assert peak_db == pytest.approx(-20.0 - 10 * np.log10(1 + 0.25), abs=0.01)
+
+
+@pytest.mark.parametrize("heights, where", [((9.0, 3.0), 1e5), ((3.0, 9.0), 10 ** 6.5)])
+def test_supply_response_marks_the_larger_peak_in_either_order(tmp_path, heights, where):
+    frequency = sweep()
+    path = write_response(tmp_path / "psrr_vddd.txt", frequency, bumps(frequency, *heights))
+    _, _, (peak_hz, peak_db) = plots.supply_response(path)
+    assert peak_hz == pytest.approx(where, rel=0.03)
+    assert peak_db == pytest.approx(-40.0, abs=0.05)
+
+
+@pytest.mark.parametrize("damage", ["missing", "real", "short", "text", "zero"])
+def test_supply_response_refuses_damage(tmp_path, damage):
+    frequency = sweep(stop=1e6) if damage == "short" else sweep()
+    response = 0.1 / (1 + 1j * frequency / 20e3)
+    if damage == "zero":
+        response[-1] = 0
+    names = ("frequency", "out") if damage == "real" else ("frequency", "out", "out")
+    path = write_response(tmp_path / "psrr_vdd.txt", frequency, response, names)
+    if damage == "missing":
+        os.remove(path)
+    elif damage == "text":
+        with open(path, "a") as handle:
+            handle.write("1e9 x 0\n")
+    with pytest.raises(plots.PlotError, match="psrr_vdd.txt"):
+        plots.supply_response(path)
+
+
+def write_psrr_run(run, cells=CELLS):
+    frequency = sweep()
+    for index, corner in enumerate(plots.CORNERS):
+        folder = run / "spec" / "psrr" / corner
+        folder.mkdir(parents=True)
+        (folder / "cells.spice").write_text(cells)
+        write_response(folder / "psrr_vdd.txt", frequency, 0.1 * (index + 1) / (1 + 1j * frequency / 20e3))
+        write_response(folder / "psrr_vddd.txt", frequency, bumps(frequency, 1.0, 2.0))
+
+
+def test_psrr_figure_data(tmp_path):
+    write_psrr_run(tmp_path / "pisfe")
+    args = plots.options(["--run", str(tmp_path / "pisfe")])
+    draw, (responses, limits), note = plots.plan_psrr(args, plots.read_limits(CONFIG))
+    assert draw is plots.draw_psrr
+    assert limits == {"vdd": ("supply_rejection_vdd", -20.0), "vddd": ("supply_rejection_vddd", -40.0)}
+    assert list(responses["vdd"]) == list(plots.CORNERS)
+    assert responses["vdd"]["ss_cold"][1][0] == pytest.approx(20 * np.log10(0.2), abs=0.02)
+    assert note.startswith("Run pisfe, psrr testbench")
+    os.remove(str(tmp_path / "pisfe" / "spec" / "psrr" / "ff_hot" / "psrr_vddd.txt"))
+    with pytest.raises(plots.PlotError, match="ff_hot"):
+        plots.plan_psrr(args, plots.read_limits(CONFIG))
+
+
+# ----------------------------------------------------------------------------
+# ENC against detector capacitance
+# ----------------------------------------------------------------------------
+
+ENC_HEADER = ("cdet_pf,enc_e,enc_input_e,enc_bias_e,enc_fold_e,enc_feedback_e,enc_detector_e,enc_shaper_e,"
+              "onoise_uv,peak_mv_fc")
+ENC_ROWS = [
+    "0.5,139.667,64.9475,28.0574,46.1724,63.2428,41.4895,81.5381,555.919,24.8433",
+    "1,164.646,94.6408,36.6982,66.2621,63.3094,41.524,81.7423,651.875,24.7117",
+    "3,281.23,202.885,74.9196,139.807,63.8263,41.8214,83.3467,1081.88,24.0108",
+]
+
+
+def write_enc_record(folder, rows=ENC_ROWS, header=ENC_HEADER, cells=CELLS):
+    folder.mkdir(parents=True, exist_ok=True)
+    for row in rows:
+        run = folder / f"cdet_{float(row.split(',')[0]):g}p"
+        run.mkdir(exist_ok=True)
+        (run / "cells.spice").write_text(cells)
+    path = folder / "enc_cdet.csv"
+    path.write_text("\n".join([header, *rows]) + "\n")
+    return str(path)
+
+
+def test_enc_cdet_known_answer(tmp_path):
+    cdet, enc = plots.read_enc_cdet(write_enc_record(tmp_path))
+    assert cdet == [0.5, 1.0, 3.0]
+    assert enc == pytest.approx([139.667, 164.646, 281.23])
+
+
+@pytest.mark.parametrize("header, rows", [
+    (ENC_HEADER, list(reversed(ENC_ROWS))),
+    (ENC_HEADER, ENC_ROWS[:1]),
+    (ENC_HEADER, ENC_ROWS + ["3.5,x,1,1,1,1,1,1,1,1"]),
+    (ENC_HEADER, ENC_ROWS + ["3.5,300,1,1"]),
+    (ENC_HEADER, ENC_ROWS + ["3.5,nan,1,1,1,1,1,1,1,1"]),
+    (ENC_HEADER, ENC_ROWS + ["3.5,-300,1,1,1,1,1,1,1,1"]),
+    (ENC_HEADER.replace("enc_e", "enc"), ENC_ROWS),
+    ("", []),
+])
+def test_enc_cdet_refuses_garbled(tmp_path, header, rows):
+    path = tmp_path / "enc_cdet.csv"
+    path.write_text("\n".join([header, *rows]) + "\n")
+    with pytest.raises(plots.PlotError):
+        plots.read_enc_cdet(str(path))
+
+
+def test_enc_cdet_refuses_a_missing_file(tmp_path):
+    with pytest.raises(plots.PlotError, match="missing"):
+        plots.read_enc_cdet(str(tmp_path / "enc_cdet.csv"))
+
+
+def test_enc_cdet_figure_data(tmp_path):
+    path = write_enc_record(tmp_path / "enc_cdet")
+    args = plots.options(["--enc-cdet", path])
+    draw, (cdet, enc, limits), note = plots.plan_enc_cdet(args, plots.read_limits(CONFIG))
+    assert draw is plots.draw_enc_cdet
+    assert cdet == [0.5, 1.0, 3.0]
+    assert limits == {"enc_max": 300, "enc_stretch": 200}
+    assert note.startswith("Run enc_cdet (make enc-cdet), noise_cdet testbench at tt")
+    assert note.endswith("netlist: pisfe_core extracted, pisfe_disc schematic")
+    (tmp_path / "enc_cdet" / "cdet_1p" / "cells.spice").unlink()
+    with pytest.raises(plots.PlotError, match="cdet_1p"):
+        plots.plan_enc_cdet(args, plots.read_limits(CONFIG))
+    os.rmdir(str(tmp_path / "enc_cdet" / "cdet_1p"))
+    with pytest.raises(plots.PlotError, match="cdet_1p"):
+        plots.plan_enc_cdet(args, plots.read_limits(CONFIG))
+
+
+# ----------------------------------------------------------------------------
+# Options and captions
+# ----------------------------------------------------------------------------
+
+def test_corner_option():
+    assert plots.options(["--corners", "ff_hot,tt"]).corners == ("tt", "ff_hot")
+    assert plots.options([]).corners == plots.CORNERS
+    with pytest.raises(SystemExit):
+        plots.options(["--corners", "tt,sf_cold"])
+    with pytest.raises(SystemExit):
+        plots.options(["--figure", "noise"])
+    assert plots.options(["--figure", "psrr", "--figure", "enc_cdet"]).figure == ["psrr", "enc_cdet"]
+
+
+class Canvas:
+    def __init__(self):
+        self.texts = []
+
+    def text(self, x, y, text, **style):
+        self.texts.append(text)
+
+
+def test_wrapped_caption():
+    canvas = Canvas()
+    note = "Run pisfe, disc testbench and values.csv, netlist: " + "pisfe_core extracted, " * 6 + "\nsecond line"
+    bottom = plots.wrapped_caption(canvas, note)
+    lines = canvas.texts[0].split("\n")
+    assert len(lines) == 3
+    assert all(len(line) <= plots.CAPTION_CHARACTERS for line in lines)
+    assert lines[-1] == "second line"
+    assert bottom == pytest.approx(0.015 + 3 * 0.027)
