@@ -113,6 +113,8 @@ layout-png: layout
 # ----------------------------------------------------------------------------
 
 VERILATOR  ?= verilator
+MODEL_SV   := model/pisfe_params.sv model/pisfe_channel.sv model/pisfe_disc.sv model/pisfe_pixel.sv \
+              model/pisfe_drive.sv
 MODEL_TEST := build/model-test
 
 .PHONY: model-test
@@ -121,7 +123,7 @@ model-test:
 	rm -rf $(MODEL_TEST)
 	mkdir -p $(MODEL_TEST)
 	$(VERILATOR) --binary --timing -Wall -j 2 -Mdir $(MODEL_TEST) --top-module tb_pisfe_channel \
-	  model/pisfe_channel.sv model/pisfe_disc.sv model/pisfe_pixel.sv model/tb_pisfe_channel.sv \
+	  $(MODEL_SV) model/tb_pisfe_channel.sv \
 	  > $(MODEL_TEST)/verilator.log 2>&1 || { tail -n 40 $(MODEL_TEST)/verilator.log; exit 1; }
 	$(MODEL_TEST)/Vtb_pisfe_channel +pisfe_params=tests/cases/model_params_known.txt \
 	  +pisfe_disc_params=tests/cases/disc_params_known.txt
@@ -159,7 +161,7 @@ records-inputs: $(MERGED)
 	mkdir -p $(RECORDS_DIR)
 	cp $(RECORDS_FIT)/model_params.txt $(RECORDS_FIT)/header.spice $(RECORDS_FIT)/cells.spice $(RECORDS_DIR)/
 
-$(RECORDS_MODEL): model/pisfe_channel.sv model/pisfe_drive.sv
+$(RECORDS_MODEL): $(MODEL_SV)
 	rm -rf $(RECORDS_DIR)/model_obj
 	mkdir -p $(RECORDS_DIR)
 	$(VERILATOR) --binary --timing -Wall -j 1 -Mdir $(RECORDS_DIR)/model_obj --top-module pisfe_drive \

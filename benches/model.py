@@ -16,9 +16,8 @@ import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-MODEL_SOURCES = ("model/pisfe_channel.sv", "model/pisfe_drive.sv")
-PIXEL_SOURCES = ("model/pisfe_channel.sv", "model/pisfe_disc.sv", "model/pisfe_pixel.sv",
-                 "model/pisfe_pixel_drive.sv")
+MODEL_SOURCES = ("model/pisfe_params.sv", "model/pisfe_channel.sv", "model/pisfe_disc.sv",
+                 "model/pisfe_pixel.sv", "model/pisfe_drive.sv")
 
 BIAS = {"ifb": 2e-6, "ibcsa": 10e-6, "ibsh": 5e-6, "ibbuf": 2e-6}
 STANDARD_CHARGE_FC = 5
@@ -138,12 +137,8 @@ wrdata pulse_transistors.txt out drive csaout shout
 """
 
 
-# The discriminator alone, OUT driven through 3 kOhm and 0.5 pF from a
-# source that starts at the channel's idle level.
-DISC_FIXTURE = """
-.param ithr={ithr} ibdisc={ibdisc}
-
-Vsup    vsupply  0      {{vdd}}
+# Analog and digital supplies, each through 1 Ohm and 1 nH
+PIXEL_SUPPLY = """Vsup    vsupply  0      {{vdd}}
 Rvdd    vsupply  vdd_l  1
 Lvdd    vdd_l    vdd    1n
 Rvss    vss      0      1
@@ -151,7 +146,14 @@ Vsupd   vsupplyd 0      {{vddd}}
 Rvddd   vsupplyd vddd_l 1
 Lvddd   vddd_l   vddd   1n
 Rvssd   vssd     0      1
-Iithr   vdd ithr   {{ithr}}
+"""
+
+# The discriminator alone, OUT driven through 3 kOhm and 0.5 pF from a
+# source that starts at the channel's idle level.
+DISC_FIXTURE = """
+.param ithr={ithr} ibdisc={ibdisc}
+
+""" + PIXEL_SUPPLY + """Iithr   vdd ithr   {{ithr}}
 Iibdisc vdd ibdisc {{ibdisc}}
 
 Vout  src vss PWL({wave}) ac 1
@@ -221,15 +223,7 @@ PIXEL_DECK = """model pixel
 .param ileak=0 ithr={ithr} ifb={ifb} ibcsa={ibcsa} ibsh={ibsh} ibbuf={ibbuf} ibdisc={ibdisc}
 .param qfc=0.5 t0=200n
 
-Vsup    vsupply  0      {{vdd}}
-Rvdd    vsupply  vdd_l  1
-Lvdd    vdd_l    vdd    1n
-Rvss    vss      0      1
-Vsupd   vsupplyd 0      {{vddd}}
-Rvddd   vsupplyd vddd_l 1
-Lvddd   vddd_l   vddd   1n
-Rvssd   vssd     0      1
-
+""" + PIXEL_SUPPLY + """
 Iibcsa  vdd ibcsa  {{ibcsa}}
 Iifb    vdd ifb    {{ifb}}
 Iibsh   vdd ibsh   {{ibsh}}
@@ -763,22 +757,15 @@ def ngspice(folder, name, text):
                 raise MeasureError(f"{name}: {line.strip()}")
 
 
-def build_model(folder):
-    objects = os.path.join(folder, "model_obj")
+def build_model(folder, disc=False):
+    """Verilate the driver with the channel model, or with the pixel model if disc."""
+    objects = os.path.join(folder, "pixel_obj" if disc else "model_obj")
+    log = "verilator_pixel.log" if disc else "verilator.log"
     shutil.rmtree(objects, ignore_errors=True)
     sources = [os.path.join(ROOT, source) for source in MODEL_SOURCES]
     run(["verilator", "--binary", "--timing", "-Wall", "-j", "1", "-Mdir", objects,
-         "--top-module", "pisfe_drive", *sources], folder, "verilator.log")
+         "--top-module", "pisfe_drive", f"-GDISC={int(disc)}", *sources], folder, log)
     return os.path.join(objects, "Vpisfe_drive")
-
-
-def build_pixel_model(folder):
-    objects = os.path.join(folder, "pixel_obj")
-    shutil.rmtree(objects, ignore_errors=True)
-    sources = [os.path.join(ROOT, source) for source in PIXEL_SOURCES]
-    run(["verilator", "--binary", "--timing", "-Wall", "-j", "1", "-Mdir", objects,
-         "--top-module", "pisfe_pixel_drive", *sources], folder, "verilator_pixel.log")
-    return os.path.join(objects, "Vpisfe_pixel_drive")
 
 
 def disc_schedule():
@@ -900,7 +887,7 @@ def main():
         write_parameters(disc_file, disc, corner, "pisfe_disc")
 
         # the pixel model's OUT is the channel model's, so one build serves both
-        pixel = PixelModel(build_pixel_model(folder), folder, parameter_file, disc_file)
+        pixel = PixelModel(build_model(folder, disc=True), folder, parameter_file, disc_file)
         pixel.pulse(STANDARD_CHARGE_FC, "pulse_model", length_ns=3000)
 
         peaks = {}

@@ -490,7 +490,7 @@ def enc_cdet_folders(path, cdet):
 
 def build_model(work):
     """Verilate the drive and channel into work/model_obj unless the binary is
-    newer than both sources."""
+    newer than all model sources."""
     binary = os.path.join(work, "model_obj", "Vpisfe_drive")
     sources = [os.path.join(ROOT, name) for name in model.MODEL_SOURCES]
     if os.path.isfile(binary) and all(os.path.getmtime(binary) > os.path.getmtime(source) for source in sources):

@@ -47,62 +47,11 @@ module pisfe_disc #(
         "slew_catch", "hold_after", "freeze_max"
     };
 
-    function automatic int slot(input string name);
-        for (int i = 0; i < COUNT; i++)
-            if (NAMES[i] == name) return i;
-        return -1;
-    endfunction
-
-    function automatic bit finite(input real value);
-        return value == value && value < 1.0e30 && value > -1.0e30;
-    endfunction
-
-    function automatic bit near(input real a, input real b);
-        return (a - b) <= 0.01 * b && (b - a) <= 0.01 * b;
-    endfunction
-
     task automatic load_parameters();
-        string path, line, name;
-        /* verilator lint_off UNUSEDSIGNAL */
-        string extra;
-        /* verilator lint_on UNUSEDSIGNAL */
-        int    handle, index, fields, number;
-        real   value;
-        real   values[COUNT];
-        bit    seen[COUNT];
+        string path;
+        real   values[];
 
-        path = PARAM_FILE;
-        void'($value$plusargs("pisfe_disc_params=%s", path));
-        if (path == "")
-            $fatal(1, "pisfe_disc: no parameter file (+pisfe_disc_params=FILE)");
-        handle = $fopen(path, "r");
-        if (handle == 0)
-            $fatal(1, "pisfe_disc: cannot open %s", path);
-
-        for (int i = 0; i < COUNT; i++) seen[i] = 0;
-        number = 0;
-        while ($fgets(line, handle) != 0) begin
-            number++;
-            name = "";
-            extra = "";
-            fields = $sscanf(line, "%s %e", name, value);
-            if (fields <= 0 || name.substr(0, 0) == "#") continue;
-            if (fields != 2 || $sscanf(line, "%s %e %s", name, value, extra) == 3)
-                $fatal(1, "pisfe_disc: %s line %0d is not 'name value'", path, number);
-            index = slot(name);
-            if (index < 0)
-                $fatal(1, "pisfe_disc: %s line %0d: unknown parameter %s", path, number, name);
-            if (seen[index])
-                $fatal(1, "pisfe_disc: %s line %0d: %s given twice", path, number, name);
-            if (!finite(value))
-                $fatal(1, "pisfe_disc: %s line %0d: %s is not finite", path, number, name);
-            values[index] = value;
-            seen[index] = 1;
-        end
-        $fclose(handle);
-
-        for (int i = 0; i < COUNT; i++)
-            if (!seen[i]) $fatal(1, "pisfe_disc: %s lacks %s", path, NAMES[i]);
+        pisfe_params::load("pisfe_disc", "pisfe_disc_params", PARAM_FILE, NAMES, path, values);
 
         ithr_fit   = values[0];
         ibdisc_fit = values[1];
@@ -136,7 +85,7 @@ module pisfe_disc #(
             $fatal(1, "pisfe_disc: %s: a time is out of range", path);
 
         // IBDISC sets the speeds that the file holds at one bias only
-        if (!near(IBDISC, ibdisc_fit))
+        if (!pisfe_params::near(IBDISC, ibdisc_fit))
             $fatal(1, "pisfe_disc: %s was taken at another IBDISC", path);
         if (ITHR < 0.4e-6 || ITHR > 4.0e-6)
             $fatal(1, "pisfe_disc: ITHR of %g A lies outside 0.4 to 4 uA", ITHR);

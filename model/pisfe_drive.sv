@@ -1,11 +1,14 @@
 // ============================================================================
-// pisfe_drive.sv    test-charge pulse trains into the channel model
+// pisfe_drive.sv    test-charge pulse trains into the channel or pixel model
 // ============================================================================
 
 `timescale 1ns / 1ps
 
 module pisfe_drive #(
-    parameter real STEP_NS = 0.5
+    parameter bit  DISC       = 0,          // drive the pixel and dump HIT and the held level
+    parameter real ITHR       = 1.0e-6,
+    parameter real HELD_START = 0.0,
+    parameter real STEP_NS    = 0.5
 );
 
     // test charge of the testbenches: 2 ns rise and 50 ns decay into 5 fF
@@ -13,18 +16,35 @@ module pisfe_drive #(
     localparam real DECAY_NS = 50.0;
     localparam real CTEST    = 5.0e-15;
 
-    real q_in, i_leak, csaout, shout, out;
-    real charge_fc, leak_na, period_ns, start_ns, length_ns, sample_ns;
-    int  pulses;
+    real  q_in, i_leak, csaout, shout, out, held;
+    logic hit;
+    real  charge_fc, leak_na, period_ns, start_ns, length_ns, sample_ns;
+    int   pulses;
     string dump;
 
-    pisfe_channel #(.STEP_NS(STEP_NS)) dut (
-        .q_in   (q_in),
-        .i_leak (i_leak),
-        .csaout (csaout),
-        .shout  (shout),
-        .out    (out)
-    );
+    if (DISC) begin : pixel
+        pisfe_pixel #(.ITHR(ITHR), .HELD_START(HELD_START), .STEP_NS(STEP_NS)) dut (
+            .q_in   (q_in),
+            .i_leak (i_leak),
+            .csaout (csaout),
+            .shout  (shout),
+            .out    (out),
+            .hit    (hit),
+            .held   (held)
+        );
+    end else begin : channel
+        pisfe_channel #(.STEP_NS(STEP_NS)) dut (
+            .q_in   (q_in),
+            .i_leak (i_leak),
+            .csaout (csaout),
+            .shout  (shout),
+            .out    (out)
+        );
+
+        // no discriminator: HIT and the held level stay out of the dump
+        assign hit  = 1'b0;
+        assign held = 0.0;
+    end
 
     function automatic real pulse_charge(input real t_ns);
         if (t_ns <= 0.0) return 0.0;
@@ -72,7 +92,9 @@ module pisfe_drive #(
         i_leak = leak_na * 1.0e-9;
         handle = $fopen(dump, "w");
         if (handle == 0) $fatal(1, "pisfe_drive: cannot write %s", dump);
-        $fwrite(handle, "time out drive csaout shout\n");
+        $fwrite(handle, "time out drive csaout shout");
+        if (DISC) $fwrite(handle, " hit held");
+        $fwrite(handle, "\n");
 
         // The model steps at whole multiples of STEP_NS. Half a step later its
         // outputs are written and the charge of its next step is set.
@@ -80,9 +102,12 @@ module pisfe_drive #(
         #(STEP_NS / 2.0);
         for (longint k = 0; k * STEP_NS <= length_ns; k++) begin
             t_ns = k * STEP_NS;
-            if (k % every == 0)
-                $fwrite(handle, "%.6e %.9e %.9e %.9e %.9e\n",
+            if (k % every == 0) begin
+                $fwrite(handle, "%.6e %.9e %.9e %.9e %.9e",
                         t_ns * 1.0e-9, out, -drawn(t_ns) / CTEST, csaout, shout);
+                if (DISC) $fwrite(handle, " %0d %.9e", hit, held);
+                $fwrite(handle, "\n");
+            end
             q_in = drawn(t_ns + STEP_NS);
             #(STEP_NS);
         end

@@ -18,8 +18,7 @@ import model  # noqa: E402
 CASES = os.path.join(ROOT, "tests", "cases")
 KNOWN = os.path.join(CASES, "model_params_known.txt")
 DISC_KNOWN = os.path.join(CASES, "disc_params_known.txt")
-CHANNEL = os.path.join(ROOT, "model", "pisfe_channel.sv")
-PIXEL = [CHANNEL] + [os.path.join(ROOT, "model", name) for name in ("pisfe_disc.sv", "pisfe_pixel.sv")]
+SOURCES = [os.path.join(ROOT, source) for source in model.MODEL_SOURCES]
 
 COMPARED = ("step_csaout", "leak_csaout", "leak_out", "leak_csaout_drift", "leak_out_drift",
             "instant_peak", "instant_peaking", "standard_peak", "standard_peaking",
@@ -62,11 +61,11 @@ DISC_GARBLED = {
 # Builds
 # ----------------------------------------------------------------------------
 
-def verilate(folder, top, sources):
+def verilate(folder, top, sources, *options):
     if shutil.which("verilator") is None:
         pytest.fail("verilator is not installed")
     command = ["verilator", "--binary", "--timing", "-Wall", "-j", "2", "-Mdir", str(folder),
-               "--top-module", top, *sources]
+               "--top-module", top, *options, *sources]
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode == 0, result.stdout[-4000:] + result.stderr[-4000:]
     return os.path.join(str(folder), "V" + top)
@@ -74,20 +73,18 @@ def verilate(folder, top, sources):
 
 @pytest.fixture(scope="session")
 def testbench(tmp_path_factory):
-    sources = PIXEL + [os.path.join(ROOT, "model", "tb_pisfe_channel.sv")]
+    sources = SOURCES + [os.path.join(ROOT, "model", "tb_pisfe_channel.sv")]
     return verilate(tmp_path_factory.mktemp("tb_pisfe_channel"), "tb_pisfe_channel", sources)
 
 
 @pytest.fixture(scope="session")
 def drive(tmp_path_factory):
-    sources = [CHANNEL, os.path.join(ROOT, "model", "pisfe_drive.sv")]
-    return verilate(tmp_path_factory.mktemp("pisfe_drive"), "pisfe_drive", sources)
+    return verilate(tmp_path_factory.mktemp("pisfe_drive"), "pisfe_drive", SOURCES)
 
 
 @pytest.fixture(scope="session")
 def pixel_drive(tmp_path_factory):
-    sources = [os.path.join(ROOT, source) for source in model.PIXEL_SOURCES]
-    return verilate(tmp_path_factory.mktemp("pisfe_pixel_drive"), "pisfe_pixel_drive", sources)
+    return verilate(tmp_path_factory.mktemp("pixel_drive"), "pisfe_drive", SOURCES, "-GDISC=1")
 
 
 def run(binary, *arguments, folder=None):
@@ -166,23 +163,20 @@ def test_other_disc_parameter_fails_the_run(testbench, tmp_path, line, changed, 
 # Parameter files
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("case", sorted(GARBLED))
-def test_garbled_file_refused(testbench, case):
-    path = os.path.join(CASES, f"model_params_garbled_{case}.txt")
-    status, output = run(testbench, f"+pisfe_params={path}", f"+pisfe_disc_params={DISC_KNOWN}")
+@pytest.mark.parametrize("block, case", [("pisfe_channel", case) for case in sorted(GARBLED)]
+                         + [("pisfe_disc", case) for case in sorted(DISC_GARBLED)])
+def test_garbled_file_refused(testbench, block, case):
+    channel, disc = KNOWN, DISC_KNOWN
+    if block == "pisfe_channel":
+        channel = path = os.path.join(CASES, f"model_params_garbled_{case}.txt")
+        message = GARBLED[case]
+    else:
+        disc = path = os.path.join(CASES, f"disc_params_garbled_{case}.txt")
+        message = DISC_GARBLED[case]
+    status, output = run(testbench, f"+pisfe_params={channel}", f"+pisfe_disc_params={disc}")
     assert status != 0, output
-    assert f"pisfe_channel: {path}" in output
-    assert GARBLED[case] in output
-    assert "compared:" not in output
-
-
-@pytest.mark.parametrize("case", sorted(DISC_GARBLED))
-def test_garbled_disc_file_refused(testbench, case):
-    path = os.path.join(CASES, f"disc_params_garbled_{case}.txt")
-    status, output = run(testbench, f"+pisfe_params={KNOWN}", f"+pisfe_disc_params={path}")
-    assert status != 0, output
-    assert f"pisfe_disc: {path}" in output
-    assert DISC_GARBLED[case] in output
+    assert f"{block}: {path}" in output
+    assert message in output
     assert "compared:" not in output
 
 
