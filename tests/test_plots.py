@@ -8,6 +8,8 @@ import os
 import numpy as np
 import pytest
 
+import disc_cases
+
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 spec = importlib.util.spec_from_file_location("plots", os.path.join(ROOT, "doc", "plots.py"))
 plots = importlib.util.module_from_spec(spec)
@@ -347,25 +349,8 @@ RANGE = {"0.4u": 0.19, "1u": 0.49, "2u": 0.99, "4u": 2.2}
 LEAKAGE = {"0": 0.50, "1n": 0.53, "5n": 0.47}
 
 
-def search_lines(threshold, ithr="1u", leak="0", low=0.1, high=3.0, halvings=9):
-    """Bisection steps as disc_search.inc writes them, for a pixel that fires
-    at threshold fC."""
-    lines = []
-
-    def step(q):
-        fired = int(q >= threshold)
-        lines.append(f"step {ithr} {leak} {q:.6g} {fired} 3.5e-07 {q * 0.0248:.6g} {0.08 * (q / threshold - 1):.6g}")
-        return fired
-
-    step(low)
-    step(high)
-    for _ in range(halvings):
-        middle = (low + high) / 2
-        if step(middle):
-            high = middle
-        else:
-            low = middle
-    return lines
+def search_lines(threshold, ithr="1u", leak="0"):
+    return disc_cases.search_lines(threshold, ithr=ithr, leak=leak, low=0.1, high=3.0, halvings=9)
 
 
 def write_search(folder, groups, cells=CELLS):
