@@ -775,12 +775,14 @@ def disc_schedule():
         "idle": (4e-6, 5e-6),
         "ramp": (5e-6, 5e-6 + ramp, 35e-6, 35e-6 + ramp, 37.5e-6 + ramp),
         "idle_steps": (1.5e-6, 2e-6),
-        "down": 2.5e-6,
-        "up": 5.5e-6,
-        "catch": 8e-6,
-        "catch_end": 18e-6,
-        "trip": 20e-6,
-        "steps_end": 24e-6,
+        "down_step": 2e-6,
+        "down": 3.5e-6,
+        "up_step": 6e-6,
+        "up": 7.5e-6,
+        "catch": 10e-6,
+        "catch_end": 20e-6,
+        "trip": 22e-6,
+        "steps_end": 26e-6,
         "pulse": 0.2e-6,
         "pulse_back": 0.6e-6,
         "pulse_end": 1e-6,
@@ -808,8 +810,9 @@ def run_disc_blocks(folder, header, netlist, base):
     depth = 2 * found["trip"][0]
 
     high = base + CATCH_STEP
-    steps = [(0, base), (2e-6, base), (2e-6 + edge, base - DOWN_STEP), (5e-6, base - DOWN_STEP),
-             (5e-6 + edge, base + UP_STEP), (plan["catch"], base + UP_STEP), (plan["catch"] + edge, high),
+    down, up = plan["down_step"], plan["up_step"]
+    steps = [(0, base), (down, base), (down + edge, base - DOWN_STEP), (up, base - DOWN_STEP),
+             (up + edge, base + UP_STEP), (plan["catch"], base + UP_STEP), (plan["catch"] + edge, high),
              (plan["trip"], high), (plan["trip"] + edge, high - depth), (plan["trip"] + 0.4e-6, high - depth),
              (plan["trip"] + 0.4e-6 + edge, high), (plan["steps_end"], high)]
     ngspice(folder, "disc_steps.sp", DISC_TRAN_DECK.format(
