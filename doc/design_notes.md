@@ -177,7 +177,7 @@ At ITHR 0.4 uA the firing charge read 0.23 fC against at most 0.22 fC, while 1 u
 
 ## 23. Supply rejection from VDD
 
-The supply rejection testbench reads +3.99 dB at tt, +2.93 dB at ss_cold and +5.16 dB at ff_hot from VDD to OUT, near 1.4 to 1.8 MHz, against at most -20 dB, with every supply fed through 1 Ohm and 1 nH and the core extracted (`signoff sim signoff/pisfe.toml psrr`). Feeding each block's VDD from its own source in a scratch copy put +3.36 dB of it in the core at tt. The fold node follows VDD through the PMOS cascode's gate filter, which returns to VDD, and the input device's drain follows with it, so CSAOUT carries the ripple at -9 dB and the shaper passes it as signal. The shaper (-27.5 dB) and the buffer (-18.7 dB at 7.5 MHz, through the follower's drain) add -16.7 dB together. Three changes to the buffer alone were tried in scratch copies: an lvt cascode on the follower's drain with its gate filtered from VDD (+3.52 dB in all at tt), the same in nfet_01v8 (+3.35 dB) and an RC filter on the follower's drain (+3.89 dB). None moved the total by more than 0.6 dB, and the cascodes cost 1.3 to 2.9 % of follower gain, so no cell was changed. The cure is a cascode on the input device's drain in the core, which is redrawn for the pixel pitch, so the row stays pending. The buffer will need its own drain cascode, with a VSS-referenced gate bias, once the core is repaired.
+The supply rejection testbench reads +2.75 dB (ss_hot) to +5.24 dB (ff_cold) from VDD to OUT over the five corners, near 1.1 to 1.9 MHz, against at most -20 dB, with every supply fed through 1 Ohm and 1 nH and the core extracted (psrr testbench in the sign-off run of `.ci/run` on commit 019c116). Feeding each block's VDD from its own source in a scratch copy put +3.36 dB of it in the core at tt. The fold node follows VDD through the PMOS cascode's gate filter, which returns to VDD, and the input device's drain follows with it, so CSAOUT carries the ripple at -9 dB and the shaper passes it as signal. The shaper (-27.5 dB) and the buffer (-18.7 dB at 7.5 MHz, through the follower's drain) add -16.7 dB together. Three changes to the buffer alone were tried in scratch copies: an lvt cascode on the follower's drain with its gate filtered from VDD (+3.52 dB in all at tt), the same in nfet_01v8 (+3.35 dB) and an RC filter on the follower's drain (+3.89 dB). None moved the total by more than 0.6 dB, and the cascodes cost 1.3 to 2.9 % of follower gain, so no cell was changed. The cure is a cascode on the input device's drain in the core, which is redrawn for the pixel pitch, so the row stays pending. The buffer will need its own drain cascode, with a VSS-referenced gate bias, once the core is repaired.
 
 ## 24. Search steps that all counted as fired
 
