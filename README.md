@@ -1,6 +1,6 @@
 # pisfe
 
-pisfe is one pixel readout channel on SKY130 for a PET photosensor whose a-Si:H n-i-p photodiode (1 pF, 0 to 1 nA leakage) is deposited above the channel. A folded-cascode charge amplifier with an nfet_01v8_lvt input device integrates the electrons on a 100 fF MIM capacitor. A diode-connected nfet_01v8_lvt in weak inversion discharges it continuously and carries the minimum bias plus the detector leakage, so the reset tracks the leakage. A two-stage degenerated 10000:1 mirror sets the minimum bias from the IFB pin. Ten copies of the feedback device and capacitor drive the shaper input as a pole-zero replica, which cancels the feedback pole and its exponential nonlinearity at any leakage and amplitude. A CR-RC shaper built on a cascoded OTA gives a 200 ns peaking time, and an NMOS source follower drives 0.5 pF. The channel runs from 1.8 V and every bias is a current pin. It has no logic, so there is no digital testbench, reset test or place-and-route flow.
+pisfe is the readout of one pixel on SKY130 for a PET photosensor whose a-Si:H n-i-p photodiode (1 pF, 0 to 1 nA leakage) is deposited above the channel. A folded-cascode charge amplifier with an nfet_01v8_lvt input device integrates the electrons on a 100 fF MIM capacitor. A diode-connected nfet_01v8_lvt in weak inversion discharges it continuously and carries the minimum bias plus the detector leakage, so the reset tracks the leakage. A two-stage degenerated 10000:1 mirror sets the minimum bias from the IFB pin. Ten copies of the feedback device and capacitor drive the shaper input as a pole-zero replica, which cancels the feedback pole and its exponential nonlinearity at any leakage and amplitude. A CR-RC shaper built on a cascoded OTA gives a 200 ns peaking time, and an NMOS source follower drives 0.5 pF. A leakage-tracking discriminator holds OUT's own idle level on a slow loop and asserts HIT while OUT lies below it by more than a threshold set at the ITHR pin, so the threshold follows the baseline shift of the leakage, the channel's offset and temperature. Channel and discriminator form the pixel. It runs from 1.8 V, the HIT driver from its own VDDD, and every bias is a current pin. There is no clocked logic, so there is no digital testbench, reset test or place-and-route flow.
 
 ## 1. Block diagram
 
@@ -13,9 +13,17 @@ pisfe is one pixel readout channel on SKY130 for a PET photosensor whose a-Si:H 
   1 pF          |                      |                   +----- R2 || C2 ---+       C3
                 FB                    VREF                 SFB, lift sink
                 pisfe_fbmirror: Imin = IFB/10000 out of FB, 10 Imin out of SI
+
+                 +-- preamp: lvt pair, OUT against VBL, chains d - t - cm --+
+ OUT ------------+                                                          |
+                 |   d1, d2 -- loop (nA OTA, frozen while tripped) -- VBL --+-- 10 pF
+                 |   t1, t2 -- comparator <-- 0.4 ITHR out of t1, 0.4 ITHR into t2
+                 |                 |
+                 |            inverter -- driver on VDDD -- HIT (0.3 pF)
+                 +-- catch-up: pulls VBL up when OUT stands above it (power-up)
 ```
 
-The charge amplifier, the feedback with its replica and the mirror form the core (pisfe_core), which is drawn by `layout/pisfe_core.py` and simulated from its extraction. The shaper and the buffer are schematics. The cells are one hand-written SPICE subcircuit each in `cells/`.
+The charge amplifier, the feedback with its replica and the mirror form the core (pisfe_core), which is drawn by `layout/pisfe_core.py` and simulated from its extraction. The shaper, the buffer and the discriminator are schematics. The cells are one hand-written SPICE subcircuit each in `cells/`.
 
 | Cell | Ports | Content |
 |---|---|---|
@@ -26,6 +34,8 @@ The charge amplifier, the feedback with its replica and the mirror form the core
 | pisfe_buffer | SHOUT OUT IBBUF VDD VSS | nfet_01v8 follower with its body on OUT, 10 uA sink |
 | pisfe_core | IN FB CSAOUT SI VREF IBCSA IFB VDD VSS | CSA, feedback and mirror, drawn |
 | pisfe_channel | IN OUT IBCSA IFB IBSH IBBUF VDD VSS | core, shaper and buffer, FB joined to IN and SFB to SI |
+| pisfe_disc | OUT HIT ITHR IBDISC VDD VSS VDDD VSSD | lvt preamplifier at 6 uA with resistor chains, nA baseline loop on 10 pF frozen while tripped, catch-up, lvt comparator at 3 uA, HIT driver on VDDD |
+| pisfe_pixel | IN OUT HIT IBCSA IFB IBSH IBBUF ITHR IBDISC VDD VSS VDDD VSSD | channel and discriminator, 0.03 fF from HIT to IN as an estimated wire load |
 
 The pins take the currents given in the next table.
 
@@ -35,11 +45,16 @@ The pins take the currents given in the next table.
 | IFB | 2 uA into the pin | 1 to 10 uA | minimum feedback bias, Imin = IFB/10000 |
 | IBSH | 5 uA into the pin | 4 to 6 uA | shaper OTA and lift bias |
 | IBBUF | 2 uA into the pin | 1.5 to 3 uA | follower sink (10 uA) |
+| ITHR | 1 uA into the pin | 0.4 to 4 uA | discriminator threshold, in proportion |
+| IBDISC | 1 uA into the pin | 0.8 to 1.2 uA | discriminator bias |
 | VDD | 1.8 V | 1.71 to 1.89 V | supply |
+| VDDD | 1.8 V | equal to VDD | HIT driver supply |
+
+HIT idles low and drives 0.3 pF.
 
 ## 2. Results
 
-The figures below come from one whole run of `signoff run signoff/pisfe.toml` on commit 9a6c254, over the five corners of the specification (tt, ss_cold and ss_hot at 1.71 V, ff_cold and ff_hot at 1.89 V, 0 and 70 C). Every channel row ran with the extracted core (Magic, capacitance only, with the fingers of each transistor merged by `layout/merge_fingers.py`) and with the shaper and buffer on the schematic. signoff marks these rows "on the schematic" because two of the three cells are schematics. Each figure is the worst over the corners and conditions of its row, and the margin is its distance to the limit.
+The channel figures below come from one whole run of `signoff run signoff/pisfe.toml` on commit 9a6c254, over the five corners of the specification (tt, ss_cold and ss_hot at 1.71 V, ff_cold and ff_hot at 1.89 V, 0 and 70 C). Every channel row ran with the extracted core (Magic, capacitance only, with the fingers of each transistor merged by `layout/merge_fingers.py`) and with the shaper and buffer on the schematic. signoff marks these rows "on the schematic" because two of the three cells are schematics. Each figure is the worst over the corners and conditions of its row, and the margin is its distance to the limit.
 
 | Row | Limit | Worst | Where | Margin | Netlist |
 |---|---|---|---|---|---|
@@ -58,7 +73,7 @@ The figures below come from one whole run of `signoff run signoff/pisfe.toml` on
 | ENC at tt (stretch) | at most 200 e- rms | 164.7 e- rms | tt | 35.3 e- | core extracted |
 | Model peak at 5 fC against the transistors | at most 3 % | 0.89 % | ss_hot | 2.11 % | core extracted |
 
-The channel configuration ended in SIGNOFF PASS, and the `make test` of commit 499fd6a in a clean clone gave the same figures. The drawn core has its own configuration, `signoff/pisfe_core.toml`, whose run in that `make test` ended in SIGNOFF PASS. It found no DRC error in the kit's KLayout deck or in Magic's full rules, matched the schematic in LVS (210 devices and 9 ports), and gave a charge amplifier phase margin on the extracted core alone, with SI held at VREF and 1 pF attached, of 85.7 to 86.3 deg (worst at ss_cold, against at least 60 deg). The core measures 314.0 x 128.8 um.
+That run ended in SIGNOFF PASS, and the sign-off run inside `.ci/run` on commit 019c116, in a clean clone, gave the same channel figures to the last digit. The drawn core has its own configuration, `signoff/pisfe_core.toml`, whose run in that `.ci/run` ended in SIGNOFF PASS. It found no DRC error in the kit's KLayout deck or in Magic's full rules, matched the schematic in LVS (210 devices and 9 ports), and gave a charge amplifier phase margin on the extracted core alone, with SI held at VREF and 1 pF attached, of 85.7 to 86.3 deg (worst at ss_cold, against at least 60 deg). The core measures 314.0 x 128.8 um.
 
 The project's own rows from the same run are given below. The three mirror rows come from the mirror's block testbench on its schematic.
 
@@ -72,6 +87,36 @@ The project's own rows from the same run are given below. The three mirror rows 
 | Imin at IFB 1 uA | 80 to 120 pA | 100.3 to 101.1 pA | schematic mirror |
 | Imin at IFB 10 uA | 800 to 1200 pA | 984 to 1022 pA | schematic mirror |
 | IFB pin below VDD - 0.3 V at 10 uA | at least 0 V | 0.092 V | ss_cold, schematic mirror |
+
+The pixel adds the discriminator, whose figures below come from the sign-off run inside `.ci/run` on commit 019c116, with the core extracted and the shaper, buffer and discriminator on the schematic. Every pixel testbench feeds each supply through 1 Ohm and 1 nH and loads HIT with 0.3 pF. The model's agreement comes from `signoff sim signoff/pisfe.toml model` at each corner on commit da7b815, because the model testbench stopped at ss_hot in that run on a fit that was mended after it.
+
+| Row | Limit | Worst | Where | Margin |
+|---|---|---|---|---|
+| Firing charge of the standard pulse, ITHR 1 uA, tt | 0.4 to 0.6 fC | 0.485 fC | tt | 0.085 fC |
+| Firing charge, 0 and 1 nA, every corner | 0.3 to 0.75 fC | 0.407 to 0.602 fC | ff_cold, ss_hot | 0.107 and 0.148 fC |
+| Firing-charge change from 0 to 1 nA | at most 0.05 fC | 0 fC | every corner | 0.05 fC |
+| HIT pulses per event, 1 to 50 fC, 0 and 1 nA | exactly 1 | 1 | every corner | |
+| Pixel start-up, IFB 1 uA, HIT quiet | at most 500 us | 142.9 us | ss_cold | 357.1 us |
+| Model firing charge against the transistors | at most 0.03 fC | 0.014 fC | every corner | 0.016 fC |
+
+The project's rows of the pixel, from the same run, are given below. The firing charges are found by bisection to within 0.008 fC, so a change of 0 or 0.008 fC is one step of the search.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Firing-charge change from 0 to 5 nA | at most 0.05 fC | 0.016 fC | ss_hot |
+| Idle margin of the comparator input | at least 0.8 Vth | 0.994 Vth | ss_hot |
+| Delay at twice the firing charge | at most 50 ns | 43.2 ns | ss_hot |
+| Firing-charge shift, 10 fC pulses at 100 kHz | at most 0.05 fC | 0.009 fC | tt |
+| Firing charge at ITHR 0.4 uA | at most 0.22 fC | 0.187 fC | tt |
+| Firing charge at ITHR 4 uA | at least 1.8 fC | 2.187 fC | tt |
+| Smallest rise of the firing charge from 0.4 to 1, 2 and 4 uA | at least 0.01 fC | 0.299 fC | tt |
+| Pixel power at 1.8 V, all supplies and pins | at most 550 uW | 529.0 uW | tt |
+| Supply rejection, VDD to OUT, 10 kHz to 10 MHz | at most -20 dB | +5.24 dB (not met) | ff_cold |
+| Supply rejection, VDDD to OUT | at most -40 dB | -124.0 dB | ff_hot |
+| Firing charge, sigma of 30 samples, no trim | at most 0.04 fC | 0.035 fC | ss_hot |
+| Idle margin, every one of 30 samples | at least 0.8 Vth | 0.896 Vth | ss_hot |
+
+The supply rejection from VDD is not met, and the row stands in `signoff/pending` with its figure. The fold node of the drawn core follows VDD, and the input device's drain with it, so the ripple reaches CSAOUT at -9 dB and the shaper passes it as signal. The repair, a cascode on the input device's drain, changes the drawn core, which is redrawn for the pixel pitch next. Because of that row the channel configuration now ends in SIGNOFF OPEN (every failure is on the pending list), not in SIGNOFF PASS, and the pixel is not signed off.
 
 The mismatch rows below run 30 fixed-seed samples at tt and at each row's tightest corner, because a random SI-to-IN offset scales the replica current by exp(-dV/UT). Every sample must hold, except for the VREF offset, which is judged as a sigma.
 
@@ -98,17 +143,17 @@ The noise testbench also prints the ENC of each group of sources, which add in q
 
 The input device was chosen on a noise sweep recorded in `doc/design_notes.md` (section 10). The block testbenches were also run at six crossed corners outside the sign-off, with the record in `doc/crossed_corners.md`.
 
-Three faults are planted by signoff in copies of the project. `tests/faults/shaper_tail_units.patch` leaves nine of the nineteen OTA tail units, which the SI excursion row catches at every corner. `tests/faults/shaper_c3_units.patch` draws C3 as four units instead of one, which the gain row catches on the transistors at every corner and the model's gain row catches on the model, whose fitted shaper time constant and gain it moves. The sign-off run caught both. `tests/faults/input_finger_open.patch` leaves one input finger's drain open in the layout, which LVS catches in the core configuration.
+Four faults are planted by signoff in copies of the project. `tests/faults/shaper_tail_units.patch` leaves nine of the nineteen OTA tail units, which the SI excursion row catches at every corner. `tests/faults/shaper_c3_units.patch` draws C3 as four units instead of one, which the gain row catches on the transistors at every corner and the model's gain row catches on the model, whose fitted shaper time constant and gain it moves. `tests/faults/disc_comparator_tail.patch` writes the discriminator's comparator tail as one unit instead of six, which the delay row catches at every corner (53.8 ns at ff_cold, the fastest corner, in `signoff sim` on a patched copy). `tests/faults/input_finger_open.patch` leaves one input finger's drain open in the layout, which LVS catches in the core configuration.
 
 ## 3. Model
 
-`model/pisfe_channel.sv` is a real-number SystemVerilog model of the channel for chip-level simulation, with a fixed step of 0.5 ns. It integrates the charge on CF against the exponential law of MF, copies the MF and CF currents into SI by their measured ratios, and passes them through the shaper's pole pair and the follower. The `model` testbench of the sign-off (`benches/model.py`) fits its parameters at each corner from simulations of the cells with the core extracted, builds it under Verilator and compares its peak for the standard 5 fC pulse with the transistors (0.09 to 0.89 % over the corners, limit 3 %). `model/tb_pisfe_channel.sv` checks it against closed-form answers and refuses garbled parameter files, and runs in the tests. `make records` runs the long sweeps on the model (linearity, leakage, pile-up and overload tails) and writes `doc/model_records.md`. The datasheet, `doc/datasheet.md`, gives the whole characterisation.
+`model/pisfe_channel.sv` is a real-number SystemVerilog model of the channel for chip-level simulation, with a fixed step of 0.5 ns. It integrates the charge on CF against the exponential law of MF, copies the MF and CF currents into SI by their measured ratios, and passes them through the shaper's pole pair and the follower. The `model` testbench of the sign-off (`benches/model.py`) fits its parameters at each corner from simulations of the cells with the core extracted, builds it under Verilator and compares its peak for the standard 5 fC pulse with the transistors (0.09 to 0.89 % over the corners, limit 3 %). `model/pisfe_disc.sv` models the discriminator: a held level with its loop time constant, slew limits, freeze and catch-up, a first-order preamplifier lag, trip and release levels that scale with ITHR, and fixed logic delays to HIT. `model/pisfe_pixel.sv` joins the two, and `model/pisfe_params.sv` reads and checks both parameter files. The same testbench fits the discriminator's parameters from runs of pisfe_disc alone at the same corner and compares the firing charge of the standard pulse on the model and on the pixel (0.014 fC apart at every corner, limit 0.03 fC). `model/tb_pisfe_channel.sv` checks both models against closed-form answers (among them a firing charge that does not move with a constant leakage, and one HIT per event up to 1000 fC) and refuses garbled parameter files, and runs in the tests. `make records` runs the long sweeps on the model (linearity, leakage, pile-up and overload tails) and writes `doc/model_records.md`. The datasheet, `doc/datasheet.md`, gives the whole characterisation.
 
 ## 4. Use
 
 The project needs the `signoff` command, the project's sign-off tool, which supplies the SKY130 models and corners, runs the testbenches, checks the drawn core and judges every figure against the locked limits. Only a last line of SIGNOFF PASS is signed off. It also needs ngspice, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`, else python3), Verilator 5, python3 with numpy, make, and the sky130A kit under `$PDK_ROOT`. `.ci/run` installs any of ngspice, Magic, Netgen, KLayout, Verilator and make from Debian when the machine lacks it. The datasheet plots also need matplotlib, which `make plots` installs into the project's environment.
 
-On a fresh machine, the whole sign-off of the core and the channel runs with
+On a fresh machine, the whole sign-off of the core and the pixel runs with
 
     make signoff
 
@@ -116,18 +161,18 @@ and the tests pass with
 
     make test
 
-`make test` makes its own Python environment in `build/venv` (pytest from PyPI), draws the core (`make layout`), extracts it and merges its fingers (`make extracted`), runs the unit tests and the model's Verilator testbench, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and ends with a line of the form "N passed, N failed". At commit 499fd6a it took 6 minutes 9 seconds on 8 cores in a clean clone with an empty HOME and ended with "204 passed, 0 failed". While designing, one testbench runs at one corner with, for example, `make pulse CORNER=ss_cold` (benches: noise, pulse, recovery, baseline, loop, power, startup, and the block testbenches block_csa, block_mirror and block_shaper, which run on the schematic cells). `make model-test` runs the model's testbench alone, `make records` the model records, `make plots` the datasheet plots from the last sign-off run, `make crossings` the block testbenches at the crossed corners, and `make layout-png` renders the core to `doc/pisfe_core_layout.png`.
+`make test` makes its own Python environment in `build/venv` (pytest from PyPI), draws the core (`make layout`), extracts it and merges its fingers (`make extracted`), runs the unit tests and the model's Verilator testbench, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and ends with a line of the form "N passed, N failed". At commit 019c116 it took 15 minutes 14 seconds on 8 cores in a clean clone with an empty HOME. While designing, one testbench runs at one corner with, for example, `make pulse CORNER=ss_cold` (channel: noise, pulse, recovery, baseline, loop, power, startup, and the block testbenches block_csa, block_mirror and block_shaper, which run on the schematic cells; pixel: disc, disc_margin, disc_range, disc_drag, disc_hits, pixel_startup, pixel_power and psrr). `make model-test` runs the model's testbench alone, `make records` the model records, `make plots` the datasheet plots from the last sign-off run, `make crossings` the block testbenches at the crossed corners, `make enc-cdet` the ENC against detector capacitance (`doc/enc_cdet.md`), `make noise-hits` the estimate of noise hits (`doc/noise_hits.md`), and `make layout-png` renders the core to `doc/pisfe_core_layout.png`.
 
 ## 5. Layout of the project
 
 | Path | Content |
 |---|---|
-| cells/ | the seven subcircuits |
+| cells/ | the nine subcircuits |
 | layout/ | the core's drawing script, its Magic device script, the finger merge and the layout plot script |
-| benches/ | ngspice testbenches, `measure.py`, which turns their waveforms into figures, the model testbench `model.py`, and the crossed-corner configuration |
-| model/ | the channel model, its pulse driver, its Verilator testbench and the records script |
+| benches/ | ngspice testbenches, the pixel fixture and the firing-charge search they include, `measure.py`, which turns their waveforms into figures, the model testbench `model.py`, the noise records script, and the crossed-corner configuration |
+| model/ | the channel, discriminator and pixel models, their parameter reader, the pulse driver, the Verilator testbench and the records script |
 | signoff/ | `pisfe.toml` and `pisfe_core.toml`, the locked limits copies, and `pending` |
 | tests/ | unit tests, the model tests, the test runner, test inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| doc/ | datasheet and its plots, model records, design review table, design notes, crossed corners and the ss_cold headroom run |
+| doc/ | datasheet and its plots, model records, ENC and noise-hit records, design review table, design notes, crossed corners and the ss_cold headroom run |
 
 `signoff/pending` lists what is not yet met or built.

@@ -1,12 +1,14 @@
-# pisfe pixel readout channel
+# pisfe pixel readout channel and discriminator
 
 ## 1. Description
 
 pisfe is one readout channel of a PET photosensor pixel on SKY130. It reads an a-Si:H n-i-p photodiode of 1 pF that is deposited above the channel and collects electrons, with 0 to 1 nA of leakage leaving the input node. A folded-cascode charge amplifier integrates the charge on a 100 fF MIM capacitor (CF). A diode-connected nfet_01v8_lvt in weak inversion (MF) discharges CF continuously and carries the minimum bias Imin plus the detector leakage, so the reset follows the leakage with no switch and no trim. A two-stage 10000:1 mirror sets Imin from the IFB pin. Ten copies of MF and of CF drive the shaper input SI as a pole-zero replica, which cancels the feedback pole and the exponential law of MF at any leakage and amplitude. A CR-RC shaper on a cascoded OTA peaks 195 ns after the standard input pulse at the typical corner, and an NMOS source follower drives 0.5 pF.
 
-At the typical corner the channel gives 24.8 mV/fC, 164.6 e- rms of noise with 1 nA of leakage and 502 uW from 1.8 V. Every bias is a current pin. The channel has no logic, so there is no digital testbench, reset test or place-and-route flow.
+A leakage-tracking discriminator (pisfe_disc) turns the shaped pulse into a hit. It holds OUT's own idle level on a slow loop and asserts HIT while OUT lies below that level by more than a threshold set by the ITHR pin current, so the threshold follows the baseline shift of the leakage, the channel's offset and temperature. Channel and discriminator form the pixel (pisfe_pixel).
 
-The figures in this datasheet come from the runs named beside them. "Extracted" means that the charge amplifier, feedback and mirror (the drawn core) ran from Magic's extraction with capacitance, while the shaper and the buffer ran from their schematics with estimated wire loads. "Schematic" means that every cell ran from its schematic. "Model" means the real-number model of section 9. The main run is `signoff run signoff/pisfe.toml` on commit 9a6c254, over the five corners of section 3 (called the sign-off run below). The `make test` of commit 499fd6a in a clean clone gave the same table of figures to the last digit.
+At the typical corner the channel gives 24.8 mV/fC, 164.6 e- rms of noise with 1 nA of leakage and 502 uW from 1.8 V, and the pixel fires at 0.485 fC for the nominal ITHR of 1 uA and draws 529 uW in all. Every bias is a current pin. The pixel has no clocked logic, so there is no digital testbench, reset test or place-and-route flow.
+
+The figures in this datasheet come from the runs named beside them. "Extracted" means that the charge amplifier, feedback and mirror (the drawn core) ran from Magic's extraction with capacitance, while the shaper and the buffer ran from their schematics with estimated wire loads. "Schematic" means that every cell ran from its schematic. "Model" means the real-number model of section 9. The main run is the whole `signoff run signoff/pisfe.toml` inside `.ci/run` on commit 019c116 in a clean clone, over the five corners of section 3 (called the sign-off run below). Its channel figures equal those of the earlier sign-off run on commit 9a6c254 to the last digit. In that run the model testbench stopped at ss_hot on a fit of the discriminator loop, which was then mended, so the model's figures come from `signoff sim signoff/pisfe.toml model --corner C --samples 0` at each corner on commit da7b815 (called the model runs below). The discriminator always runs from its schematic, with estimated wire loads.
 
 ## 2. Block diagram
 
@@ -21,7 +23,19 @@ The figures in this datasheet come from the runs named beside them. "Extracted" 
                 pisfe_fbmirror: Imin = IFB/10000 out of FB, 10 Imin out of SI
 ```
 
-The channel is built from the cells in the next table, each a hand-written SPICE subcircuit in `cells/`.
+The discriminator reads OUT as shown below.
+
+```
+                 +-- preamp: lvt pair, OUT against VBL, chains d - t - cm --+
+ OUT ------------+                                                          |
+                 |   d1, d2 -- loop (nA OTA, frozen while tripped) -- VBL --+-- 10 pF
+                 |   t1, t2 -- comparator <-- 0.4 ITHR out of t1, 0.4 ITHR into t2
+                 |                 |
+                 |            inverter -- driver on VDDD -- HIT (0.3 pF)
+                 +-- catch-up: pulls VBL up when OUT stands above it (power-up)
+```
+
+The pixel is built from the cells in the next table, each a hand-written SPICE subcircuit in `cells/`.
 
 | Cell | Ports | Content |
 |---|---|---|
@@ -32,10 +46,12 @@ The channel is built from the cells in the next table, each a hand-written SPICE
 | pisfe_shaper | SI SFB VREF SHOUT IBSH VDD VSS | cascoded OTA, R2 and C2, lift sink, R3 and C3 |
 | pisfe_buffer | SHOUT OUT IBBUF VDD VSS | nfet_01v8 follower with its body on OUT, 10 uA sink |
 | pisfe_channel | IN OUT IBCSA IFB IBSH IBBUF VDD VSS | core, shaper and buffer, FB joined to IN and SFB to SI |
+| pisfe_disc | OUT HIT ITHR IBDISC VDD VSS VDDD VSSD | preamplifier, baseline loop with freeze and catch-up, comparator, HIT driver |
+| pisfe_pixel | IN OUT HIT IBCSA IFB IBSH IBBUF ITHR IBDISC VDD VSS VDDD VSSD | channel and discriminator, 0.03 fF from HIT to IN as an estimated wire load |
 
 ## 3. Pins and operating conditions
 
-The channel pins are listed below. Each bias pin is the drain of an NMOS diode and takes a current flowing into the pin.
+The pixel pins are listed below. Each bias pin is the drain of an NMOS diode and takes a current flowing into the pin.
 
 | Pin | Type | Nominal | Range | Function |
 |---|---|---|---|---|
@@ -45,8 +61,13 @@ The channel pins are listed below. Each bias pin is the drain of an NMOS diode a
 | IFB | bias current | 2 uA | 1 to 10 uA | minimum feedback bias, Imin = IFB/10000 |
 | IBSH | bias current | 5 uA | 4 to 6 uA | shaper OTA and lift |
 | IBBUF | bias current | 2 uA | 1.5 to 3 uA | follower sink, five times the pin current |
+| ITHR | bias current | 1 uA | 0.4 to 4 uA | threshold, 0.485 fC at 1 uA and tt, in proportion over the range |
+| IBDISC | bias current | 1 uA | 0.8 to 1.2 uA | discriminator preamplifier, loop and comparator |
+| HIT | digital output | 0 V idle | 0.3 pF load | high while OUT is beyond the threshold |
 | VDD | supply | 1.8 V | 1.71 to 1.89 V | supply |
 | VSS | ground | 0 V | | ground and substrate |
+| VDDD | supply | 1.8 V | 1.71 to 1.89 V, equal to VDD | HIT driver |
+| VSSD | ground | 0 V | | HIT driver ground |
 
 The channel is characterised at the five corners of the following table. The MIM and resistor corners follow the MOS corner.
 
@@ -58,7 +79,7 @@ The channel is characterised at the five corners of the following table. The MIM
 | ff_cold | fast | 1.89 V | 0 C |
 | ff_hot | fast | 1.89 V | 70 C |
 
-The standard input is a charge injected through a 5 fF capacitor by a voltage with a 2 ns rise and a 50 ns exponential decay, into the 1 pF detector.
+The standard input is a charge injected through a 5 fF capacitor by a voltage with a 2 ns rise and a 50 ns exponential decay, into the 1 pF detector. The pixel testbenches feed every supply (VDD, VSS, VDDD, VSSD) through 1 Ohm and 1 nH, and load HIT with 0.3 pF and OUT with 0.5 pF.
 
 ## 4. Electrical characteristics
 
@@ -98,6 +119,57 @@ The mismatch rows run 30 fixed-seed samples at tt and at the corner where each r
 | SI excursion at 10 fC | 4.49 mV | ff_hot | at most 5 mV |
 | VREF against IN, sigma | 1.95 mV | tt | at most 3 mV |
 | Baseline shift, 0 to 1 nA | 11.37 mV | ss_hot | stretch, at most 15 mV |
+
+### 4.3 Discriminator over the corners
+
+The discriminator figures of the sign-off run are given below, at the nominal pins (ITHR and IBDISC 1 uA). The firing charge is the charge of the standard pulse at which HIT first fires, found by bisection to within 0.008 fC. The idle margin is the distance of the comparator input t1 - t2 from its trip point at idle, in units of its excursion for the pulse at the firing charge. The delay runs from OUT passing the amplitude of the firing-charge pulse to HIT at half VDDD, for a pulse of twice the firing charge. The drag is the shift of the firing charge of a 0.5 fC probe after six 10 fC pulses at 100 kHz, taken from the peak of t1 - t2.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| Firing charge, 0 nA (fC) | 0.485 | 0.532 | 0.602 | 0.407 | 0.454 | 0.4 to 0.6 at tt, 0.3 to 0.75 |
+| Firing charge, 1 nA (fC) | 0.485 | 0.532 | 0.602 | 0.407 | 0.454 | 0.3 to 0.75 |
+| Change from 0 to 1 nA (fC) | 0 | 0 | 0 | 0 | 0 | at most 0.05 |
+| Change from 0 to 5 nA (fC) | 0.008 | 0 | 0.016 | 0 | 0.008 | at most 0.05 |
+| Firing charge at OUT (mV) | 12.0 | 12.0 | 13.6 | 10.9 | 12.2 | |
+| Idle margin (Vth) | 1.015 | 1.005 | 0.994 | 1.018 | 1.038 | at least 0.8 |
+| Idle margin at the comparator input (mV) | 82.1 | 88.8 | 92.5 | 71.7 | 74.7 | |
+| Delay at twice the firing charge (ns) | 37.6 | 42.4 | 43.2 | 33.0 | 34.6 | at most 50 |
+| Drag, 10 fC at 100 kHz (fC) | 0.009 | 0.008 | 0.005 | 0.001 | 0.002 | at most 0.05 |
+| HIT pulses per event, 1 to 50 fC, 0 and 1 nA | 1 | 1 | 1 | 1 | 1 | exactly 1 |
+| Pixel start-up, IFB 1 uA (us) | 122.7 | 142.9 | 139.9 | 142.8 | 75.7 | at most 500 |
+
+The change with leakage is one bisection step or none, so the threshold follows the baseline to within the search's resolution. A threshold held at a fixed voltage would rise by the baseline shift over the gain, 0.36 fC per nA at tt (section 8). The firing charge at OUT is the firing charge times the gain at 0 nA of the same corner. The pixel start-up runs the supplies and every pin up in 10 us and holds the channel's criteria (OUT within 2 mV and CSAOUT within 5 mV of the operating point), VBL within 1 mV of its operating point and HIT low to the end of the 1 ms run. At every corner the charge amplifier is the last to settle except at ss_hot and ff_hot, where VBL is, and HIT is last high 9 to 31 us into the ramp.
+
+The firing charge against ITHR at tt is listed below (disc_range testbench of the sign-off run).
+
+| ITHR (uA) | 0.4 | 1 | 2 | 4 | Limit |
+|---|---|---|---|---|---|
+| Firing charge (fC) | 0.187 | 0.486 | 0.996 | 2.187 | at most 0.22 at 0.4 uA, at least 1.8 at 4 uA, rising |
+
+### 4.4 Discriminator mismatch
+
+Thirty fixed-seed mismatch samples of the whole pixel run at tt and at ss_hot, where the channel gain is lowest and the threshold's spread in fC widest, in the sign-off run. There is no trim.
+
+| Figure | tt | ss_hot | Limit |
+|---|---|---|---|
+| Firing charge, sigma (fC) | 0.032 | 0.035 | at most 0.04 |
+| Idle margin, lowest sample (Vth) | 0.900 | 0.896 | at least 0.8 |
+
+The comparator's own offset, divided by the gain of about 7 from OUT to its input, and the loop's input offset, divided by the gain of about 15 to the drain nodes, make most of the spread. The preamplifier's own offset is inside the loop and cancelled.
+
+### 4.5 Power and supply rejection
+
+The idle power of the pixel at tt and 1.8 V is 529.0 uW, VDD, VDDD and every bias pin together, against at most 550 uW (pixel_power testbench of the sign-off run). The channel takes 502.0 uW of it, and the discriminator about 27 uW, 15 uA with its two pins.
+
+The gain from each supply to OUT is read over 10 kHz to 10 MHz with 1 V of AC on one supply source at a time, every supply fed through 1 Ohm and 1 nH and 1 nA of leakage (psrr testbench of the sign-off run). The largest values are given below.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
+|---|---|---|---|---|---|---|
+| VDD to OUT (dB) | +3.99 | +2.93 | +2.75 | +5.24 | +5.16 | at most -20 |
+| at (MHz) | 1.41 | 1.19 | 1.12 | 1.88 | 1.78 | |
+| VDDD to OUT (dB) | -148.4 | -150.7 | -150.9 | -145.3 | -124.0 | at most -40 |
+
+The VDD row is not met and stands in signoff/pending. The fold node of the drawn core follows VDD through the PMOS cascode's gate filter, which returns to VDD, and the input device's drain follows it, so CSAOUT carries the ripple at -9 dB and the shaper passes it as signal. The repair, a cascode on the input device's drain, changes the drawn core and comes with its redraw for the pixel pitch. The shaper and the buffer alone give -16.7 dB at tt, mostly through the follower's drain, which will need its own cascode with the repaired core. Cures in the buffer alone were tried and moved the total by 0.6 dB at most (`doc/design_notes.md`, section 23). VDDD feeds only the HIT driver, and its figures come from the driver's capacitances and the 0.03 fF to IN, without well or substrate coupling.
 
 ## 5. Design
 
@@ -152,6 +224,14 @@ The next table gives the idle level of each node at tt and 1.8 V, and what limit
 | OUT | 0.650 V | down to 0.402 V | sink saturated above 0.2 V, 0.316 V lowest (ff_hot, IBSH 4 uA) |
 | IFB at 10 uA | 1.226 V | | 0.274 V below VDD - 0.3 V at tt, 0.092 V at ss_cold |
 
+### 5.5 Discriminator
+
+The preamplifier is an nfet_01v8_lvt pair of 10/0.5 um on a 6 uA tail, each source degenerated by 4 kOhm, with OUT on one gate and the held level VBL on the other. PMOS sources feed each drain with 4 uA, 1 uA more than the pair's half, and the surplus returns through a chain of 200 kOhm (d to t) and 200 kOhm (t to cm) to a diode node cm near 0.7 V. The baseline loop nulls the drain nodes d1 and d2, which puts the preamplifier's own offset inside the loop. The comparator reads the taps t1 and t2. The threshold current, 0.4 ITHR out of t1 and 0.4 ITHR into t2, is seen whole by the comparator and half by the loop, so the comparator input idles at about 82 mV (tt) from its trip point and trips when OUT falls by the threshold below its held level. Splitting the current between the taps keeps their common level still over the ITHR range.
+
+The loop is a three-mirror OTA at about 3 nA on a 10 pF hold capacitor, with a small-signal time constant of 12 to 24 us over the corners (the model fit in section 9.5). While HIT is high and for about 3 us after it, its output is steered into OUT, which sits near VBL, so a pulse can neither drag VBL nor leave a memory in the loop's nA mirrors. A timer ends a freeze after about 10 us, so a real step of the baseline larger than the threshold is still tracked. When OUT stands more than a few mV above VBL, as after power-up, a catch-up path adds 100 nA into VBL.
+
+The comparator is an nfet_01v8_lvt pair of 4/1 um on a 3 uA tail with a PMOS mirror load. Its output drives a PMOS common-source stage and an inverter in the VDD domain, and the HIT driver (1 and 2 um at L = 0.15 um) runs from VDDD and VSSD. While tripped, a current of 0.1 ITHR is held on the comparator's output as hysteresis. The idle levels at tt with 1 nA of leakage are t1 0.881 V, t2 0.963 V, OUT 0.641 V and VBL 0.651 V (`doc/noise_hits.md`).
+
 ## 6. Noise
 
 The noise testbench integrates `.noise` of the whole channel at OUT and divides it by the 1 fC pulse amplitude. It also prints the ENC of six groups of sources, which add in quadrature to the total. The table below gives them from the sign-off run, extracted, with 1 nA of leakage.
@@ -167,6 +247,14 @@ The noise testbench integrates `.noise` of the whole channel at OUT and divides 
 | Total (e- rms) | 164.6 | 152.9 | 172.8 | 165.9 | 189.5 |
 
 Note that ngspice's devices are silent in a transient, so these are the figures of the small-signal noise analysis at the operating point.
+
+The ENC against the detector capacitance at tt, 1 nA and nominal bias is given below, from `make enc-cdet` (`doc/enc_cdet.md`, noise testbench with the detector as a parameter, extracted core). It rises by about 57 e- per pF, in the input, fold and bias groups, while the feedback, detector and shaper groups stay near 63, 42 and 82 e-.
+
+| Detector (pF) | 0.5 | 1 | 1.5 | 2 | 2.5 | 3 |
+|---|---|---|---|---|---|---|
+| ENC (e- rms) | 139.7 | 164.6 | 192.5 | 221.8 | 251.4 | 281.2 |
+
+The rate of noise hits at the nominal threshold is an estimate from `.noise`, not a count (`make noise-hits`, `doc/noise_hits.md`). At tt the comparator input idles 82.1 mV from its trip point against 4.33 mV rms of noise, so Rice's formula f0 exp(-m^2 / (2 sigma^2)), with a mean upcrossing frequency f0 of 32 MHz, gives about 2e-71 crossings per second, none in practice. The estimate is small-signal and leaves out the comparator's second stage and its hysteresis.
 
 ## 7. Layout
 
@@ -188,7 +276,23 @@ The tail after 10 fC against the leakage comes from the model at tt (section 9).
 
 ![Tail against leakage](tail_leakage.png)
 
-## 9. Channel model
+The firing charge against ITHR comes from the disc_range testbench of the sign-off run at tt, schematic discriminator with the core extracted.
+
+![Firing charge against ITHR](disc_threshold_ithr.png)
+
+The firing charge against leakage comes from the disc testbench of the sign-off run at every corner. The fixed-voltage line beside it is computed from the baseline shift and the gain of the same run, not simulated.
+
+![Firing charge against leakage](disc_threshold_leakage.png)
+
+The supply rejection comes from the psrr testbench of the sign-off run at every corner.
+
+![Supply rejection](psrr.png)
+
+The ENC against the detector capacitance comes from `make enc-cdet` at tt, extracted core.
+
+![ENC against detector capacitance](enc_cdet.png)
+
+## 9. Model
 
 ### 9.1 Equations
 
@@ -252,22 +356,57 @@ The records below were made by `make records` at tt. Each gives one point on the
 
 On the model the pile-up error passes 1 % near 350 kHz and 5 % near 1.2 MHz, measured against the baseline before the train. The model's gain rises with leakage and with charge, because it weights the charge that MF carries by N_dc and the charge that CF carries by N_ac, while the transistors' current ratio falls with the current (10.47 at zero leakage and 10.34 on average up to 5 nA, in the DC sweep of the model testbench at tt). Its shaper saturates at its DC limits, so after 30 and 50 fC it clips earlier and deeper than the transistors and returns about 0.5 us later. These differences are recorded, not corrected, and the model should not be used for overload timing closer than 0.5 us.
 
+### 9.5 Discriminator
+
+`model/pisfe_disc.sv` models the discriminator at the same fixed step, and `model/pisfe_pixel.sv` joins it to the channel model. Its equations are listed below, with x the excursion of OUT below the held level and H the held level.
+
+| Part | Equation |
+|---|---|
+| Held level | dH/dt = S tanh((OUT - H) / (S tau_loop)), S = slew_up above and slew_down below, not while frozen |
+| Freeze | while HIT is high and for hold_after after it, ended after freeze_max |
+| Catch-up | adds up to slew_catch to dH/dt as OUT - H rises from catch_level to catch_level + catch_span |
+| Preamplifier | tau_preamp dx_p/dt = (H - OUT) - x_p |
+| Comparator | trips when x_p passes v_trip, releases below v_release, both in proportion to ITHR |
+| HIT | follows the comparator after delay_rise and delay_fall |
+
+The model testbench fits these from runs of pisfe_disc alone at the same corner, with OUT driven through 3 kOhm and 0.5 pF: a slow ramp of OUT for the trip and release levels and the freeze timer, steps of OUT for the slews and the catch-up, an AC run for the loop and the preamplifier, and a fast pulse for the logic delays. It then searches the firing charge of the standard pulse on the model and on the pixel (ITHR 1 uA, no leakage). Its figures in the model runs are listed below.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| v_trip (mV) | 11.56 | 11.53 | 13.05 | 10.41 | 11.71 |
+| v_release (mV) | 11.07 | 11.02 | 12.50 | 9.93 | 11.14 |
+| tau_preamp (ns) | 18.9 | 22.6 | 23.0 | 15.7 | 16.1 |
+| delay_rise / delay_fall (ns) | 16.8 / 20.1 | 18.5 / 19.2 | 19.0 / 19.9 | 15.4 / 20.5 | 16.3 / 22.1 |
+| tau_loop (us) | 16.5 | 17.8 | 24.4 | 11.8 | 16.7 |
+| slew_down / slew_up (mV/us) | 0.28 / 0.17 | 0.22 / 0.12 | 0.20 / 0.09 | 0.39 / 0.27 | 0.35 / 0.20 |
+| hold_after (us) | 2.7 | 3.5 | 3.4 | 2.1 | 2.2 |
+| freeze_max (us) | 10.4 | 14.1 | 13.4 | 7.5 | 7.6 |
+| Firing charge, model (fC) | 0.474 | 0.518 | 0.583 | 0.398 | 0.446 |
+| Firing charge, transistors (fC) | 0.488 | 0.532 | 0.597 | 0.412 | 0.460 |
+| Difference (fC) | 0.014 | 0.014 | 0.014 | 0.014 | 0.014 |
+| HIT delay at twice the firing charge, model / transistors (ns) | 34.5 / 37.0 | 40.2 / 42.3 | 40.5 / 43.8 | 29.9 / 31.8 | 31.2 / 33.6 |
+
+The model fires 0.014 fC low at every corner, against at most 0.03 fC. The transistor search in this testbench brackets the model's charge and steps by about 0.009 fC, so the difference comes out the same at each corner. Note that the transistors' release lies about 0.5 mV below their trip on these ramps, while the comparator's slower release makes HIT last longer on a real pulse. The model's loop is first order with slew limits, and the transistor loop's nA mirrors add a lag of about 1 us that the model leaves out, so the model should not be used for the held level's response to fast steps. The Verilator testbench checks the discriminator against closed-form answers with a parameter file of round numbers (`tests/cases/disc_params_known.txt`): HIT fires 3 % above the closed-form firing charge and not 3 % below it, at two ITHR settings and with 10 nA of leakage, exactly once per event at twice the threshold, 10, 50 and 1000 fC, with its delays, the held level's relaxation, the freeze and the catch-up.
+
 ## 10. Use in a pixel array
 
 Each bias pin is the gate-drain node of an NMOS diode, so the pins of different channels must not be tied together. An array distributes each bias as one current per channel, for example from PMOS mirror outputs of a column bias generator. A channel draws 19 uA through its four pins at the nominal setting, and these currents are part of the 502 uW. The gain depends little on IBSH (22.52 to 27.01 mV/fC over 4 to 6 uA across the corners), and IFB sets the return time and the noise of the feedback, not the gain.
 
-The feedback carries Imin plus the leakage, so leakage beyond 1 nA is absorbed without a setting change. The baseline at OUT then moves by A_buf R2 N_dc per unit of leakage, 8.8 mV/nA at tt, which a discriminator threshold must follow or have margin for. The detector's 2qI noise grows as the square root of the leakage (41.5 e- at 1 nA at tt), and the lowest OUT at 10 fC falls by the baseline shift. The model records (section 9.4) give the gain, peaking and baseline to 5 nA.
+ITHR and IBDISC are diode inputs like the channel's pins. HIT is a full-swing output on VDDD and VSSD and can drive a 0.3 pF column line. The 0.03 fF from HIT to IN that the pixel carries is a budget for the drawn pixel, where HIT and any column line must run in the gaps between electrodes or under a grounded shield.
 
-Mismatch leaves an OUT offset of 3.93 mV sigma and a gain spread of 24.46 to 25.05 mV/fC over the 30 samples at tt (section 4.2), with no trim. A charge-sharing or threshold stage after the channel must allow for both.
+The feedback carries Imin plus the leakage, so leakage beyond 1 nA is absorbed without a setting change. The baseline at OUT then moves by A_buf R2 N_dc per unit of leakage, 8.8 mV/nA at tt, which the discriminator's held level follows, so the firing charge moves by 0.016 fC at most from 0 to 5 nA (section 4.3). A step of the baseline faster than the loop can follow (0.2 to 0.4 mV/us down) and larger than the threshold holds HIT high until the loop catches up, about 80 us for 30 mV. The detector's 2qI noise grows as the square root of the leakage (41.5 e- at 1 nA at tt), and the lowest OUT at 10 fC falls by the baseline shift. The model records (section 9.4) give the gain, peaking and baseline to 5 nA.
+
+Mismatch leaves an OUT offset of 3.93 mV sigma and a gain spread of 24.46 to 25.05 mV/fC over the 30 samples at tt (section 4.2), with no trim. The discriminator follows the offset, and the firing charge spreads by 0.032 fC sigma at tt (section 4.4).
 
 ## 11. Verification
 
-Two sign-off configurations hold the channel and its drawn core against the locked limits, and `make test` runs both with the unit tests. Three faults are planted, each a patch that signoff applies to a copy of the project. The two circuit faults are entries of the channel configuration (the C3 fault twice, once for each row), and the layout fault belongs to the core configuration. The sign-off run caught the circuit faults, and the clean-clone `make test` of commit 499fd6a caught all three.
+Two sign-off configurations hold the pixel and the channel's drawn core against the locked limits, and `make test` runs both with the unit tests. Four faults are planted, each a patch that signoff applies to a copy of the project. The three circuit faults are entries of the pixel configuration (the C3 fault twice, once for each row), and the layout fault belongs to the core configuration. The sign-off run caught the two channel faults and the discriminator fault. The model's C3 fault could not be judged in that run, because the model testbench stopped at ss_hot without the fault too. On a patched copy after the mend, `signoff sim signoff/pisfe.toml model` read a model gain of 10.47 to 11.63 mV/fC at tt, ss_cold and ss_hot, below 20 mV/fC.
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | Nine of nineteen OTA tail units | `tests/faults/shaper_tail_units.patch` | SI excursion row, every corner |
 | C3 as four units instead of one | `tests/faults/shaper_c3_units.patch` | gain row and the model's gain row, every corner |
 | One input finger's drain open in the layout | `tests/faults/input_finger_open.patch` | LVS of the core |
+| Comparator tail of the discriminator as one unit instead of six | `tests/faults/disc_comparator_tail.patch` | delay row, every corner (53.8 ns at ff_cold, 56.5 ns at ff_hot on a patched copy) |
 
-The C3 fault lowers the model's fitted tau to 161 ns and its gain to 12.8 mV/fC at ff_cold (from 86 ns and 26.6 mV/fC), and to 10.5 mV/fC at ss_hot, in `signoff sim signoff/pisfe.toml model` on a patched copy. Not run: antenna rules, which the sign-off does not check, the channel testbenches at the crossed corners (the block testbenches were, in `doc/crossed_corners.md`), and mismatch of layout effects other than capacitance.
+The C3 fault lowers the model's fitted tau to 161 ns and its gain to 12.8 mV/fC at ff_cold (from 86 ns and 26.6 mV/fC), and to 10.5 mV/fC at ss_hot, in `signoff sim signoff/pisfe.toml model` on a patched copy. The supply rejection row from VDD is not met and stands in `signoff/pending` (section 4.5), so the pixel configuration ends in SIGNOFF OPEN, not SIGNOFF PASS. Not run: antenna rules, which the sign-off does not check, the channel and pixel testbenches at the crossed corners (the block testbenches of the channel were, in `doc/crossed_corners.md`), the discriminator at other IBDISC or ITHR settings than those named (the ITHR range at tt only), leakage steps on the transistors, and mismatch of layout effects other than capacitance. The discriminator is not drawn, so none of its figures include layout.

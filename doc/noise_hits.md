@@ -23,20 +23,20 @@ The estimate at tt is given in the next table.
 
 | Figure                        | Value        |
 |-------------------------------|--------------|
-| Idle margin m = V(t2) - V(t1) | 44.22 mV     |
-| Noise sigma of v(t1) - v(t2)  | 1.775 mV rms |
-| m/sigma                       | 24.92        |
-| Mean upcrossing frequency f0  | 23.46 MHz    |
-| Rate of noise crossings       | 3.5e-128 Hz  |
-| Mean time between crossings   | 2.8e+127 s   |
+| Idle margin m = V(t2) - V(t1) | 82.11 mV     |
+| Noise sigma of v(t1) - v(t2)  | 4.327 mV rms |
+| m/sigma                       | 18.98        |
+| Mean upcrossing frequency f0  | 31.98 MHz    |
+| Rate of noise crossings       | 2.0e-71 Hz   |
+| Mean time between crossings   | 5.1e+70 s    |
 
 The idle levels at the operating point are given in the next table.
 
 | Node | Level (V) |
 |------|-----------|
-| t1   | 0.6004    |
-| t2   | 0.6446    |
-| VBL  | 0.6552    |
+| t1   | 0.8805    |
+| t2   | 0.9626    |
+| VBL  | 0.6509    |
 | OUT  | 0.6414    |
 | HIT  | 0.0000    |
 
@@ -44,7 +44,7 @@ The idle levels at the operating point are given in the next table.
 
 The estimate is small-signal. .noise linearizes the pixel at its operating point, so the
 comparator's own second stage, its hysteresis and any noise below 100 Hz are not in it.
-91 % of `int f^2 S df` lies in the top decade of the sweep, so f0 follows the sweep's
+93 % of `int f^2 S df` lies in the top decade of the sweep, so f0 follows the sweep's
 upper end, which stands in for the bandwidth of the comparator that the estimate leaves
-out. With the spectrum cut at 100 MHz, f0 is 6.97 MHz. f0 is only a factor of the rate,
+out. With the spectrum cut at 100 MHz, f0 is 8.22 MHz. f0 is only a factor of the rate,
 while m/sigma sets its exponent.
