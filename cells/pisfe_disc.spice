@@ -66,7 +66,7 @@ XRT2B rt2 t2  VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRL2A t2  rl2 VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XRL2B rl2 cm  VSS sky130_fd_pr__res_high_po w=0.35 l=100
 
-* common node, about 0.7 V at 2 uA plus the threshold current
+* common node, about 0.7 V at 2 uA
 XMM cm cm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -138,7 +138,7 @@ XOP HIT g3 VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 * ----------------------------------------------------------------------------
 
 * About 3 nA tail. With the 10 pF hold capacitor and a gain near 15 from OUT
-* to d, the small-signal time constant is about 15 us. The pair's gates load
+* to d, the small-signal time constant is about 16 us at tt. The pair's gates load
 * d, whose time constant is part of the HIT delay.
 XMLT ltail nlo VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -179,7 +179,7 @@ XCB7 VBL VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * While tripped and for about 3 us after, the loop output is steered into
 * OUT, which sits near VBL, so the loop pair can saturate and recover
-* without dragging VBL. The timer ends a freeze after about 12 us, so a real
+* without dragging VBL. The timer ends a freeze after about 10 us, so a real
 * step of the baseline is still tracked.
 XSA lo frzb VBL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -225,7 +225,7 @@ XI4P frzb frz VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 * ----------------------------------------------------------------------------
 
 * The loop slews at well under 1 mV/us. When OUT stands more than about
-* 5 mV above VBL, MK2 takes over 60 % of its 4:1-offset pair and z rises,
+* 4 mV above VBL, MK2 takes over 60 % of its 4:1-offset pair and z rises,
 * which lets 100 nA into VBL. It never acts on a pulse, which goes down.
 XMKT ktail nlo VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
