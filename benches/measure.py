@@ -471,19 +471,27 @@ def bench_power(folder):
     yield "total_uw", current * supply * 1e6
 
 
+STARTUP_NODES_MV = (("out", STARTUP_OUT_MV), ("csaout", STARTUP_CSAOUT_MV))
+
+
+def settle_times(reference, reference_path, table, path, nodes_mv):
+    """Settling time of each node of a start-up run against its level at the
+    operating point, within its tolerance in mV."""
+    t = table["scale"]
+    times = {}
+    for node, tolerance in nodes_mv:
+        level = float(column(reference, node, reference_path)[0])
+        times[node] = settle_time(t, column(table, node, path), level, tolerance * 1e-3)
+    return times
+
+
 def bench_startup(folder):
     reference_path = os.path.join(folder, "startup_op.txt")
-    reference = read_table(reference_path)
     path = os.path.join(folder, "startup.txt")
-    table = read_table(path)
-    t = table["scale"]
-    times = []
-    for node, tolerance in (("out", STARTUP_OUT_MV), ("csaout", STARTUP_CSAOUT_MV)):
-        level = float(column(reference, node, reference_path)[0])
-        times.append(settle_time(t, column(table, node, path), level, tolerance * 1e-3))
-    yield "t_settle_out_us", times[0] * 1e6
-    yield "t_settle_csaout_us", times[1] * 1e6
-    yield "t_settle_us", max(times) * 1e6
+    times = settle_times(read_table(reference_path), reference_path, read_table(path), path, STARTUP_NODES_MV)
+    for node, value in times.items():
+        yield f"t_settle_{node}_us", value * 1e6
+    yield "t_settle_us", max(times.values()) * 1e6
 
 
 def loop_margin(folder, loop, returned, injected):
@@ -872,14 +880,11 @@ def bench_disc_hits(folder):
 
 def bench_pixel_startup(folder):
     reference_path = os.path.join(folder, "pixel_startup_op.txt")
-    reference = operating_point(reference_path)
     path = os.path.join(folder, "pixel_startup.txt")
     table = read_table(path)
     t = table["scale"]
-    times = {}
-    for node, tolerance in (("out", STARTUP_OUT_MV), ("csaout", STARTUP_CSAOUT_MV), ("vbl", STARTUP_VBL_MV)):
-        level = float(column(reference, node, reference_path)[0])
-        times[node] = settle_time(t, column(table, node, path), level, tolerance * 1e-3)
+    times = settle_times(operating_point(reference_path), reference_path, table, path,
+                         STARTUP_NODES_MV + (("vbl", STARTUP_VBL_MV),))
     hit = column(table, "hit", path)
     high = np.nonzero(hit > HIT_LOW_V)[0]
     if len(high) and high[-1] == len(t) - 1:
