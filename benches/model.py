@@ -223,23 +223,9 @@ PIXEL_DECK = """model pixel
 .param ileak=0 ithr={ithr} ifb={ifb} ibcsa={ibcsa} ibsh={ibsh} ibbuf={ibbuf} ibdisc={ibdisc}
 .param qfc=0.5 t0=200n
 
-""" + PIXEL_SUPPLY + """
-Iibcsa  vdd ibcsa  {{ibcsa}}
-Iifb    vdd ifb    {{ifb}}
-Iibsh   vdd ibsh   {{ibsh}}
-Iibbuf  vdd ibbuf  {{ibbuf}}
-Iithr   vdd ithr   {{ithr}}
-Iibdisc vdd ibdisc {{ibdisc}}
+.include {root}/benches/pixel_fixture.inc
 
-Cdet   in vss 1p
-Ileak  in vss {{ileak}}
-Vdecay decay vss   EXP(0 {{-qfc/5*50/48}} {{t0}} 50n 1 1)
-Vrise  drive decay EXP(0 {{qfc/5*2/48}}   {{t0}} 2n  1 1)
-Ctest  drive in 5f
-
-xdut  in out hit ibcsa ifb ibsh ibbuf ithr ibdisc vdd vss vddd vssd pisfe_pixel
-Cload out vss 0.5p
-Chit  hit vssd 0.3p
+Ileak in vss {{ileak}}
 
 .save v(out) v(hit) v(vddd) v(xdut.xdisc.t1) v(xdut.xdisc.t2)
 
