@@ -22,6 +22,7 @@ MODEL_SOURCES = ("model/pisfe_params.sv", "model/pisfe_channel.sv", "model/pisfe
 BIAS = {"ifb": 2e-6, "ibcsa": 10e-6, "ibsh": 5e-6, "ibbuf": 2e-6}
 STANDARD_CHARGE_FC = 5
 LAW_LEAKAGE_MAX = 5e-9
+N_UT_FLOOR = 10e-3
 CSA_BAND_HZ = (1e5, 3e6)
 SHAPER_BAND_HZ = (1e5, 3e6)
 REPLICA_BAND_HZ = (1e5, 3e6)
@@ -141,11 +142,13 @@ wrdata pulse_transistors.txt out drive csaout shout
 PIXEL_SUPPLY = """Vsup    vsupply  0      {{vdd}}
 Rvdd    vsupply  vdd_l  1
 Lvdd    vdd_l    vdd    1n
-Rvss    vss      0      1
+Rvss    vss      vss_l  1
+Lvss    vss_l    0      1n
 Vsupd   vsupplyd 0      {{vddd}}
 Rvddd   vsupplyd vddd_l 1
 Lvddd   vddd_l   vddd   1n
-Rvssd   vssd     0      1
+Rvssd   vssd     vssd_l 1
+Lvssd   vssd_l   0      1n
 """
 
 # The discriminator alone, OUT driven through 3 kOhm and 0.5 pF from a
@@ -317,8 +320,10 @@ def fit_law(leakage, v_feedback):
     grid = np.geomspace(1e-12, 1e-7, 1001)
     best = min((fit_at(imin) for imin in grid), key=lambda fit: fit[0])
     _, imin, (v0, n_ut) = best
-    if n_ut <= 0:
-        raise MeasureError("feedback voltage does not rise with leakage")
+    # n UT is at least UT at 0 C (23.5 mV) in weak inversion, so a slope
+    # below 10 mV is a flat law, whatever rounding leaves of it
+    if n_ut < N_UT_FLOOR:
+        raise MeasureError(f"feedback voltage does not rise with leakage (n UT {n_ut * 1e3:.3g} mV)")
     if imin in (grid[0], grid[-1]):
         raise MeasureError(f"Imin at the edge of its search range ({imin:.3g} A)")
 

@@ -12,11 +12,13 @@
 Vsup   vsupply  0        {vdd}
 Rvdd   vsupply  vdd_l    1
 Lvdd   vdd_l    vdd      1n
-Rvss   vss      0        1
+Rvss   vss      vss_l    1
+Lvss   vss_l    0        1n
 Vsupd  vsupplyd 0        {vddd}
 Rvddd  vsupplyd vddd_l   1
 Lvddd  vddd_l   vddd     1n
-Rvssd  vssd     0        1
+Rvssd  vssd     vssd_l   1
+Lvssd  vssd_l   0        1n
 
 Iibcsa  vdd ibcsa  {ibcsa}
 Iifb    vdd ifb    {ifb}

@@ -17,11 +17,13 @@ pisfe pixel_startup
 Vsup   vsupply  0      DC {vdd}  PWL(0 0 10u {vdd})
 Rvdd   vsupply  vdd_l  1
 Lvdd   vdd_l    vdd    1n
-Rvss   vss      0      1
+Rvss   vss      vss_l  1
+Lvss   vss_l    0      1n
 Vsupd  vsupplyd 0      DC {vddd} PWL(0 0 10u {vddd})
 Rvddd  vsupplyd vddd_l 1
 Lvddd  vddd_l   vddd   1n
-Rvssd  vssd     0      1
+Rvssd  vssd     vssd_l 1
+Lvssd  vssd_l   0      1n
 
 Iibcsa  vdd ibcsa  DC {ibcsa}  PWL(0 0 10u {ibcsa})
 Iifb    vdd ifb    DC {ifb}    PWL(0 0 10u {ifb})

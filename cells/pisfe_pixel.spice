@@ -14,4 +14,8 @@ xdisc    OUT HIT ITHR IBDISC VDD VSS VDDD VSSD        pisfe_disc
 * HIT routed past the input under the electrode
 CWHITIN HIT IN 0.03f
 
+* The photodiode's met5 electrode over the tile: 1.07 pF to a full met2
+* shield at 11.34 aF/um2 with its edge, plus CF and CPZ under it
+CWPLATE IN VSS 1.1p
+
 .ends pisfe_pixel
