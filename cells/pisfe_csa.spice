@@ -11,8 +11,16 @@
 * lvt 100/0.7 in 12.5 um fingers, 2.1 mS at 120 uA. Chosen on the noise
 * sweep; a shorter or wider lvt device drops IN and leaves the shaper tail
 * under 0.09 V.
-XM1 fold IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.7 nf=8
+XM1 drain IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.7 nf=8
 + ad=18.12 as=18.12 pd=127.9 ps=127.9
+
+* Input cascode. The fold node rides on VDD, so M1's drain is held 0.26 to
+* 0.34 V above VSS from a VSS-referenced gate line of its own. Narrow, for
+* a small gate-drain capacitance from the fold node into that line. Its own
+* p-well on deep n-well with the body on the source, so the fold node's
+* junction current returns through the channel instead of leaving the fold.
+XMNCAS fold vcas drain drain sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=8
++ ad=9.062 as=9.062 pd=77.9 ps=77.9
 
 * 392 um in 7 um fingers for 140 uA, Vsd about 0.14 V above 50 mV of RF
 XMPF fold vbp fsrc VDD sky130_fd_pr__pfet_01v8 w=392 l=0.5 nf=56
@@ -76,9 +84,11 @@ XRB4 rb3 bsrc VSS sky130_fd_pr__res_high_po w=1.41 l=11.2
 XMCB vbpref vcp pref VDD sky130_fd_pr__pfet_01v8 w=5 l=0.3 nf=2
 + ad=1.45 as=1.45 pd=11.16 ps=11.16
 
-* long diode whose Vsg exceeds the cascode's by the fold Vsd with RF
-XMPD vcpref vcpref VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=2 nf=1
-+ ad=1.015 as=1.015 pd=7.58 ps=7.58
+* Long diode whose Vsg exceeds the cascode's by the fold Vsd with RF. It
+* leaves MPF 0.15 to 0.2 V of Vsd, so MPF's gds times the fold node's error
+* against VDD stays small.
+XMPD vcpref vcpref VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * MPF at 1/56 with 56 RF (7 units), 2.5 uA for the NMOS cascode bias
 XMPV vcnref vbp vsrc VDD sky130_fd_pr__pfet_01v8 w=7 l=0.5 nf=1
@@ -100,42 +110,52 @@ XMCV vcnref vcnref VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=8 nf=1
 * ----------------------------------------------------------------------------
 
 * Noise on the fold-source gate reaches IN almost undivided, so its line
-* carries 540 kOhm and 10 pF (30 kHz). The capacitors are MIM units of
-* 25 x 25 um, which may lie over the devices, and the PMOS lines return to
-* VDD so that the gates follow the supply.
-XRBP1 vbpref rbp   VSS sky130_fd_pr__res_high_po w=0.35 l=270
-XRBP2 rbp    vbp   VSS sky130_fd_pr__res_high_po w=0.35 l=270
-XCBP0 vbp VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCBP1 vbp VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCBP2 vbp VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCBP3 vbp VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCBP4 vbp VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCBP5 vbp VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCBP6 vbp VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCBP7 vbp VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* carries 540 kOhm and about 10 pF (30 kHz). The capacitors are MOS gates,
+* each sized for its value at the bias point, in 2 um fingers contacted on
+* both sides so that their channel adds a few Ohm in series. The PMOS lines
+* return to VDD so that the gates follow the supply. Their resistors lie
+* over an n-well on VDD, because body capacitance to VSS at vbp divides
+* the supply against the filter and lets the fold current follow VDD.
+XRBP1 vbpref rbp   VDD sky130_fd_pr__res_high_po w=0.35 l=270
+XRBP2 rbp    vbp   VDD sky130_fd_pr__res_high_po w=0.35 l=270
+XCBP0 VDD vbp VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=2 nf=40
++ ad=60.9 as=60.9 pd=432.2 ps=432.2
+XCBP1 VDD vbp VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=2 nf=40
++ ad=60.9 as=60.9 pd=432.2 ps=432.2
 
-XRCP1 vcpref rcp   VSS sky130_fd_pr__res_high_po w=0.35 l=270
-XRCP2 rcp    vcp   VSS sky130_fd_pr__res_high_po w=0.35 l=270
-XCCP0 vcp VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XRCP1 vcpref rcp   VDD sky130_fd_pr__res_high_po w=0.35 l=270
+XRCP2 rcp    vcp   VDD sky130_fd_pr__res_high_po w=0.35 l=270
+XCCP0 VDD vcp VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=2 nf=10
++ ad=17.4 as=17.4 pd=123.5 ps=123.5
 
 XRNB1 IBCSA  rnb   VSS sky130_fd_pr__res_high_po w=0.35 l=270
 XRNB2 rnb    nbias VSS sky130_fd_pr__res_high_po w=0.35 l=270
-XCNB0 nbias VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCNB1 nbias VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCNB2 nbias VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCNB3 nbias VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCNB0 VSS nbias VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=2 nf=30
++ ad=46.4 as=46.4 pd=329.3 ps=329.3
+
+* Cascode gate line off the pin diode, apart from the sink's, so the fold
+* node's kick through the cascode's gate does not move the sink current
+XRCS1 IBCSA  rcs   VSS sky130_fd_pr__res_high_po w=0.35 l=270
+XRCS2 rcs    vcas  VSS sky130_fd_pr__res_high_po w=0.35 l=270
+XCCS0 VSS vcas VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=2 nf=30
++ ad=46.4 as=46.4 pd=329.3 ps=329.3
 
 XRCN1 vcnref rcn   VSS sky130_fd_pr__res_high_po w=0.35 l=270
 XRCN2 rcn    vcn   VSS sky130_fd_pr__res_high_po w=0.35 l=270
-XCCN0 vcn VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCCN0 VSS vcn VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8
++ ad=14.5 as=14.5 pd=102.9 ps=102.9
 
 * ----------------------------------------------------------------------------
 * VREF replica, 1/8 of the amplifier in unity feedback
 * ----------------------------------------------------------------------------
 
 * 8.75 um2 of gate at the input current density, 15 uA
-XMR1 rfold vrep VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=0.7 nf=1
+XMR1 rdrain vrep VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=0.7 nf=1
 + ad=3.625 as=3.625 pd=25.58 ps=25.58
+
+* 1/8 of the input cascode, in its own p-well
+XMRCAS rfold vcas rdrain rdrain sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.5 nf=1
++ ad=1.812 as=1.812 pd=13.08 ps=13.08
 
 * 1/8 of the fold source with one RF unit, 17.5 uA
 XMRPF rfold vbp rsrc VDD sky130_fd_pr__pfet_01v8 w=49 l=0.5 nf=7
@@ -154,18 +174,24 @@ XMRNC vrep vcn rsink VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 nf=1
 XMRNS rsink nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=6 nf=1
 + ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
-* 2.5 pF makes the replica output pole dominant in its unity loop
-XCREF0 vrep VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCREF1 vrep VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+* 2.5 pF makes the replica output pole dominant in its unity loop. lvt,
+* since vrep sits only about 0.1 V above the kit's nfet_01v8 threshold.
+XCREF0 VSS vrep VSS VSS sky130_fd_pr__nfet_01v8_lvt w=180 l=2 nf=18
++ ad=29 as=29 pd=205.8 ps=205.8
 
 * The replica's own noise would reach SI through the shaper, so VREF is
 * its output through 540 kOhm and 5 pF. The capacitor also holds VREF
 * against the kick of the OTA input pair during a pulse.
 XRRF1 vrep rrf  VSS sky130_fd_pr__res_high_po w=0.35 l=270
 XRRF2 rrf  VREF VSS sky130_fd_pr__res_high_po w=0.35 l=270
-XCRF0 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCRF1 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCRF2 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-XCRF3 VREF VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCRF0 VSS VREF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=360 l=2 nf=36
++ ad=55.1 as=55.1 pd=391 ps=391
+
+* ----------------------------------------------------------------------------
+* Antenna diode
+* ----------------------------------------------------------------------------
+
+* The electrode plate on IN is far beyond the antenna ratio of M1's gate
+XDANT VSS IN sky130_fd_pr__diode_pw2nd_05v5 area=0.2025 perim=1.8
 
 .ends pisfe_csa
