@@ -17,7 +17,7 @@ CORE_PNG   := doc/pisfe_core_layout.png
 EXTRACTED  := build/extracted/pisfe_core.spice
 MERGED     := build/extracted/pisfe_core_merged.spice
 
-BENCHES := noise pulse recovery baseline loop power startup block_csa block_mirror block_shaper \
+BENCHES := noise noise_pixel pulse recovery baseline loop power startup block_csa block_mirror block_shaper \
            disc disc_margin disc_range disc_drag disc_hits pixel_startup pixel_power psrr
 
 CROSS_CONFIG  := benches/crossings.toml

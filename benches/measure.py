@@ -19,6 +19,7 @@ NOISE_CHARGE_FC = 1
 MARGIN_CHARGE_FC = 10
 CASCODE_VDSAT_MV = 100.0
 RETURN_FRACTION = 0.01
+TAIL_WINDOW_S = (5e-6, 15e-6)
 STARTUP_OUT_MV = 2.0
 STARTUP_CSAOUT_MV = 5.0
 BASELINE_DRIFT_MV = 0.5
@@ -130,6 +131,20 @@ def return_time(t, v, t_inject, fraction=RETURN_FRACTION):
     return float(t[np.nonzero(outside)[0][-1]] - t_inject)
 
 
+def tail_fraction(t, v, t_inject, window=TAIL_WINDOW_S):
+    """Largest distance of v from its baseline over the window after
+    injection, as a fraction of the pulse amplitude."""
+    start, end = t_inject + window[0], t_inject + window[1]
+    if t[-1] < end - 1e-9:
+        raise MeasureError(f"run ends {(end - t[-1]) * 1e6:.2f} us before the tail window does")
+    base = baseline(t, v, t_inject)
+    amplitude, _ = pulse_peak(t, v, t_inject)
+    inside = (t >= start) & (t <= end)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError("no samples in the tail window")
+    return float(np.max(np.abs(v[inside] - base)) / amplitude)
+
+
 def settle_time(t, v, reference, tolerance):
     """Last time at which v lies outside reference +- tolerance; the window
     length when it never settles."""
@@ -201,7 +216,9 @@ def enc_electrons(noise_rms_v, peak_v_per_fc):
 
 NETLIST_FILES = ("run.sp", "cells.spice")
 CORE_CELL = "pisfe_core"
-CORE_PATH = "xdut.xcore."
+CHANNEL_PATH = "xdut."
+PIXEL_CHANNEL_PATH = "xdut.xchannel."
+DISC_PATH = "xdut.xdisc."
 DETECTOR = "rshot"
 GROUPS = ("input", "bias", "fold", "feedback", "detector", "shaper")
 NOISE_TYPES = {"1overf", "id", "igb", "igs", "igd", "rd", "rs", "rg", "rbsb", "rbps",
@@ -289,7 +306,7 @@ def flatten(subcircuits, cell, prefix="", nets=None):
     devices = {}
     for words in body:
         name = words[0]
-        if name[0] not in "xrm":
+        if name[0] not in "xrmd":
             continue
         tokens = [word for word in words[1:] if "=" not in word]
         mapped = [nets.get(node, f"{prefix}{node}".replace(".", "_")) for node in tokens]
@@ -302,7 +319,8 @@ def flatten(subcircuits, cell, prefix="", nets=None):
                 raise MeasureError(f"{prefix}{name}: {len(nodes)} nodes for {len(child_ports)} ports of {model}")
             devices.update(flatten(subcircuits, model, f"{prefix}{name}.", dict(zip(child_ports, nodes))))
         elif model.startswith("sky130_fd_pr__"):
-            kind = "c" if "cap" in model else "r" if "res" in model else "m"
+            kind = ("d" if name[0] == "d" or "diode" in model else "c" if "cap" in model
+                    else "r" if "res" in model else "m")
             devices[prefix + name] = (kind, nodes)
         else:
             raise MeasureError(f"{prefix}{name}: unknown model {model}")
@@ -359,6 +377,8 @@ def core_group(kind, nodes):
     terminals = nodes[:3] if kind == "m" else nodes
     if kind == "m" and len(nodes) >= 3 and nodes[1] == "in":
         return "input"
+    if kind == "d" and "in" in nodes:
+        return "input"
     if any(node in FEEDBACK_NETS or node.startswith(FEEDBACK_PREFIXES) for node in terminals):
         return "feedback"
     if any(node in FOLD_NETS for node in terminals):
@@ -368,18 +388,24 @@ def core_group(kind, nodes):
     return "bias"
 
 
-def noise_groups(powers, core, total):
-    """Share of the output noise power of each group; the shares add to one."""
+def noise_groups(powers, core, total, channel=CHANNEL_PATH):
+    """Share of the output noise power of each group; the shares add to one.
+    channel is the channel's instance path, and a discriminator beside it
+    (the pixel) forms a group of its own."""
     sums = dict.fromkeys(GROUPS, 0.0)
+    core_path = channel + "xcore."
     for device, power in powers.items():
         if device == DETECTOR:
             group = "detector"
-        elif device.startswith(("xdut.xshaper.", "xdut.xbuffer.")):
+        elif device.startswith((channel + "xshaper.", channel + "xbuffer.")):
             group = "shaper"
-        elif device.startswith(CORE_PATH):
+        elif device.startswith(DISC_PATH):
+            group = "disc"
+            sums.setdefault(group, 0.0)
+        elif device.startswith(core_path):
             # a kit resistor of fixed width is a subcircuit around the
             # generic one, so its elements sit one level deeper
-            inner = device[len(CORE_PATH):]
+            inner = device[len(core_path):]
             while inner not in core and "." in inner:
                 inner = inner.rsplit(".", 1)[0]
             if inner not in core:
@@ -429,10 +455,12 @@ def bench_pulse(folder):
 
 def bench_recovery(folder):
     table, t, t_inject, path = _pulse(folder, "recovery.txt")
-    yield "t_return_us", return_time(t, column(table, "out", path), t_inject) * 1e6
+    out = column(table, "out", path)
+    yield "t_return_us", return_time(t, out, t_inject) * 1e6
+    yield "tail_pct", tail_fraction(t, out, t_inject) * 100
 
 
-def bench_noise(folder):
+def bench_noise(folder, channel=CHANNEL_PATH):
     table, t, t_inject, path = _pulse(folder, "noise_pulse.txt")
     amplitude, _ = pulse_peak(t, column(table, "out", path), t_inject)
     noise_path = os.path.join(folder, "noise_total.txt")
@@ -444,8 +472,12 @@ def bench_noise(folder):
 
     powers = device_noise(os.path.join(folder, "noise_devices.txt"))
     core = core_devices([os.path.join(folder, name) for name in NETLIST_FILES])
-    for group, share in noise_groups(powers, core, total).items():
+    for group, share in noise_groups(powers, core, total, channel).items():
         yield f"enc_{group}_e", enc * math.sqrt(share)
+
+
+def bench_noise_pixel(folder):
+    yield from bench_noise(folder, PIXEL_CHANNEL_PATH)
 
 
 def bench_baseline(folder):
@@ -909,6 +941,7 @@ BENCHES = {
     "pulse": bench_pulse,
     "recovery": bench_recovery,
     "noise": bench_noise,
+    "noise_pixel": bench_noise_pixel,
     "baseline": bench_baseline,
     "power": bench_power,
     "startup": bench_startup,

@@ -8,19 +8,20 @@
 * Input and fold
 * ----------------------------------------------------------------------------
 
-* lvt 100/0.7 in 12.5 um fingers, 2.1 mS at 120 uA. Chosen on the noise
-* sweep; a shorter or wider lvt device drops IN and leaves the shaper tail
-* under 0.09 V.
-XM1 drain IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.7 nf=8
-+ ad=18.12 as=18.12 pd=127.9 ps=127.9
+* lvt 150/0.4 in 18.75 um fingers at 120 uA, chosen on the pixel noise
+* sweep with the electrode on IN. Its 1/8 copy keeps 7.5 um2 of gate for
+* the VREF match and the shaper tail 0.11 V at ss_cold.
+XM1 drain IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=150 l=0.4 nf=8
++ ad=27.19 as=27.19 pd=190.4 ps=190.4
 
-* Input cascode. The fold node rides on VDD, so M1's drain is held 0.26 to
-* 0.34 V above VSS from a VSS-referenced gate line of its own. Narrow, for
-* a small gate-drain capacitance from the fold node into that line. Its own
-* p-well on deep n-well with the body on the source, so the fold node's
+* Input cascode. The fold node rides on VDD, so M1's drain is held 0.24 to
+* 0.27 V above VSS from a VSS-referenced gate line of its own. Narrow, for
+* a small gate-drain capacitance from the fold node into that line, and
+* long, so that little of the fold's ripple reaches M1's short channel. Its
+* own p-well on deep n-well with the body on the source, so the fold node's
 * junction current returns through the channel instead of leaving the fold.
-XMNCAS fold vcas drain drain sky130_fd_pr__nfet_01v8_lvt w=50 l=0.5 nf=8
-+ ad=9.062 as=9.062 pd=77.9 ps=77.9
+XMNCAS fold vcas drain drain sky130_fd_pr__nfet_01v8_lvt w=30 l=1 nf=8
++ ad=5.438 as=5.438 pd=43.1 ps=43.1
 
 * 392 um in 7 um fingers for 140 uA, Vsd about 0.14 V above 50 mV of RF
 XMPF fold vbp fsrc VDD sky130_fd_pr__pfet_01v8 w=392 l=0.5 nf=56
@@ -149,13 +150,13 @@ XCCN0 VSS vcn VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=2 nf=8
 * VREF replica, 1/8 of the amplifier in unity feedback
 * ----------------------------------------------------------------------------
 
-* 8.75 um2 of gate at the input current density, 15 uA
-XMR1 rdrain vrep VSS VSS sky130_fd_pr__nfet_01v8_lvt w=12.5 l=0.7 nf=1
-+ ad=3.625 as=3.625 pd=25.58 ps=25.58
+* 7.5 um2 of gate at the input current density, 15 uA
+XMR1 rdrain vrep VSS VSS sky130_fd_pr__nfet_01v8_lvt w=18.75 l=0.4 nf=1
++ ad=5.438 as=5.438 pd=38.08 ps=38.08
 
 * 1/8 of the input cascode, in its own p-well
-XMRCAS rfold vcas rdrain rdrain sky130_fd_pr__nfet_01v8_lvt w=6.25 l=0.5 nf=1
-+ ad=1.812 as=1.812 pd=13.08 ps=13.08
+XMRCAS rfold vcas rdrain rdrain sky130_fd_pr__nfet_01v8_lvt w=3.75 l=1 nf=1
++ ad=1.087 as=1.087 pd=8.08 ps=8.08
 
 * 1/8 of the fold source with one RF unit, 17.5 uA
 XMRPF rfold vbp rsrc VDD sky130_fd_pr__pfet_01v8 w=49 l=0.5 nf=7
