@@ -129,6 +129,25 @@ def test_return_time_reads_window_when_never_settled():
     assert measure.return_time(t, v, T_INJECT) == pytest.approx(t[-1] - T_INJECT)
 
 
+def test_tail_fraction_of_a_slow_tail():
+    # a fast pulse of 0.1 V with a slow tail of its own sign, 0.3 % of the
+    # peak at 5 us after injection and falling with 20 us
+    t = time_axis(stop=15.3e-6, step=2e-9)
+    after = np.where(t >= T_INJECT, t - T_INJECT, 0.0)
+    pulse = np.where(t >= T_INJECT, (after / 0.2e-6) * np.exp(1 - after / 0.2e-6), 0.0)
+    tail = np.where(t >= T_INJECT, 0.003 * np.exp(-(after - 5e-6) / 20e-6), 0.0)
+    v = 0.6 - 0.1 * (pulse + tail)
+    assert measure.tail_fraction(t, v, T_INJECT) == pytest.approx(0.003, rel=0.01)
+    assert measure.tail_fraction(t, 1.2 - v, T_INJECT) == pytest.approx(0.003, rel=0.01)
+
+
+def test_tail_fraction_refuses_a_short_run():
+    t = time_axis(stop=10e-6, step=2e-9)
+    v = 0.6 - 0.1 * np.where(t >= T_INJECT, np.exp(-(t - T_INJECT) / 1e-6), 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.tail_fraction(t, v, T_INJECT)
+
+
 def test_settle_time_known_and_unsettled():
     t = np.linspace(0.0, 1e-3, 100001)
     v = 1.0 * np.exp(-t / 50e-6)
@@ -358,6 +377,32 @@ def test_core_devices_follow_resistor_chains_of_an_extracted_core(tmp_path):
     shares = measure.noise_groups(powers, core, 5e-4)
     assert shares["input"] == pytest.approx(0.64)
     assert shares["feedback"] == pytest.approx(0.36)
+
+
+def test_noise_groups_of_the_pixel(tmp_path):
+    # the channel one level down, the discriminator and the antenna diode
+    # beside the input device
+    core = EXTRACTED_CORE.replace("C0 IN VSS 10.7f", "X9 VSS IN sky130_fd_pr__diode_pw2nd_05v5 area=0.2\nC0 IN VSS 10.7f")
+    (tmp_path / "cells.spice").write_text(core)
+    devices = measure.core_devices([str(tmp_path / "cells.spice")])
+    assert measure.core_group(*devices["x9"]) == "input"
+    lines = ["onoise_total = 5.0000000000e-04",
+             "onoise_total.m.xdut.xchannel.xcore.x0.msky130_fd_pr__nfet_01v8_lvt = 3.0000000000e-04",
+             "onoise_total_d.xdut.xchannel.xcore.x9.dsky130_fd_pr__diode_pw2nd_05v5 = 2.0000000000e-04",
+             "onoise_total.m.xdut.xdisc.xmp1.msky130_fd_pr__nfet_01v8_lvt = 1.0000000000e-04",
+             "onoise_total.m.xdut.xchannel.xshaper.xm1.msky130_fd_pr__nfet_01v8_lvt = 2.0000000000e-04",
+             "onoise_total_rshot = 2.0000000000e-04"]
+    (tmp_path / "noise_devices.txt").write_text("\n".join(lines) + "\n")
+    powers = measure.device_noise(str(tmp_path / "noise_devices.txt"))
+    shares = measure.noise_groups(powers, devices, 5e-4 * math.sqrt(0.22 / 0.25), measure.PIXEL_CHANNEL_PATH)
+    assert shares["input"] == pytest.approx(0.13 / 0.22)
+    assert shares["disc"] == pytest.approx(0.01 / 0.22)
+    assert shares["shaper"] == pytest.approx(0.04 / 0.22)
+    assert shares["detector"] == pytest.approx(0.04 / 0.22)
+
+    # read as the channel testbench, the pixel's sources belong to no group
+    with pytest.raises(measure.MeasureError):
+        measure.noise_groups(powers, devices, 5e-4 * math.sqrt(0.22 / 0.25))
 
 
 def test_core_devices_refuse_missing_core(tmp_path):
