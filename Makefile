@@ -91,6 +91,7 @@ test: $(VENV)/ready
 $(CORE_GDS): layout/pisfe_core.py layout/pisfe_devices.tcl
 	rm -rf $(DEVICES) $(CORE_GDS)
 	mkdir -p $(DEVICES)
+	$(PYTHON_EXE) layout/pisfe_core.py --cells $(DEVICES)/cells.txt
 	cd $(DEVICES) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/pisfe_devices.tcl > magic.log 2>&1 < /dev/null
 	$(PYTHON_EXE) layout/pisfe_core.py $(DEVICES) $(CORE_GDS)
 

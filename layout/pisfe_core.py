@@ -12,10 +12,10 @@ import klayout.db as db
 # ----------------------------------------------------------------------------
 
 LAYERS = {
-    "nwell": (64, 20), "tap":   (65, 44), "licon": (66, 44), "li":    (67, 20),
-    "mcon":  (67, 44), "met1":  (68, 20), "via1":  (68, 44), "met2":  (69, 20),
-    "via2":  (69, 44), "met3":  (70, 20), "via3":  (70, 44), "met4":  (71, 20),
-    "nsdm":  (93, 44), "psdm":  (94, 20), "lvtn":  (125, 44),
+    "dnwell": (64, 18), "nwell": (64, 20), "tap":  (65, 44), "licon": (66, 44), "li":   (67, 20),
+    "mcon":   (67, 44), "met1":  (68, 20), "via1": (68, 44), "met2":  (69, 20), "via2": (69, 44),
+    "met3":   (70, 20), "via3":  (70, 44), "met4": (71, 20), "nsdm":  (93, 44), "psdm": (94, 20),
+    "lvtn":   (125, 44),
 }
 LABEL_TYPE = 5
 METALS = ["li", "met1", "met2", "met3", "met4"]
@@ -34,6 +34,164 @@ layout = db.Layout()
 layout.dbu = 0.001
 devices = {}
 device_folder = Path("build/layout")
+
+
+# ----------------------------------------------------------------------------
+# Devices of the charge amplifier
+# ----------------------------------------------------------------------------
+
+# schematic sizes as (kit device, total w, l, fingers)
+CSA = {
+    "XM1":    ("nfet_01v8_lvt", 100,  0.7, 8),
+    "XMR1":   ("nfet_01v8_lvt", 12.5, 0.7, 1),
+    "XMNCAS": ("nfet_01v8_lvt", 50,   0.5, 8),
+    "XMRCAS": ("nfet_01v8_lvt", 6.25, 0.5, 1),
+    "XMPF":   ("pfet_01v8",     392,  0.5, 56),
+    "XMRPF":  ("pfet_01v8",     49,   0.5, 7),
+    "XMPB":   ("pfet_01v8",     14,   0.5, 2),
+    "XMPV":   ("pfet_01v8",     7,    0.5, 1),
+    "XMPC":   ("pfet_01v8",     20,   0.3, 8),
+    "XMRPC":  ("pfet_01v8",     2.5,  0.3, 1),
+    "XMCB":   ("pfet_01v8",     5,    0.3, 2),
+    "XMPD":   ("pfet_01v8",     2,    2,   1),
+    "XMNC":   ("nfet_01v8",     10,   0.5, 8),
+    "XMRNC":  ("nfet_01v8",     1.25, 0.5, 1),
+    "XMNS":   ("nfet_01v8",     10,   6,   8),
+    "XMRNS":  ("nfet_01v8",     1.25, 6,   1),
+    "XMNB":   ("nfet_01v8",     5,    6,   4),
+    "XMNB1":  ("nfet_01v8",     2.5,  6,   2),
+    "XMNB2":  ("nfet_01v8",     1.25, 6,   1),
+    "XMCV":   ("nfet_01v8",     0.5,  8,   1),
+    "XCBP":   ("pfet_01v8",     800,  2,   80),
+    "XCCP0":  ("pfet_01v8",     100,  2,   10),
+    "XCNB0":  ("nfet_01v8",     300,  2,   30),
+    "XCCS0":  ("nfet_01v8",     300,  2,   30),
+    "XCCN0":  ("nfet_01v8",     80,   2,   8),
+    "XCREF0": ("nfet_01v8_lvt", 180,  2,   18),
+    "XCRF0":  ("nfet_01v8_lvt", 360,  2,   36),
+}
+
+# filter resistors as 0.35 um segments, 540 kOhm a line
+FILTER_LENGTH = 540.0
+FILTER_SEGMENT = 18.0
+
+# feedback capacitor unit, CF and each CPZ
+CF_SIDE = 6.92
+
+
+def finger(name, fingers=1):
+    """Generator arguments of a cell holding fingers of a schematic device."""
+    kind, width, length, count = CSA[name]
+    return f"sky130_fd_pr__{kind}", {"w": round(width / count, 4), "l": length, "nf": fingers}
+
+
+# ----------------------------------------------------------------------------
+# Placement tables
+# ----------------------------------------------------------------------------
+
+# A MOS row is (ring net, entries). Each entry is (device, fingers, gate,
+# source, drain, source side, drain side): a side of "up" or "down" takes that
+# terminal to the channel above or below, "ring" ties it to the ring. A gate
+# of None marks a dummy, which is shorted to the ring.
+SINK_ROW = ("VSS", [
+    ("XMNS",  1, None,     "VSS",   "VSS",    "ring", "ring"),
+    ("XMNS",  8, "nbias",  "VSS",   "sink",   "ring", "up"),
+    ("XMRNS", 1, "nbias",  "VSS",   "rsink",  "ring", "up"),
+    ("XMNB",  4, "IBCSA",  "VSS",   "IBCSA",  "ring", "up"),
+    ("XMNB1", 2, "IBCSA",  "VSS",   "vbpref", "ring", "up"),
+    ("XMNB2", 1, "IBCSA",  "VSS",   "vcpref", "ring", "up"),
+    ("XMCV",  1, "vcnref", "VSS",   "vcnref", "ring", "up"),
+    ("XMNC",  8, "vcn",    "sink",  "CSAOUT", "up",   "down"),
+    ("XMRNC", 1, "vcn",    "rsink", "vrep",   "up",   "down"),
+    ("XMNS",  1, None,     "VSS",   "VSS",    "ring", "ring"),
+])
+
+FOLD_ROW = ("VDD", [
+    ("XMPF",  1,  None,     "VDD",    "VDD",    "ring", "ring"),
+    ("XMPB",  2,  "vbpref", "bsrc",   "pref",   "down", "up"),
+    ("XMPF",  28, "vbp",    "fsrc",   "fold",   "down", "up"),
+    ("XMRPF", 7,  "vbp",    "rsrc",   "rfold",  "down", "up"),
+    ("XMPV",  1,  "vbp",    "vsrc",   "vcnref", "down", "up"),
+    ("XMPF",  28, "vbp",    "fsrc",   "fold",   "down", "up"),
+    ("XMPF",  1,  None,     "VDD",    "VDD",    "ring", "ring"),
+])
+
+CASCODE_ROW = ("VDD", [
+    ("XMPC",  1, None,     "VDD",    "VDD",    "ring", "ring"),
+    ("XMPC",  8, "vcp",    "fold",   "CSAOUT", "down", "up"),
+    ("XMRPC", 1, "vcp",    "rfold",  "vrep",   "down", "up"),
+    ("XMCB",  2, "vcp",    "pref",   "vbpref", "down", "up"),
+    ("XMPD",  1, "vcpref", "VDD",    "vcpref", "ring", "up"),
+    ("XMPC",  1, None,     "VDD",    "VDD",    "ring", "ring"),
+])
+
+# MOS capacitor banks as (ring net, lower units, upper units), each unit
+# (device, fingers, gate). The lower units are flipped, so their gates leave
+# downwards and the upper ones upwards.
+NCAP_BANK = ("VSS", [("XCNB0", 10, "nbias")] * 3 + [("XCCN0", 8, "vcn")],
+                    [("XCCS0", 10, "vcas")] * 3)
+LVT_BANK = ("VSS", [("XCRF0", 9, "VREF")] * 3,
+                   [("XCRF0", 9, "VREF"), ("XCREF0", 9, "vrep"), ("XCREF0", 9, "vrep")])
+PCAP_BANK = ("VDD", [("XCBP", 10, "vbp")] * 4 + [("XCCP0", 10, "vcp")],
+                    [("XCBP", 10, "vbp")] * 4)
+
+# filter lines as (ring net, lines from the filtered end); every line has
+# FILTER_LENGTH / FILTER_SEGMENT segments
+VDD_FILTERS = ("VDD", [("vbp", "vbpref"), ("vcp", "vcpref")])
+VSS_FILTERS = ("VSS", [("nbias", "IBCSA"), ("vcas", "IBCSA"), ("vcn", "vcnref"), ("VREF", "vrep")])
+
+# input row: A an XM1 finger, B the XMR1 finger, D a shorted dummy
+INPUT_PITCH = 1.7
+
+# degeneration units from the left: D dummy, B the XMPB string, R XRR0, F the
+# XRF units, V the XMPV string
+UNIT_ROW = "DBBBBBRFFFFFFFFVVVVVVVD"
+
+
+def input_row():
+    half = CSA["XM1"][3] // 2
+    return "D" + "A" * half + "B" + "A" * (CSA["XM1"][3] - half) + "D"
+
+
+def cell_list():
+    """Every kit cell as (name, generator, arguments)."""
+    cells = []
+    for _, entries in (SINK_ROW, FOLD_ROW, CASCODE_ROW):
+        for name, fingers, *_ in entries:
+            cells.append((f"{name.lower()}_{fingers}", *finger(name, fingers), {"guard": 0, "botc": 0}))
+    for _, lower, upper in (NCAP_BANK, LVT_BANK, PCAP_BANK):
+        for name, fingers, _ in lower + upper:
+            cells.append((f"{name.lower()}_{fingers}", *finger(name, fingers), {"guard": 0, "botc": 0}))
+    cells.append(("csa_input", *finger("XM1"), {"guard": 0}))
+    for name in ("XMNCAS", "XMRCAS"):
+        cells.append((name.lower(), *finger(name, CSA[name][3]), {"guard": 1, "botc": 0}))
+    segments = int(round(FILTER_LENGTH / FILTER_SEGMENT))
+    for key, (_, lines) in (("vdd", VDD_FILTERS), ("vss", VSS_FILTERS)):
+        cells.append((f"filter_{key}", "sky130_fd_pr__res_high_po_0p35",
+                      {"l": FILTER_SEGMENT, "nx": segments * len(lines) + 2}, {"guard": 0}))
+    cells += [
+        ("csa_unit", "sky130_fd_pr__res_high_po_1p41", {"l": 11.2, "nx": len(UNIT_ROW)}, {"guard": 0}),
+        ("csa_diode", "sky130_fd_pr__diode_pw2nd_05v5", {"w": 0.45, "l": 0.45}, {}),
+        ("feedback_nfet", "sky130_fd_pr__nfet_01v8_lvt", {"w": 0.5, "l": 8, "nf": 1}, {"guard": 0, "botc": 0}),
+        ("feedback_cap", "sky130_fd_pr__cap_mim_m3_1", {"w": CF_SIDE, "l": CF_SIDE}, {}),
+        ("mirror_nfet", "sky130_fd_pr__nfet_01v8", {"w": 0.5, "l": 16, "nf": 1}, {"guard": 0, "botc": 0}),
+        ("mirror_pfet", "sky130_fd_pr__pfet_01v8", {"w": 4, "l": 2, "nf": 1}, {"guard": 0}),
+        ("mirror_pfets", "sky130_fd_pr__pfet_01v8", {"w": 4, "l": 2, "nf": 33}, {"guard": 0}),
+        ("mirror_r1", "sky130_fd_pr__res_high_po_1p41", {"l": 27.75, "nx": 4}, {"guard": 0}),
+        ("mirror_r2", "sky130_fd_pr__res_high_po_0p35", {"l": 25.68, "nx": 100}, {"guard": 0}),
+    ]
+    unique = {}
+    for name, generator, sizes, options in cells:
+        unique.setdefault(name, (generator, {**sizes, **options}))
+    return unique
+
+
+def write_cell_list(path):
+    with open(path, "w") as handle:
+        for name, (generator, arguments) in cell_list().items():
+            words = " ".join(f"{key} {value:g}" if isinstance(value, float) else f"{key} {value}"
+                             for key, value in arguments.items())
+            handle.write(f"{name} {generator} {words}\n")
 
 
 # ----------------------------------------------------------------------------
@@ -194,285 +352,145 @@ def series(cell, ends):
 
 # ----------------------------------------------------------------------------
 # Row helpers
+
+
+# ----------------------------------------------------------------------------
+# Groups
 # ----------------------------------------------------------------------------
 
-class Part:
-    """A placed device cell: outline, strips with their nets, gate pads."""
+class Group:
+    """A structure in a cell of its own with the points where its nets leave:
+    (net, x, y, side), each on a met1-met2 via, to the channel above or below."""
 
-    def __init__(self, box, strips, pads, gate):
-        self.box, self.strips, self.pads, self.gate = box, strips, pads, gate
+    def __init__(self, name):
+        self.cell = layout.create_cell(name)
+        self.exits = []
+        self.pins = {}
 
-    def strip(self, index):
-        return self.strips[index][1]
-
-
-def alternate(source, drain, fingers):
-    return [drain if k % 2 else source for k in range(fingers + 1)]
-
-
-def row_width(parts, gap):
-    return sum(device(name).dbbox().width() for name, _, _ in parts) + gap * (len(parts) - 1)
+    def ring(self, net, inner, well=False, side="down"):
+        outer = tap_ring(self.cell, inner, well)
+        y = outer.bottom + RING / 2 if side == "down" else outer.top - RING / 2
+        via(self.cell, outer.left + RING / 2, y, "met1", "met2", 0.32)
+        self.exits.append((net, outer.left + RING / 2, y, side))
+        return outer
 
 
-def mos_row(cell, parts, x, y, gap):
-    """Device cells from left to right, strip bottoms at y."""
-    placed = []
-    for name, gate, nets in parts:
-        kit = device(name)
+def gate_pads(pads, right):
+    bottom = min(pad.bottom for pad in pads)
+    return db.DBox(min(pad.left for pad in pads), bottom, right, max(bottom + 0.33, max(pad.top for pad in pads)))
+
+
+def mos_row(name, table):
+    """Devices of one kind side by side in one ring, strip bottoms aligned."""
+    ring_net, entries = table
+    group = Group(name)
+    cell = group.cell
+    x, placed = 0.0, []
+    for device_name, fingers, gate, source, drain, source_side, drain_side in entries:
+        kit = device(f"{device_name.lower()}_{fingers}")
         strips, pads, _ = finger_pads(kit)
         outline = kit.dbbox()
-        trans = place(cell, kit, x - outline.left, y - strips[0].bottom)
-        placed.append(Part(trans * outline, [(net, trans * box) for net, box in zip(nets, strips)],
-                           [trans * box for box in pads], gate))
-        x = placed[-1].box.right + gap
-    return placed
+        trans = place(cell, kit, x - outline.left, -strips[0].bottom)
+        box = trans * outline
+        strips = [trans * strip for strip in strips]
+        pads = [trans * pad for pad in pads]
+        nets = [drain if k % 2 else source for k in range(len(strips))]
+        placed.append((box, strips, pads, nets))
+        x = box.right + 1.4
 
-
-def bar(cell, parts, net, y, left=0.0, right=0.0, height=0.32):
-    """met2 bar at y joining the strips of net, with a via on each."""
-    chosen = [box for part in parts for name, box in part.strips if name == net]
-    for box in chosen:
-        if y - 0.16 < box.bottom or y + 0.16 > box.top:
-            rect(cell, "met1", box.left, min(box.bottom, y - 0.16), box.right, max(box.top, y + 0.16))
-        via(cell, box.center().x, y, "met1", "met2", 0.32)
-    xs = [box.center().x for box in chosen]
-    return rect(cell, "met2", min(xs) - 0.16 - left, y - height / 2, max(xs) + 0.16 + right, y + height / 2)
-
-
-def gate_bar(cell, parts, left=0.0, right=0.0):
-    """met1 bar over the gate pads of parts."""
-    pads = [pad for part in parts for pad in part.pads]
-    return rect(cell, "met1", min(pad.left for pad in pads) - left, pads[0].bottom,
-                max(pad.right for pad in pads) + right, pads[0].top + 0.1)
-
-
-def short(cell, part):
-    """Tie a one-finger dummy's strips and gate together at its gate end."""
-    first, last = part.strip(0), part.strip(-1)
-    rect(cell, "met1", first.left, first.top - 0.3, last.right, part.pads[0].top)
-
-
-def drop(cell, x, top, bottom, width=0.32):
-    """met2 run down from top to bottom."""
-    return rect(cell, "met2", x - width / 2, bottom, x + width / 2, top)
-
-
-def track(cell, metal, xs, y, right=None, width=0.4):
-    """Horizontal track at y joined to the met2 runs that end on it at xs."""
-    high = max(list(xs) + ([] if right is None else [right]))
-    box = rect(cell, metal, min(xs) - 0.2, y - width / 2, high + 0.2, y + width / 2)
-    for x in xs:
-        if metal == "met1":
-            via(cell, x, y, "met1", "met2", 0.32)
+        if gate is None:
+            rect(cell, "met1", strips[0].left, strips[0].top - 0.3, strips[-1].right, pads[0].top)
         else:
-            via(cell, x, y, "met2", metal, 0.4)
-    return box
+            bar = fill(cell, "met1", gate_pads(pads, box.right + 0.61))
+            via(cell, box.right + 0.45, bar.center().y, "met1", "met2", 0.32)
+            group.exits.append((gate, box.right + 0.45, bar.center().y, "up"))
+
+        # source and drain bars
+        height = strips[0].height()
+        sides = [(net, side) for net, side in ((source, source_side), (drain, drain_side)) if side != "ring"]
+        for net, side in sides:
+            chosen = [strip for strip, name_ in zip(strips, nets) if name_ == net]
+            if len(sides) == 1 or height < 1.0:
+                y = strips[0].center().y
+            else:
+                y = strips[0].top - 0.3 if side == "up" else strips[0].bottom + 0.3
+            for strip in chosen:
+                via(cell, strip.center().x, y, "met1", "met2", 0.32)
+            rect(cell, "met2", chosen[0].center().x - 0.16, y - 0.16, chosen[-1].center().x + 0.16, y + 0.16)
+            group.exits.append((net, chosen[len(chosen) // 2].center().x, y, side))
+
+    inner = cell.dbbox().enlarged(0.6, 0.6)
+    for box, strips, pads, nets in placed:
+        for strip, net in zip(strips, nets):
+            if net == ring_net:
+                rect(cell, "met1", strip.left, inner.bottom - 0.05, strip.right, strip.bottom + 0.1)
+    group.ring(ring_net, inner, well=ring_net == "VDD")
+    return group
 
 
-# ----------------------------------------------------------------------------
-# Charge amplifier
-# ----------------------------------------------------------------------------
-
-# pisfe_csa takes the left section of the core up to CSA_WIDTH and the space
-# above the feedback, where the input row, the fold sources and their
-# degeneration units sit next to FB.
-CSA_WIDTH = 154.0
-
-# input row: A an XM1 finger, B the XMR1 finger, D a shorted dummy
-INPUT_ROW = "DAAAABAAAAD"
-INPUT_PITCH = 1.7
-
-# fold sources in one well, XMPF in two halves around its copies
-FOLD_ROW = [
-    ("csa_fold1", "VDD",    ["VDD", "VDD"]),
-    ("csa_fold2", "vbpref", alternate("bsrc", "pref", 2)),
-    ("csa_fold",  "vbp",    alternate("fsrc", "fold", 28)),
-    ("csa_fold7", "vbp",    alternate("rsrc", "rfold", 7)),
-    ("csa_fold1", "vbp",    alternate("vsrc", "vcnref", 1)),
-    ("csa_fold",  "vbp",    alternate("fsrc", "fold", 28)),
-    ("csa_fold1", "VDD",    ["VDD", "VDD"]),
-]
-CASCODE_ROW = [
-    ("csa_casc2",  "vcp",    alternate("pref", "vbpref", 2)),
-    ("csa_casc8",  "vcp",    alternate("fold", "CSAOUT", 8)),
-    ("csa_casc1",  "vcp",    alternate("rfold", "vrep", 1)),
-    ("csa_pdiode", "vcpref", ["vcpref", "VDD"]),
-]
-
-# degeneration units from the left: D dummy, B the XMPB string, R XRR0, F the
-# XRF units, V the XMPV string
-UNIT_ROW = "DBBBBBRFFFFFFFFVVVVVVVD"
-
-
-# MIM units row by row from the bottom: F VREF, N nbias, R vrep, C vcn on
-# VSS bottom plates, B vbp, P vcp on VDD. The last column is mirrored so that
-# its top plates face the corridor.
-CSA_CAPS = ["FFFFR", "NNNNR", "BBBBC", "BBBBP"]
-CAP_NETS = {"F": ("VREF", "VSS"), "N": ("nbias", "VSS"), "R": ("vrep", "VSS"),
-            "C": ("vcn", "VSS"), "B": ("vbp", "VDD"), "P": ("vcp", "VDD")}
-CSA_CAP_ORIGIN = (1.0, 4.0)
-CSA_CAP_PITCH = (28.4, 27.0)
-
-# filter lines from the top of the array, filtered end first
-FILTER_LINES = [("vcp", "vcpref"), ("vbp", "vbpref"), ("vcn", "vcnref"), ("nbias", "IBCSA"), ("VREF", "vrep")]
-
-# NMOS rows
-SINK_ROW = [
-    ("csa_sink1", "VSS",   ["VSS", "VSS"]),
-    ("csa_sink8", "nbias", alternate("VSS", "sink", 8)),
-    ("csa_sink1", "nbias", alternate("VSS", "rsink", 1)),
-]
-BIAS_ROW = [
-    ("csa_sink1", "VSS",    ["VSS", "VSS"]),
-    ("csa_cv",    "vcnref", alternate("VSS", "vcnref", 1)),
-    ("csa_sink1", "IBCSA",  alternate("VSS", "vcpref", 1)),
-    ("csa_sink2", "IBCSA",  alternate("VSS", "vbpref", 2)),
-    ("csa_sink4", "IBCSA",  alternate("VSS", "IBCSA", 4)),
-]
-NCASCODE_ROW = [
-    ("csa_ncasc8", "vcn", alternate("sink", "CSAOUT", 8)),
-    ("csa_ncasc1", "vcn", alternate("rsink", "vrep", 1)),
-]
-
-# Vertical met3 runs in the corridor between the MIM array and the feedback,
-# from the left. The first keeps 1.34 um from the MIM bottom plates (capm.11).
-SPINES = ["vcp", "vbp", "vbpref", "vcpref", "vcnref", "CSAOUT", "vrep", "vcn", "nbias", "IBCSA", "VREF"]
-SPINE_PITCH = 1.1
+def cap_bank(name, table):
+    """MOS capacitors in two rows, source, drain and body on the ring net under
+    one met1 plate that also screens the gates from above."""
+    ring_net, lower, upper = table
+    group = Group(name)
+    cell = group.cell
+    plate = []
+    for units, flip in ((lower, True), (upper, False)):
+        x = 0.0
+        for device_name, fingers, gate in units:
+            kit = device(f"{device_name.lower()}_{fingers}")
+            strips, pads, _ = finger_pads(kit)
+            outline = kit.dbbox()
+            if flip:
+                trans = place(cell, kit, x - outline.left, strips[0].bottom - 0.5, mirror=True)
+            else:
+                trans = place(cell, kit, x - outline.left, 0.5 - strips[0].bottom)
+            pads = [trans * pad for pad in pads]
+            x = (trans * outline).right + 0.6
+            bar = fill(cell, "met1", gate_pads(pads, max(pad.right for pad in pads)))
+            if flip:
+                bar = fill(cell, "met1", db.DBox(bar.left, max(pad.top for pad in pads) - 0.33, bar.right, bar.top))
+            centre = bar.center()
+            via(cell, centre.x, centre.y, "met1", "met2", 0.32)
+            group.exits.append((gate, centre.x, centre.y, "down" if flip else "up"))
+            plate.append(pads[0].bottom - 0.2 if not flip else pads[0].top + 0.2)
+    inner = cell.dbbox().enlarged(0.6, 0.6)
+    rect(cell, "met1", inner.left - 0.05, max(value for value in plate if value < 0),
+         inner.right + 0.05, min(value for value in plate if value > 0))
+    if any(CSA[unit[0]][0].endswith("lvt") for unit in lower + upper):
+        fill(cell, "lvtn", cell.dbbox())
+    group.ring(ring_net, inner, well=ring_net == "VDD")
+    return group
 
 
-def draw_input_row(cell, right, bottom):
-    """XM1 and XMR1 fingers between dummies, in a substrate ring."""
-    unit = device("csa_input")
-    outline = unit.dbbox()
-    width = (len(INPUT_ROW) - 1) * INPUT_PITCH + outline.width() + 1.6
-    inner = db.DBox(right - RING - width, bottom + RING, right - RING, bottom + RING + 15.64)
-    y = inner.bottom + 7.74
-    x0 = inner.left + 0.8 - outline.left
-    strips, uppers, lowers = finger_pads(unit)
-    parts = []
-    for k, kind in enumerate(INPUT_ROW):
-        gate, drain = {"A": ("IN", "fold"), "B": ("vrep", "rfold"), "D": ("VSS", "VSS")}[kind]
-        trans = place(cell, unit, x0 + k * INPUT_PITCH, y)
-        parts.append(Part(trans * outline, [("VSS", trans * strips[0]), (drain, trans * strips[1])],
-                          [trans * uppers[0], trans * lowers[0]], gate))
-    row = db.DBox(parts[0].box.left, y - 6.375, parts[-1].box.right, y + 6.375)
-    fill(cell, "nsdm", row)
-    fill(cell, "lvtn", row.enlarged(-0.235, 0.055))
-
-    # dummies shorted to the source bar
-    for part in (parts[0], parts[-1]):
-        first, last = part.strip(0), part.strip(1)
-        rect(cell, "met1", first.left, first.top - 0.3, last.right, part.pads[0].top)
-    bar(cell, parts, "VSS", y - 4.0)
-    rect(cell, "met2", inner.left - 0.37, y - 4.16, inner.right + 0.37, y - 3.84)
-    for x in (inner.left - RING / 2, inner.right + RING / 2):
-        via(cell, x, y - 4.0, "met1", "met2", 0.32)
-
-    # IN on the lower gate pads, clear of the XMR1 pad
-    inputs = [part for part in parts if part.gate == "IN"]
-    low = inputs[0].pads[1].bottom
-    for part in inputs:
-        pad = part.pads[1]
-        rect(cell, "met1", pad.left, low - 0.6, pad.right, pad.top)
-    gate = rect(cell, "met1", inputs[0].pads[1].left, low - 0.6, inner.right - 0.2, low - 0.2)
-    via(cell, inner.right - 0.45, gate.center().y, "met1", "met2", 0.32)
-    rect(cell, "met2", inner.right - 0.61, gate.center().y - 0.16, right + 1.2, gate.center().y + 0.16)
-
-    # fold halves, rfold and vrep up
-    y_bar = y + 4.0
-    bar(cell, parts[1:5], "fold", y_bar)
-    bar(cell, parts[6:10], "fold", y_bar)
-    bar(cell, parts[5:6], "rfold", y_bar)
-    top = inner.top + RING
-    stubs = [("fold", parts[2].strip(1).center().x, y_bar), ("fold", parts[7].strip(1).center().x, y_bar),
-             ("rfold", parts[5].strip(1).center().x, y_bar)]
-    pad = parts[5].pads[0]
-    rect(cell, "met1", pad.left, pad.bottom, pad.right, pad.top + 0.72)
-    via(cell, pad.left + 0.16, pad.top + 0.56, "met1", "met2", 0.32)
-    stubs.append(("vrep", pad.left + 0.16, pad.top + 0.56))
-    for net, x, start in stubs:
-        drop(cell, x, top, start)
-
-    ring = tap_ring(cell, inner)
-    return ring, [(net, x, top) for net, x, _ in stubs], (right + 1.2, gate.center().y)
+def filter_lines(name, table):
+    """Filter resistors as series segments in one ring, both ends of a line at the top."""
+    ring_net, lines = table
+    group = Group(name)
+    cell = group.cell
+    kit = device(name)
+    ends = resistor_ends(kit, place(cell, kit, 0, 0))
+    inner = cell.dbbox().enlarged(1.0, 1.0)
+    for pair in (ends[0], ends[-1]):
+        for head in pair:
+            side = inner.left - 0.1 if head.center().x < inner.center().x else inner.right + 0.1
+            rect(cell, "met1", min(side, head.left), head.bottom, max(side, head.right), head.top)
+    segments = (len(ends) - 2) // len(lines)
+    for k, nets in enumerate(lines):
+        for net, head in zip(nets, series(cell, ends[1 + k * segments:1 + (k + 1) * segments])):
+            via(cell, head.center().x, head.center().y, "met1", "met2", 0.32)
+            group.exits.append((net, head.center().x, head.center().y, "up"))
+    group.ring(ring_net, inner, well=ring_net == "VDD")
+    return group
 
 
-def draw_fold_well(cell, right, bottom):
-    """Fold sources in one row, the PMOS cascodes under its right end."""
-    width = row_width(FOLD_ROW, 0.6)
-    inner = db.DBox(right - RING - width - 1.8, bottom + RING, right - RING, bottom + RING + 14.33)
-    y_cascode = inner.bottom + 0.9 + 1.43
-    y_fold = y_cascode + 6.8
-    fold = mos_row(cell, FOLD_ROW, inner.left + 0.9, y_fold - 3.68, 0.6)
-    width = row_width(CASCODE_ROW, 1.3)
-    cascode = mos_row(cell, CASCODE_ROW, inner.right - 0.9 - width, y_cascode - 1.43, 1.3)
-    top, low = inner.top + RING, inner.bottom - RING
-
-    # dummies on the well
-    for part, side in ((fold[0], inner.left - 0.1), (fold[-1], inner.right + 0.1)):
-        short(cell, part)
-        strip = part.strip(0) if side < part.box.left else part.strip(-1)
-        rect(cell, "met1", min(side, strip.left), y_fold - 0.3, max(side, strip.right), y_fold + 0.3)
-
-    # sources up and drains down, each from the strip named
-    up, down = [], []
-    for part, source, drain in ((fold[1], 0, 1), (fold[2], 14, 13), (fold[3], 2, 5), (fold[4], 0, 1), (fold[5], 14, 1)):
-        for index, y, stubs, end in ((source, y_fold + 2.0, up, top), (drain, y_fold - 2.3, down, low)):
-            net = part.strips[index][0]
-            bar(cell, [part], net, y)
-            x = part.strip(index).center().x
-            drop(cell, x, max(y, end), min(y, end))
-            stubs.append((net, x, end))
-
-    # gates, each with a stack up to met3 or met4 above its bar
-    stacks = {}
-    for net, parts, metal in (("vbpref", fold[1:2], "met3"), ("vbp", fold[2:6], "met4")):
-        gate = gate_bar(cell, parts)
-        x = parts[0].pads[1].center().x
-        rect(cell, "met1", x - 0.3, gate.top - 0.05, x + 0.3, y_fold + 4.8)
-        via(cell, x, y_fold + 4.5, "met1", metal)
-        stacks[net] = (x, y_fold + 4.5)
-
-    # cascode sources out past their left ends, drains straight down
-    for part in cascode[:3]:
-        source, drain = part.strips[0][0], part.strips[1][0]
-        box = bar(cell, [part], source, y_cascode + 0.5, left=0.8)
-        drop(cell, box.left + 0.16, box.top, low)
-        down.append((source, box.left + 0.16, low))
-        bar(cell, [part], drain, y_cascode - 0.9)
-        x = part.strip(3 if len(part.strips) > 4 else 1).center().x
-        drop(cell, x, y_cascode - 0.9, low)
-        down.append((drain, x, low))
-    gate = gate_bar(cell, cascode[:3], left=1.6)
-    via(cell, gate.left + 0.3, gate.center().y, "met1", "met4")
-    stacks["vcp"] = (gate.left + 0.3, gate.center().y)
-
-    # vcpref diode, source on the well
-    diode = cascode[3]
-    drain, source = diode.strip(0), diode.strip(1)
-    rect(cell, "met1", drain.left, drain.top - 0.3, drain.right + 0.5, diode.pads[0].top)
-    rect(cell, "met1", source.left, y_cascode + 0.2, inner.right + 0.1, y_cascode + 0.8)
-    via(cell, drain.center().x, y_cascode - 0.9, "met1", "met2", 0.32)
-    drop(cell, drain.center().x, y_cascode - 0.9, low)
-    down.append(("vcpref", drain.center().x, low))
-
-    ring = tap_ring(cell, inner, well=True)
-    return ring, down, up, stacks
-
-
-def unit_drops():
-    """Units whose lower ends drop to the channel under the array."""
-    b, f, v = ([i for i, kind in enumerate(UNIT_ROW) if kind == k] for k in "BFV")
-    return {b[0]: "VDD", b[4]: "bsrc", UNIT_ROW.index("R"): "rsrc", f[3]: "fsrc", v[-1]: "vsrc"}
-
-
-def draw_unit_array(cell, centre, bottom):
-    """Degeneration units in one row, VDD on top, in a substrate ring."""
-    units = device("csa_unit")
-    outline = units.dbbox()
-    inner = db.DBox(centre - outline.width() / 2 - 1.0, bottom + RING,
-                    centre + outline.width() / 2 + 1.0, bottom + RING + outline.height() + 2.0)
-    ends = resistor_ends(units, place(cell, units, inner.center().x, inner.center().y))
+def degeneration_units():
+    """RF, the XMPB and XMPV strings and XRR0 in one row, VDD on top."""
+    group = Group("csa_units")
+    cell = group.cell
+    kit = device("csa_unit")
+    ends = resistor_ends(kit, place(cell, kit, 0, 0))
+    inner = cell.dbbox().enlarged(1.0, 1.0)
     lower, upper = [pair[0] for pair in ends], [pair[1] for pair in ends]
     b, f, v = ([i for i, kind in enumerate(UNIT_ROW) if kind == k] for k in "BFV")
     r = UNIT_ROW.index("R")
@@ -480,13 +498,12 @@ def draw_unit_array(cell, centre, bottom):
     def join(a, z):
         rect(cell, "met1", a.left, a.bottom, z.right, a.top)
 
-    # dummies on the ring
     for index, side in ((0, inner.left - 0.1), (len(ends) - 1, inner.right + 0.1)):
         for head in ends[index]:
             rect(cell, "met1", min(side, head.left), head.bottom, max(side, head.right), head.top)
 
-    # XMPB string from VDD at the bottom of its first unit, XMPV string
-    # from VDD at the top of its first
+    # XMPB string from VDD at the bottom of its first unit, XMPV string from
+    # VDD at the top of its first
     join(upper[b[0]], upper[b[1]])
     join(lower[b[1]], lower[b[2]])
     join(upper[b[2]], upper[b[4]])
@@ -496,305 +513,229 @@ def draw_unit_array(cell, centre, bottom):
     join(lower[f[0]], lower[f[-1]])
     join(upper[r], upper[v[0]])
 
-    # bottom ends down, VDD up
-    low, top = inner.bottom - RING, inner.top + RING
-    down = []
-    for index, net in unit_drops().items():
+    for index, net in ((b[0], "VDD"), (b[4], "bsrc"), (r, "rsrc"), (f[3], "fsrc"), (v[-1], "vsrc")):
         head = lower[index]
         via(cell, head.center().x, head.center().y, "met1", "met2", 0.32)
-        drop(cell, head.center().x, head.center().y, low)
-        down.append((net, head.center().x, low))
-    up = []
+        group.exits.append((net, head.center().x, head.center().y, "up"))
     for head in (upper[f[1]], upper[f[-2]]):
         via(cell, head.center().x, head.center().y, "met1", "met2", 0.32)
-        drop(cell, head.center().x, top, head.center().y)
-        up.append(("VDD", head.center().x, top))
-    ring = tap_ring(cell, inner)
-    return ring, down, up
+        group.exits.append(("VDD", head.center().x, head.center().y, "up"))
+    group.ring("VSS", inner)
+    return group
 
 
-def draw_fold_side(cell, right, bottom):
-    """Input row, fold well and degeneration units stacked above the feedback."""
-    input_ring, input_up, input_pin = draw_input_row(cell, right, bottom)
-    levels = [input_ring.top + 0.7 + 0.8 * k for k in range(7)]
-    well, down, up, stacks = draw_fold_well(cell, right, levels[-1] + 0.7)
-    # The units sit where none of their ends drops onto a source run of
-    # another net coming up from the well.
-    ends = resistor_ends(device("csa_unit"), db.DCplxTrans())
-    heads = [ends[index][0].center().x for index in unit_drops()]
-    base = (well.left + well.right) / 2 + 6.0
-    centre = next(base + 0.1 * k for k in range(19)
-                  if all(abs(base + 0.1 * k + head - x) > 0.8 for head in heads for _, x, _ in up))
-    unit_ring, unit_down, unit_up = draw_unit_array(cell, centre, well.top + 3.8)
+def input_pair():
+    """XM1 and XMR1 fingers between dummies, the antenna diode beside them."""
+    assert finger("XM1")[1] == finger("XMR1")[1], "XMR1 must have the finger of XM1"
+    group = Group("csa_input_row")
+    cell = group.cell
+    unit = device("csa_input")
+    outline = unit.dbbox()
+    strips, uppers, lowers = finger_pads(unit)
+    row = input_row()
+    parts = []
+    for k, kind in enumerate(row):
+        gate, drain = {"A": ("IN", "drain"), "B": ("vrep", "rdrain"), "D": ("VSS", "VSS")}[kind]
+        trans = place(cell, unit, k * INPUT_PITCH - outline.left, -strips[0].center().y)
+        parts.append((kind, gate, trans * outline, [trans * strip for strip in strips],
+                      trans * uppers[0], trans * lowers[0], drain))
+    span = db.DBox(parts[0][2].left, strips[0].bottom - strips[0].center().y - 0.4,
+                   parts[-1][2].right, strips[0].top - strips[0].center().y + 0.4)
+    fill(cell, "nsdm", span)
+    fill(cell, "lvtn", span.enlarged(-0.235, 0.055))
 
-    # channel under the well
-    routes = {}
-    for net, level, metal in (("fold", 0, "met1"), ("rfold", 1, "met1"), ("vrep", 2, "met3"), ("pref", 3, "met1"),
-                              ("CSAOUT", 3, "met3"), ("vcnref", 4, "met3"), ("vcpref", 5, "met3"), ("vbpref", 6, "met3")):
-        xs = []
-        for stub_net, x, end in input_up + down:
-            if stub_net == net:
-                drop(cell, x, max(end, levels[level]), min(end, levels[level]))
-                xs.append(x)
-        routes[net] = track(cell, metal, xs, levels[level])
+    # dummies shorted, sources on a VSS bar
+    for kind, gate, box, (source, drain), upper, lower, _ in parts:
+        if kind == "D":
+            rect(cell, "met1", source.left, source.top - 0.3, drain.right, upper.top)
+    low = -4.0
+    for _, _, _, (source, _), _, _, _ in parts:
+        via(cell, source.center().x, low, "met1", "met2", 0.32)
 
-    # channel between the well and the units
-    levels = [well.top + 0.7 + 0.8 * k for k in range(4)]
-    for stub_net, x, end in unit_down:
-        if stub_net == "VDD":
-            drop(cell, x, end, well.top - RING / 2)
-            via(cell, x, well.top - RING / 2, "met1", "met2", 0.32)
-    for net, level in (("bsrc", 0), ("fsrc", 1), ("rsrc", 2), ("vsrc", 3)):
-        xs = []
-        for stub_net, x, end in up + unit_down:
-            if stub_net == net:
-                drop(cell, x, max(end, levels[level]), min(end, levels[level]))
-                xs.append(x)
-        track(cell, "met1", xs, levels[level])
-    return dict(input=input_ring, well=well, units=unit_ring, routes=routes, stacks=stacks,
-                vdd=unit_up, pin=input_pin)
+    # IN on the lower gate pads, out to the right on met1
+    inputs = [part for part in parts if part[0] == "A"]
+    bottom = inputs[0][5].bottom
+    for part in inputs:
+        rect(cell, "met1", part[5].left, bottom - 0.6, part[5].right, part[5].top)
+    gate = rect(cell, "met1", inputs[0][5].left, bottom - 0.6, parts[-1][2].right + 3.0, bottom - 0.2)
 
+    # drains up in runs on either side of XMR1, vrep from its upper pad
+    runs = []
+    for part in parts[1:-1]:
+        if runs and runs[-1][-1][0] == part[0]:
+            runs[-1].append(part)
+        else:
+            runs.append([part])
+    for run in runs:
+        chosen, net = [part[3][1] for part in run], run[0][6]
+        for strip in chosen:
+            via(cell, strip.center().x, 4.0, "met1", "met2", 0.32)
+        rect(cell, "met2", chosen[0].center().x - 0.16, 3.84, chosen[-1].center().x + 0.16, 4.16)
+        group.exits.append((net, chosen[len(chosen) // 2].center().x, 4.0, "up"))
+    reference = next(part for part in parts if part[0] == "B")
+    pad = reference[4]
+    rect(cell, "met1", pad.left, pad.bottom, pad.right, pad.top + 0.72)
+    via(cell, pad.left + 0.16, pad.top + 0.56, "met1", "met2", 0.32)
+    group.exits.append(("vrep", pad.left + 0.16, pad.top + 0.56, "up"))
 
-def draw_cap_array(cell, spine, vss_top, vdd_bottom):
-    """MIM units with their bottom plates strapped to the rails."""
-    cap = device("csa_cap")
-    plate, strip = sorted(boxes(cap, "met4"), key=lambda box: -box.area())
-    bottom = boxes(cap, "met3")[0]
-    x0, y0 = CSA_CAP_ORIGIN
-    pitch_x, pitch_y = CSA_CAP_PITCH
-    units = {}
-    for r, row in enumerate(CSA_CAPS):
-        for c, kind in enumerate(row):
-            x, y = x0 - bottom.left + c * pitch_x, y0 - bottom.bottom + r * pitch_y
-            last = c == len(row) - 1
-            trans = place(cell, cap, x, y, angle=180 if last else 0, mirror=last)
-            units[r, c] = (kind, trans * plate, trans * bottom)
+    # antenna diode, anode on the ring
+    diode = device("csa_diode")
+    contact = boxes(diode, "met1")[0]
+    trans = place(cell, diode, gate.right - 0.4 - contact.center().x, gate.top + 2.0 - contact.center().y)
+    contact = trans * contact
+    rect(cell, "met1", contact.left, gate.bottom, contact.right, contact.top)
+    guard = trans * diode.dbbox()
+    inner = cell.dbbox().enlarged(0.8, 0.8)
+    rect(cell, "li", guard.left + 0.2, guard.top - 0.3, inner.right + 0.05, guard.top - 0.1)
 
-    # bottom plates to the rails, row to row where the nets agree
-    for (r, c), (kind, _, box) in units.items():
-        net = CAP_NETS[kind][1]
-        if r == 0 and net == "VSS":
-            rect(cell, "met3", box.left + 4, vss_top - 0.5, box.right - 4, box.bottom + 0.5)
-        if r == len(CSA_CAPS) - 1 and net == "VDD":
-            rect(cell, "met3", box.left + 4, box.top - 0.5, box.right - 4, vdd_bottom + 0.5)
-        if (r + 1, c) in units:
-            above = units[r + 1, c]
-            if CAP_NETS[above[0]][1] == net:
-                rect(cell, "met3", box.left + 4, box.top - 0.5, box.right - 4, above[2].bottom + 0.5)
-
-    def tab(box, y0, y1):
-        rect(cell, "met4", box.left + 2.0, min(y0, y1), box.left + 3.0, max(y0, y1))
-
-    # VREF, nbias and vbp plates on channels under or between the rows, with
-    # VREF running on to its pin at the left edge
-    points, channels = {}, {}
-    columns = len(CSA_CAPS[0]) - 1
-    for net, rows, y, height, left in (
-            ("VREF",  [0],    units[0, 0][1].bottom - 2.6,                          0.8, -1.2),
-            ("nbias", [1],    (units[1, 0][2].top + units[2, 0][2].bottom) / 2,     1.0, units[0, 0][1].left + 2.0),
-            ("vbp",   [2, 3], (units[2, 0][2].top + units[3, 0][2].bottom) / 2,     0.8, units[0, 0][1].left + 2.0)):
-        channels[net] = rect(cell, "met4", left, y - height / 2, spine[net] + 0.3, y + height / 2)
-        for r in rows:
-            for c in range(columns):
-                box = units[r, c][1]
-                tab(box, box.center().y, y)
-        points[net] = [(y, "met4")]
-
-    # Top plates of the last column go straight into the corridor, vcn and
-    # vcp low on their plates to stay under the fold-side channel and beside
-    # the vbp channel.
-    for r, offset in enumerate((16.0, 12.0, 0.35, 0.8)):
-        kind, box, _ = units[r, columns]
-        net = CAP_NETS[kind][0]
-        y = box.bottom + offset
-        rect(cell, "met4", box.right - 0.5, y - 0.3, spine[net] + 0.3, y + 0.3)
-        points.setdefault(net, []).append((y, "met4"))
-    return units, points, channels["VREF"]
+    # VSS bar to both ring sides
+    rect(cell, "met2", inner.left - 0.37, low - 0.16, inner.right + 0.37, low + 0.16)
+    for x in (inner.left - RING / 2, inner.right + RING / 2):
+        via(cell, x, low, "met1", "met2", 0.32)
+    group.pins["IN"] = gate
+    group.ring("VSS", inner)
+    return group
 
 
-def draw_filter(cell, right, bottom):
-    """The ten filter resistors as six-segment lines, turned so that every
-    line ends on the corridor side."""
-    kit = device("csa_filter")
-    outline = kit.dbbox()
-    size = db.DCplxTrans(1, 270, False, 0, 0) * outline
-    inner = db.DBox(right - RING - size.width() - 2.0, bottom + RING, right - RING, bottom + RING + size.height() + 2.0)
-    trans = place(cell, kit, inner.center().x, inner.center().y, angle=270)
-    ends = [(trans * low, trans * high) for low, high in resistor_ends(kit, db.DCplxTrans())]
+def isolated_cascodes():
+    """XMNCAS and XMRCAS, each in its own p-well on one deep n-well tied to vcas."""
+    group = Group("csa_cascodes")
+    cell = group.cell
+    x, wells = 0.0, []
+    for name, source, drain in (("xmncas", "drain", "fold"), ("xmrcas", "rdrain", "rfold")):
+        kit = device(name)
+        outline = kit.dbbox()
+        trans = place(cell, kit, x - outline.left, -outline.bottom)
+        box = trans * outline
+        strips = sorted((trans * strip for strip in boxes(kit, "met1") if strip.height() > strip.width()),
+                        key=lambda strip: strip.left)
+        pads = [trans * pad for pad in boxes(kit, "met1") if pad.width() > pad.height()]
+        x = box.right + 2.4
+        wells.append(box)
 
-    # dummies on the ring
-    for pair in (ends[0], ends[-1]):
-        for head in pair:
-            side = inner.left - 0.1 if head.center().x < inner.center().x else inner.right + 0.1
-            rect(cell, "met1", min(side, head.left), head.bottom, max(side, head.right), head.top)
+        # sources to the guard ring on li for the body, both bars, gate at the right
+        guard = min(piece.bottom for piece in boxes(kit, "li")) + trans.disp.y
+        for strip in strips[0::2]:
+            rect(cell, "li", strip.left + 0.03, guard + 0.05, strip.right - 0.03, strip.bottom + 0.2)
+        for net, side, y, chosen in ((source, "down", strips[0].bottom + 0.5, strips[0::2]),
+                                     (drain, "up", strips[0].top - 0.5, strips[1::2])):
+            for strip in chosen:
+                via(cell, strip.center().x, y, "met1", "met2", 0.32)
+            rect(cell, "met2", chosen[0].center().x - 0.16, y - 0.16, chosen[-1].center().x + 0.16, y + 0.16)
+            group.exits.append((net, chosen[len(chosen) // 2].center().x, y, side))
+        bar = fill(cell, "met1", gate_pads(pads, box.right + 0.61))
+        via(cell, box.right + 0.45, bar.center().y, "met1", "met2", 0.32)
+        group.exits.append(("vcas", box.right + 0.45, bar.center().y, "up"))
 
-    # six segments in series for each line
-    terminals = []
-    segments = (len(ends) - 2) // len(FILTER_LINES)
-    for k, nets in enumerate(FILTER_LINES):
-        line = ends[1 + k * segments:1 + (k + 1) * segments]
-        for j in range(segments - 1):
-            fill(cell, "met1", line[j][j % 2] + line[j + 1][j % 2])
-        for net, head in zip(nets, (line[0][1], line[-1][1])):
-            terminals.append((net, head))
-    ring = tap_ring(cell, inner)
-    return ring, terminals
+    # The holes in the n-well stay 1.03 um inside the deep n-well (nwell.6).
+    holes = [box.enlarged(0.3, 0.3) for box in wells]
+    deep = (holes[0] + holes[-1]).enlarged(1.6, 1.6)
+    fill(cell, "dnwell", deep)
+    well = db.Region(deep.enlarged(0.4, 0.4).to_itype(layout.dbu)) - db.Region(
+        [hole.to_itype(layout.dbu) for hole in holes])
+    cell.shapes(layer("nwell")).insert(well)
+
+    # n-tap along the top of the well, on vcas
+    tap = db.DBox(deep.left + 0.6, deep.top - 0.85, deep.right - 0.6, deep.top - 0.44)
+    for name_ in ("tap", "li", "met1"):
+        fill(cell, name_, tap)
+    fill(cell, "nsdm", tap.enlarged(0.125, 0.125))
+    cuts(cell, "licon", tap.enlarged(-0.3, -0.12), 0.17, 0.33)
+    cuts(cell, "mcon", tap.enlarged(-0.3, -0.12), 0.17, 0.33)
+    via(cell, tap.left + 0.3, tap.center().y, "met1", "met2", 0.32)
+    group.exits.append(("vcas", tap.left + 0.3, tap.center().y, "up"))
+    return group
 
 
-def draw_nmos(cell, right, bottom):
-    """Sinks, NMOS cascodes and bias devices in one substrate ring."""
-    width = row_width(BIAS_ROW, 0.8) + 2.5 + row_width(NCASCODE_ROW, 0.8)
-    inner = db.DBox(right - RING - width - 1.8, bottom + RING, right - RING, bottom + RING + 11.8)
-    y_sink = inner.bottom + 1.66
-    y_upper = y_sink + 2.9
+# ----------------------------------------------------------------------------
+# Rows and channels
+# ----------------------------------------------------------------------------
 
-    # sinks along the bottom, cascodes above their right end, bias beside
-    sinks = mos_row(cell, SINK_ROW, inner.right - 0.9 - row_width(SINK_ROW, 0.8), y_sink, 0.8)
-    cascodes = mos_row(cell, NCASCODE_ROW, inner.right - 0.9 - row_width(NCASCODE_ROW, 0.8), y_upper, 0.8)
-    bias = mos_row(cell, BIAS_ROW, inner.left + 0.9, y_upper, 0.8)
+TRACK_PITCH = 0.8
+SPINE_PITCH = 0.8
 
-    # sources on VSS bars under each row, dummies shorted
-    for row, y in ((sinks, y_sink), (bias, y_upper)):
-        bar(cell, row, "VSS", y - 0.6)
-        rect(cell, "met2", inner.left - 0.37, y - 0.76, row[-1].box.right - 0.4, y - 0.44)
-        via(cell, inner.left - RING / 2, y - 0.6, "met1", "met2", 0.32)
-        short(cell, row[0])
-    via(cell, inner.right + RING / 2, y_sink - 0.6, "met1", "met2", 0.32)
-    rect(cell, "met2", sinks[0].box.left, y_sink - 0.76, inner.right + 0.37, y_sink - 0.44)
 
-    # sink drains up into the cascode sources, XMNS's under the middle of XMNC
-    exits = {}
-    for part, target in zip(sinks[1:], cascodes):
-        net = part.strips[1][0]
-        centre = (part.strip(1).bottom + part.strip(1).top) / 2
-        box = bar(cell, [part], net, centre)
-        x = target.box.center().x if len(part.strips) > 2 else part.strip(1).center().x
-        rect(cell, "met2", box.left, box.bottom, max(box.right, x + 0.16), box.top)
-        drop(cell, x, y_upper - 0.6, centre)
-        exits[net] = x
-    for part in cascodes:
-        net = part.strips[0][0]
-        box = bar(cell, [part], net, y_upper - 0.6)
-        rect(cell, "met2", min(box.left, exits[net] - 0.16), box.bottom, max(box.right, exits[net] + 0.16), box.top)
+def stack(cell, rows, left, bottom, spine_left, spined=()):
+    """Rows of groups from the bottom, joined through channels of met1 tracks
+    between them; a net in several channels also runs on a met2 spine at the
+    left. Returns the tracks of each net as boxes."""
+    built = [[(builder(), offset) for builder, offset in row] for row in rows]
+    channel_exits = [[] for _ in range(len(rows) + 1)]
+    for r, row in enumerate(built):
+        for group, _ in row:
+            for net, x, y, side in group.exits:
+                channel_exits[r + (1 if side == "up" else 0)].append((net, side))
 
-    # drains up to tracks above the upper rows
-    tracks = ["vbpref", "vcpref", "vcnref", "CSAOUT", "vrep", "IBCSA"]
-    levels = {net: y_upper + 2.6 + 0.8 * k for k, net in enumerate(tracks)}
-    xs = {net: [] for net in tracks}
-    for part in cascodes + bias[1:]:
-        net = part.strips[1][0]
-        centre = (part.strip(1).bottom + part.strip(1).top) / 2
-        bar(cell, [part], net, centre)
-        x = part.strip(1).center().x
-        drop(cell, x, levels[net], centre)
-        xs[net].append(x)
+    # tracks: nets from below at the bottom, then both, then from above
+    def order(exits):
+        below = {net for net, side in exits if side == "up"}
+        above = {net for net, side in exits if side == "down"}
+        return sorted(below - above) + sorted(below & above) + sorted(above - below)
+
+    layouts = [order(exits) for exits in channel_exits]
+    heights = [max(1, len(nets)) * TRACK_PITCH + 1.2 for nets in layouts]
+    levels, tracks = [], {}
+    y = bottom
+    placements = []
+    for r, row in enumerate(built):
+        levels.append({net: y + 0.8 + k * TRACK_PITCH for k, net in enumerate(layouts[r])})
+        y += heights[r]
+        height = max(group.cell.dbbox().height() for group, _ in row)
+        x = left
+        for group, offset in row:
+            box = group.cell.dbbox()
+            x += offset
+            trans = place(cell, group.cell, x - box.left, y - box.bottom)
+            placements.append((r, group, trans))
+            x = (trans * box).right + 1.0
+        y += height
+    levels.append({net: y + 0.8 + k * TRACK_PITCH for k, net in enumerate(layouts[-1])})
+    top = y + heights[-1]
+
+    # drops from the exits to the tracks
     points = {}
-    for net in tracks:
-        box = track(cell, "met1", xs[net], levels[net], right=inner.right - 0.6)
-        via(cell, inner.right - 0.6, levels[net], "met1", "met2", 0.32)
-        points[net] = [(levels[net], "met2", inner.right - 0.6)]
+    for r, group, trans in placements:
+        for net, x, y0, side in group.exits:
+            channel = r + (1 if side == "up" else 0)
+            start = trans * db.DPoint(x, y0)
+            y1 = levels[channel][net]
+            rect(cell, "met2", start.x - 0.16, min(start.y, y1) - 0.16, start.x + 0.16, max(start.y, y1) + 0.16)
+            via(cell, start.x, y1, "met1", "met2", 0.32)
+            points.setdefault((channel, net), []).append(start.x)
 
-    # gates, the diodes closed on their own drains
-    for row in (sinks[1:], cascodes):
-        gate = gate_bar(cell, row, right=0.9)
-        via(cell, gate.right - 0.16, gate.center().y, "met1", "met2", 0.32)
-        points[row[0].gate] = [(gate.center().y, "met2", gate.right - 0.16)]
-    gate = gate_bar(cell, bias[2:])
-    diode = bias[-1]
-    via(cell, diode.strip(1).center().x, gate.center().y, "met1", "met2", 0.32)
-    cv = bias[1]
-    strip = cv.strip(1)
-    rect(cell, "met1", strip.left - 0.5, strip.top - 0.2, strip.right, cv.pads[0].top)
-
-    ring = tap_ring(cell, inner)
-    return ring, points
-
-
-def draw_spines(cell, spine, points):
-    """Corridor runs, joined at each point (y, landing metal, met2 start)."""
-    for net, entries in points.items():
-        x = spine[net]
-        ys = [entry[0] for entry in entries]
-        rect(cell, "met3", x - 0.2, min(ys) - 0.2, x + 0.2, max(ys) + 0.2)
-        for entry in entries:
-            y, metal = entry[0], entry[1]
-            if metal == "met2":
-                start = entry[2]
-                rect(cell, "met2", min(start, x), y - 0.16, max(start, x), y + 0.16)
-                via(cell, x, y, "met2", "met3", 0.4)
-            elif metal == "met4":
-                via(cell, x, y, "met3", "met4", 0.6)
+    # spines for nets in several channels
+    channels_of = {}
+    for channel, net in points:
+        channels_of.setdefault(net, []).append(channel)
+    spines = [net for net in sorted(channels_of) if len(channels_of[net]) > 1 or net in spined]
+    spine_x = {net: spine_left + k * SPINE_PITCH for k, net in enumerate(spines)}
+    for (channel, net), xs in points.items():
+        y1 = levels[channel][net]
+        ends = xs + ([spine_x[net]] if net in spine_x else [])
+        box = rect(cell, "met1", min(ends) - 0.2, y1 - 0.2, max(ends) + 0.2, y1 + 0.2)
+        tracks.setdefault(net, []).append(box)
+        if net in spine_x:
+            via(cell, spine_x[net], y1, "met1", "met2", 0.32)
+    for net, x in spine_x.items():
+        ys = [levels[channel][net] for channel in channels_of[net]]
+        rect(cell, "met2", x - 0.16, min(ys) - 0.16, x + 0.16, max(ys) + 0.16)
+    check_drops(points, levels, placements)
+    return dict(top=top, tracks=tracks, spines=spine_x, placements=placements, levels=levels)
 
 
-def draw_csa(feedback_box, csaout_y, csaout_above, vss_top, vdd_bottom, ring_top):
-    """The charge amplifier around and above the feedback, wired through
-    the corridor between its MIM array and the feedback."""
-    cell, pins = layout.create_cell("pisfe_csa"), {}
-    fold = draw_fold_side(cell, feedback_box.right - 0.4, feedback_box.top + 0.6)
-    cap_right = CSA_CAP_ORIGIN[0] + (len(CSA_CAPS[0]) - 1) * CSA_CAP_PITCH[0] + device("csa_cap").dbbox().width()
-    spine = {net: cap_right + 1.7 + SPINE_PITCH * k for k, net in enumerate(SPINES)}
-    units, points, vref = draw_cap_array(cell, spine, vss_top, vdd_bottom)
-    nmos, nmos_points = draw_nmos(cell, cap_right - 0.26, vss_top + 0.4)
-    for net, entries in nmos_points.items():
-        points.setdefault(net, []).extend(entries)
-    resistors, terminals = draw_filter(cell, cap_right - 0.26, nmos.top + 0.8)
-    for net, head in terminals:
-        via(cell, head.center().x, head.center().y, "met1", "met2", 0.32)
-        points.setdefault(net, []).append((head.center().y, "met2", head.center().x))
-
-    # channel tracks under the fold well turn down into the corridor
-    routes = fold["routes"]
-    for net in ("vrep", "vcnref", "vcpref", "vbpref"):
-        box = routes[net]
-        rect(cell, "met3", spine[net] - 0.2, box.bottom, box.left + 0.4, box.top)
-        points[net].append((box.center().y, "met3"))
-    x, y = fold["stacks"]["vbpref"]
-    rect(cell, "met3", x - 0.2, routes["vbpref"].bottom, x + 0.2, y)
-
-    # vbp to the fold gates, vcp to the cascode gates and its MIM unit
-    x, y = fold["stacks"]["vbp"]
-    rect(cell, "met4", spine["vbp"] - 0.3, y - 0.3, x + 0.3, y + 0.3)
-    points["vbp"].append((y, "met4"))
-    x, y = fold["stacks"]["vcp"]
-    plate = units[len(CSA_CAPS) - 1, len(CSA_CAPS[0]) - 1][1]
-    level = fold["units"].top + 1.4
-    rect(cell, "met4", x - 0.3, y, x + 0.3, level + 0.3)
-    rect(cell, "met4", plate.right - 0.5, level - 0.3, x + 0.3, level + 0.3)
-
-    # The PMOS cascode drops CSAOUT straight into the feedback's drain bar,
-    # clear of the input row, and the NMOS cascode reaches the feedback's
-    # side on met4 from the corridor.
-    box, x = routes["CSAOUT"], csaout_above.center().x
-    rect(cell, "met3", x - 0.3, box.bottom, box.right, box.top)
-    via(cell, x, box.center().y, "met3", "met4")
-    rect(cell, "met4", x - 0.3, csaout_above.center().y, x + 0.3, box.center().y)
-    via(cell, x, csaout_above.center().y, "met3", "met4")
-    points["CSAOUT"].append((csaout_y, "met4"))
-    points["IBCSA"].append((1.5, "met3"))
-    pins["CSAOUT"] = spine["CSAOUT"]
-    draw_spines(cell, spine, points)
-
-    # substrate and supply ties
-    input_ring, well = fold["input"], fold["well"]
-    x = input_ring.left + 2.0
-    rect(cell, "met1", x, feedback_box.top - 0.4, x + 1.0, input_ring.bottom + 0.2)
-    for x in (nmos.left + 3.0, nmos.right - 3.0):
-        rect(cell, "met1", x, vss_top - 1.8, x + 1.0, nmos.bottom + 0.2)
-        rect(cell, "met1", x, nmos.top - 0.2, x + 1.0, resistors.bottom + 0.2)
-    x = fold["units"].left + 1.0
-    via(cell, x, fold["units"].top - RING / 2, "met1", "met2", 0.32)
-    drop(cell, x, ring_top, fold["units"].top - RING / 2)
-    via(cell, x, ring_top - RING / 2, "met1", "met2", 0.32)
-    x = fold["units"].left - 2.5
-    via(cell, x, well.top - RING / 2, "met1", "met2", 0.32)
-    for x, y in [(x, well.top - RING / 2)] + [(x, top) for _, x, top in fold["vdd"]]:
-        drop(cell, x, vdd_bottom + 1.0, y)
-        via(cell, x, vdd_bottom + 1.0, "met2", "met3", 0.4)
-
-    pins["IN"] = fold["pin"]
-    pins["IBCSA"] = spine["IBCSA"]
-    pins["VREF"] = vref
-    return cell, pins
+def check_drops(points, levels, placements):
+    """Refuse two drops of different nets that would touch in a channel."""
+    runs = []
+    for r, group, trans in placements:
+        for net, x, y0, side in group.exits:
+            channel = r + (1 if side == "up" else 0)
+            start = trans * db.DPoint(x, y0)
+            y1 = levels[channel][net]
+            runs.append((channel, net, start.x, min(start.y, y1), max(start.y, y1), group.cell.name))
+    for i, a in enumerate(runs):
+        for b in runs[i + 1:]:
+            if a[0] == b[0] and a[1] != b[1] and abs(a[2] - b[2]) < 0.47 and a[3] < b[4] + 0.5 and b[3] < a[4] + 0.5:
+                sys.exit(f"pisfe_core.py: drops of {a[1]} ({a[5]}) and {b[1]} ({b[5]}) meet at x = {a[2]:.2f}")
 
 
 # ----------------------------------------------------------------------------
@@ -1130,89 +1071,109 @@ def draw_mirror():
 # Core
 # ----------------------------------------------------------------------------
 
+# The core fills at most 300 x 150 um of the pixel tile. The mirror stands at
+# the right, the feedback above the charge amplifier's upper rows next to it,
+# and IN leaves the input row at the top edge, where the electrode's via lands.
+OUTLINE = (300.0, 150.0)
+SPINE_LEFT = 1.6
+ROWS_LEFT = 20.0
+SPINED = ("CSAOUT", "VDD", "VSS", "IBCSA", "VREF")
+
+
+def csa_rows():
+    return [
+        [(lambda: mos_row("csa_sinks", SINK_ROW), 0.0)],
+        [(lambda: cap_bank("csa_ncaps", NCAP_BANK), 0.0), (lambda: cap_bank("csa_lvtcaps", LVT_BANK), 0.0)],
+        [(lambda: cap_bank("csa_pcaps", PCAP_BANK), 0.0), (lambda: filter_lines("filter_vdd", VDD_FILTERS), 0.0)],
+        [(lambda: input_pair(), 0.0), (lambda: degeneration_units(), 0.0),
+         (lambda: filter_lines("filter_vss", VSS_FILTERS), 0.0)],
+        [(lambda: isolated_cascodes(), 0.0), (lambda: mos_row("csa_fold", FOLD_ROW), 4.0)],
+        [(lambda: mos_row("csa_cascode", CASCODE_ROW), 24.0)],
+    ]
+
+
 def draw_core():
     core, pins = layout.create_cell("pisfe_core"), {}
+    width, height = OUTLINE
+    inner = db.DBox(RING, RING, width - RING, height - RING)
+    ring = tap_ring(core, inner)
+    csa = layout.create_cell("pisfe_csa")
+    place(core, csa, 0, 0)
+    rows = stack(csa, csa_rows(), ROWS_LEFT, inner.bottom + 0.4, SPINE_LEFT, SPINED)
     feedback, feedback_pins = draw_feedback()
     mirror, mirror_pins = draw_mirror()
 
-    # blocks from left to right
-    feedback_box, mirror_box = feedback.dbbox(), mirror.dbbox()
-    left = place(core, feedback, CSA_WIDTH + 2.0 - feedback_box.left, -feedback_box.bottom)
-    gap = (left * feedback_box).right
-    right = place(core, mirror, gap + 3.6 - mirror_box.left, -mirror_box.bottom)
-    content = db.DBox(0, 0, CSA_WIDTH, 0) + left * feedback_box + right * mirror_box
+    # mirror at the right, feedback to its left at the top
+    box = mirror.dbbox()
+    right = place(core, mirror, inner.right - 1.0 - box.right, inner.bottom + 1.0 - box.bottom)
+    box = feedback.dbbox()
+    left = place(core, feedback, (right * mirror.dbbox()).left - 3.0 - box.right, inner.top - 1.0 - box.top)
 
-    # substrate ring and rails
-    inner = db.DBox(content.left - 2.0, content.bottom - 3.0, content.right + 2.0, content.top + 6.0)
-    ring = tap_ring(core, inner)
-    rail = 2.0
-    pin(core, pins, "met3", "VSS", db.DBox(ring.left, ring.bottom, ring.right, ring.bottom + rail))
-    pin(core, pins, "met3", "VDD", db.DBox(inner.left + 1.0, inner.top - 1.0 - rail, inner.right - 1.0, inner.top - 1.0))
-    stacks = [ring.left + 5.0 + 10.0 * k for k in range(int((ring.width() - 10.0) / 10.0) + 1)]
-    for x in stacks:
-        via(core, x, ring.bottom + RING / 2, "met1", "met3", 0.6, RING)
-
-    # charge amplifier
-    csaout = left * feedback_pins["CSAOUT"]
-    csa, csa_pins = draw_csa(left * feedback_box, csaout.center().y, left * feedback_pins["CSAOUT above"],
-                             ring.bottom + rail, inner.top - 1.0 - rail, ring.top)
-    place(core, csa, 0, 0)
-
-    # FB on met4 straight over to the mirror, SI on met3 beside it
+    # FB on met4 over to the mirror, SI on met3 beside it
     start, end = left * feedback_pins["FB"], right * mirror_pins["FB"]
-    wire(core, "met4", [(start.left, start.center().y), (end.center().x, start.center().y), (end.center().x, end.center().y)], 0.6)
-    pin(core, pins, "met4", "FB", db.DBox(gap + 0.4, start.bottom, gap + 1.4, start.top))
+    wire(core, "met4", [(start.left, start.center().y), (end.center().x, start.center().y),
+                        (end.center().x, end.center().y)], 0.6)
+    pin(core, pins, "met4", "FB", db.DBox(start.right, start.bottom, start.right + 1.0, start.top))
     start, end = left * feedback_pins["SI"], right * mirror_pins["SI"]
-    x = gap + 3.0
+    x = (right * mirror.dbbox()).left - 1.5
     rect(core, "met4", start.left, start.bottom, x + 0.3, start.top)
     via(core, x, start.center().y, "met3", "met4")
     wire(core, "met3", [(x, start.center().y), (x, end.center().y), (end.center().x, end.center().y)], 0.6)
     via(core, end.center().x, end.center().y, "met1", "met3")
-    middle = (start.center().y + end.center().y) / 2
-    pin(core, pins, "met3", "SI", db.DBox(x - 0.3, middle - 0.5, x + 0.3, middle + 0.5))
+    pin(core, pins, "met3", "SI", db.DBox(x - 0.3, end.center().y - 0.5, x + 0.3, end.center().y + 0.5))
 
-    # IN down beside FB, where the channel joins them
-    x, y = csa_pins["IN"]
-    fb = left * feedback_pins["FB"]
-    via(core, x, y, "met2", "met3", 0.6)
-    rect(core, "met3", x - 0.3, fb.top + 0.6, x + 0.3, y + 0.3)
-    pin(core, pins, "met3", "IN", db.DBox(x - 0.3, fb.top + 0.6, x + 0.3, fb.top + 1.6))
+    # CSAOUT from its highest track up to the feedback's bottom plates on met3
+    target = left * feedback_pins["CSAOUT"]
+    track = max(rows["tracks"]["CSAOUT"], key=lambda box: box.top)
+    x = target.left + 0.3
+    rect(csa, "met1", track.left, track.bottom, x + 0.3, track.top)
+    via(csa, x, track.center().y, "met1", "met3")
+    rect(csa, "met3", x - 0.3, track.center().y, x + 0.3, target.center().y)
+    label(core, "met3", "CSAOUT", x, target.center().y)
 
-    # CSAOUT on met4 from the corridor to the feedback
-    x, y = csa_pins["CSAOUT"], csaout.center().y
-    rect(core, "met4", x - 0.3, y - 0.3, csaout.right, y + 0.3)
-    via(core, csaout.center().x, y, "met3", "met4", 0.6)
-    pin(core, pins, "met4", "CSAOUT", db.DBox(csaout.center().x - 0.3, y - 0.3, csaout.right, y + 0.3))
+    # IN from the input row to the top edge on met3
+    gate, trans = next((group.pins["IN"], trans) for _, group, trans in rows["placements"] if "IN" in group.pins)
+    gate = trans * gate
+    x = gate.right - 0.5
+    via(csa, x, gate.center().y, "met1", "met3", 0.6)
+    rect(csa, "met3", x - 0.3, gate.center().y, x + 0.3, height)
+    label(core, "met3", "IN", x, height - 0.5)
 
-    # block VSS to the ring
-    lower = ring.bottom + RING / 2
-    vss = left * feedback_pins["VSS"]
-    x = (left * feedback_box).left - 1.0
-    via(core, vss.center().x, vss.center().y, "met1", "met2", RING, 0.6)
-    wire(core, "met2", [(vss.center().x, vss.center().y), (x, vss.center().y), (x, lower)], 0.6)
-    via(core, x, lower, "met1", "met2", 0.6, 0.32)
-    vss = right * mirror_pins["VSS"]
-    x = min((x for x in stacks if x > vss.left + 0.5), key=lambda x: x - vss.left)
-    rect(core, "met2", x - 0.3, lower, x + 0.3, vss.center().y)
-    via(core, x, vss.center().y, "met1", "met2", 0.6, 0.32)
-    via(core, x, lower, "met1", "met2", 0.6, 0.32)
+    # VSS and VDD spines onto the core ring, block rings onto it too
+    x = rows["spines"]["VSS"]
+    rect(csa, "met2", x - 0.16, ring.bottom + RING / 2, x + 0.16, rows["levels"][0]["VSS"])
+    via(csa, x, ring.bottom + RING / 2, "met1", "met2", 0.32)
+    label(core, "met1", "VSS", ring.left + RING / 2, ring.center().y)
+    x = rows["spines"]["VDD"]
+    label(core, "met2", "VDD", x, rows["tracks"]["VDD"][0].center().y)
+    for block, block_pins in ((left, feedback_pins), (right, mirror_pins)):
+        vss = block * block_pins["VSS"]
+        y = vss.center().y
+        side = ring.right - RING / 2 if block is right else ring.left - RING / 2
+        if block is right:
+            via(core, vss.center().x, ring.bottom + RING / 2, "met1", "met2", 0.6, 0.32)
+            rect(core, "met2", vss.center().x - 0.3, ring.bottom + RING / 2, vss.center().x + 0.3, y)
+            via(core, vss.center().x, y, "met1", "met2", 0.6, 0.32)
+        else:
+            via(core, vss.center().x, y, "met1", "met2", 0.32, 0.6)
+            rect(core, "met2", vss.center().x - 0.16, y, vss.center().x + 0.16, ring.top - RING / 2)
+            via(core, vss.center().x, ring.top - RING / 2, "met1", "met2", 0.32)
 
-    # IFB up past the VDD rail
+    # IFB up to the top edge, bias pins on their spines
     ifb = right * mirror_pins["IFB"]
-    rect(core, "met2", ifb.left, ifb.top, ifb.right, inner.top - 0.3)
-    pin(core, pins, "met2", "IFB", db.DBox(ifb.left, inner.top - 0.9, ifb.right, inner.top - 0.3))
-
-    # bias pins
-    x = csa_pins["IBCSA"]
-    pin(core, pins, "met3", "IBCSA", db.DBox(x - 0.2, 1.0, x + 0.2, 2.0))
-    box = csa_pins["VREF"]
-    pin(core, pins, "met4", "VREF", db.DBox(box.left, box.bottom, box.left + 1.0, box.top))
+    rect(core, "met2", ifb.left, ifb.top, ifb.right, ring.top - 0.2)
+    label(core, "met2", "IFB", ifb.center().x, ring.top - 0.5)
+    for net in ("IBCSA", "VREF"):
+        label(core, "met2", net, rows["spines"][net], rows["tracks"][net][0].center().y)
     return core
 
 
 if __name__ == "__main__":
+    if len(sys.argv) == 3 and sys.argv[1] == "--cells":
+        write_cell_list(sys.argv[2])
+        sys.exit(0)
     if len(sys.argv) != 3:
-        sys.exit("usage: pisfe_core.py DEVICE_FOLDER OUTPUT.gds")
+        sys.exit("usage: pisfe_core.py DEVICE_FOLDER OUTPUT.gds | pisfe_core.py --cells LIST")
     device_folder, target = Path(sys.argv[1]), Path(sys.argv[2])
     draw_core()
     target.parent.mkdir(parents=True, exist_ok=True)
