@@ -447,13 +447,16 @@ def cap_bank(name, table):
                 trans = place(cell, kit, x - outline.left, 0.5 - strips[0].bottom)
             pads = [trans * pad for pad in pads]
             x = (trans * outline).right + 0.6
-            bar = fill(cell, "met1", gate_pads(pads, max(pad.right for pad in pads)))
+            left, right = min(pad.left for pad in pads), max(pad.right for pad in pads)
             if flip:
-                bar = fill(cell, "met1", db.DBox(bar.left, max(pad.top for pad in pads) - 0.33, bar.right, bar.top))
+                top = max(pad.top for pad in pads)
+                bar = rect(cell, "met1", left, min(top - 0.33, min(pad.bottom for pad in pads)), right, top)
+            else:
+                bar = fill(cell, "met1", gate_pads(pads, right))
             centre = bar.center()
             via(cell, centre.x, centre.y, "met1", "met2", 0.32)
             group.exits.append((gate, centre.x, centre.y, "down" if flip else "up"))
-            plate.append(pads[0].bottom - 0.2 if not flip else pads[0].top + 0.2)
+            plate.append(pads[0].bottom - 0.35 if not flip else pads[0].top + 0.35)
     inner = cell.dbbox().enlarged(0.6, 0.6)
     rect(cell, "met1", inner.left - 0.05, max(value for value in plate if value < 0),
          inner.right + 0.05, min(value for value in plate if value > 0))
@@ -687,7 +690,7 @@ def stack(cell, rows, left, bottom, spine_left, spined=()):
             x += offset
             trans = place(cell, group.cell, x - box.left, y - box.bottom)
             placements.append((r, group, trans))
-            x = (trans * box).right + 1.0
+            x = (trans * box).right + 1.6
         y += height
     levels.append({net: y + 0.8 + k * TRACK_PITCH for k, net in enumerate(layouts[-1])})
     top = y + heights[-1]
@@ -700,8 +703,13 @@ def stack(cell, rows, left, bottom, spine_left, spined=()):
             start = trans * db.DPoint(x, y0)
             y1 = levels[channel][net]
             rect(cell, "met2", start.x - 0.16, min(start.y, y1) - 0.16, start.x + 0.16, max(start.y, y1) + 0.16)
-            via(cell, start.x, y1, "met1", "met2", 0.32)
-            points.setdefault((channel, net), []).append(start.x)
+            xs = points.setdefault((channel, net), [])
+            near = [x for x in xs if abs(x - start.x) < 0.5]
+            if near:
+                rect(cell, "met2", min(near[0], start.x) - 0.16, y1 - 0.16, max(near[0], start.x) + 0.16, y1 + 0.16)
+            else:
+                via(cell, start.x, y1, "met1", "met2", 0.32)
+            xs.append(start.x)
 
     # spines for nets in several channels
     channels_of = {}
