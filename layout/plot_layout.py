@@ -11,8 +11,8 @@ import pya
 
 gds = globals().get("gds", "build/gds/pisfe_core.gds")
 png = globals().get("png", "doc/pisfe_core_layout.png")
-width = int(globals().get("width", 2400))
-height = int(globals().get("height", 1200))
+width = int(globals().get("width", 1600))
+height = int(globals().get("height", 800))
 
 view = pya.LayoutView()
 view.load_layout(gds, True)
