@@ -22,6 +22,7 @@ MOS_PREFIX = ("sky130_fd_pr__nfet_", "sky130_fd_pr__pfet_")
 AREAS = ("ad", "as", "pd", "ps")
 KNOWN = {"w", "l", "nf", "ad", "as", "pd", "ps"}
 SWAPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
 class MergeError(Exception):
@@ -36,6 +37,15 @@ def logical_lines(text):
         else:
             lines.append(line.rstrip())
     return lines
+
+
+def number(text):
+    """A SPICE number, with Magic's k on large perimeters."""
+    lower = text.lower()
+    for suffix in sorted(SUFFIXES, key=len, reverse=True):
+        if lower.endswith(suffix):
+            return float(lower[:-len(suffix)]) * SUFFIXES[suffix]
+    return float(lower)
 
 
 def parse_mos(line):
@@ -53,7 +63,7 @@ def parse_mos(line):
         if "=" in word:
             key, value = word.split("=", 1)
             try:
-                params[key.lower()] = float(value)
+                params[key.lower()] = number(value)
             except ValueError:
                 raise MergeError(f"{words[0]}: unparsed parameter {word}") from None
     if "w" not in params or "l" not in params:
