@@ -42,10 +42,10 @@ device_folder = Path("build/layout")
 
 # schematic sizes as (kit device, total w, l, fingers)
 CSA = {
-    "XM1":    ("nfet_01v8_lvt", 100,  0.7, 8),
-    "XMR1":   ("nfet_01v8_lvt", 12.5, 0.7, 1),
-    "XMNCAS": ("nfet_01v8_lvt", 50,   0.5, 8),
-    "XMRCAS": ("nfet_01v8_lvt", 6.25, 0.5, 1),
+    "XM1":    ("nfet_01v8_lvt", 150,  0.4, 8),
+    "XMR1":   ("nfet_01v8_lvt", 18.75, 0.4, 1),
+    "XMNCAS": ("nfet_01v8_lvt", 30,   1,   8),
+    "XMRCAS": ("nfet_01v8_lvt", 3.75, 1,   1),
     "XMPF":   ("pfet_01v8",     392,  0.5, 56),
     "XMRPF":  ("pfet_01v8",     49,   0.5, 7),
     "XMPB":   ("pfet_01v8",     14,   0.5, 2),
@@ -555,6 +555,13 @@ def input_pair():
     for _, _, _, (source, _), _, _, _ in parts:
         via(cell, source.center().x, low, "met1", "met2", 0.32)
 
+    # unused gate pads grown to the met1 minimum area
+    for kind, _, _, _, upper, lower, _ in parts:
+        if kind == "A":
+            rect(cell, "met1", upper.left, upper.bottom, upper.right, upper.top + 0.1)
+        else:
+            rect(cell, "met1", lower.left - 0.05, lower.bottom, lower.right + 0.05, lower.top)
+
     # IN on the lower gate pads, out to the right on met1
     inputs = [part for part in parts if part[0] == "A"]
     bottom = inputs[0][5].bottom
@@ -577,9 +584,10 @@ def input_pair():
         group.exits.append((net, chosen[len(chosen) // 2].center().x, 4.0, "up"))
     reference = next(part for part in parts if part[0] == "B")
     pad = reference[4]
-    rect(cell, "met1", pad.left, pad.bottom, pad.right, pad.top + 0.72)
-    via(cell, pad.left + 0.16, pad.top + 0.56, "met1", "met2", 0.32)
-    group.exits.append(("vrep", pad.left + 0.16, pad.top + 0.56, "up"))
+    # out over the source side, clear of the drain drop beside a short gate
+    rect(cell, "met1", pad.left - 0.5, pad.bottom, pad.right, pad.top + 0.72)
+    via(cell, pad.left - 0.3, pad.top + 0.56, "met1", "met2", 0.32)
+    group.exits.append(("vrep", pad.left - 0.3, pad.top + 0.56, "up"))
 
     # antenna diode, anode on the ring
     diode = device("csa_diode")
