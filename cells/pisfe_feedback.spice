@@ -12,8 +12,11 @@
 XMF CSAOUT CSAOUT FB VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 nf=1
 + ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* 100 fF, top plate on FB so the bottom plate loads CSAOUT
-XCF FB CSAOUT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+* 100 fF with MF's gate and the CSAOUT-to-FB wiring of the drawn core,
+* which the replica does not copy, so the CPZ to CF ratio meets the
+* replica's current ratio (about 10.5). Top plate on FB so the bottom
+* plate loads CSAOUT.
+XCF FB CSAOUT sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
 
 * ----------------------------------------------------------------------------
 * Pole-zero replica, N = 10

@@ -75,8 +75,11 @@ CSA = {
 FILTER_LENGTH = 540.0
 FILTER_SEGMENT = 18.0
 
-# feedback capacitor unit, CF and each CPZ
-CF_SIDE = 6.92
+# CPZ unit, and CF a little smaller: MF's gate and the wiring between
+# CSAOUT and FB add to CF alone, so its capacitance ratio matches the
+# replica's current ratio only with a smaller drawn CF
+CPZ_SIDE = 6.92
+CF_SIDE = 6.6
 
 
 def finger(name, fingers=1):
@@ -173,7 +176,8 @@ def cell_list():
         ("csa_unit", "sky130_fd_pr__res_high_po_1p41", {"l": 11.2, "nx": len(UNIT_ROW)}, {"guard": 0}),
         ("csa_diode", "sky130_fd_pr__diode_pw2nd_05v5", {"w": 0.45, "l": 0.45}, {}),
         ("feedback_nfet", "sky130_fd_pr__nfet_01v8_lvt", {"w": 0.5, "l": 8, "nf": 1}, {"guard": 0, "botc": 0}),
-        ("feedback_cap", "sky130_fd_pr__cap_mim_m3_1", {"w": CF_SIDE, "l": CF_SIDE}, {}),
+        ("feedback_cap", "sky130_fd_pr__cap_mim_m3_1", {"w": CPZ_SIDE, "l": CPZ_SIDE}, {}),
+        ("feedback_cf", "sky130_fd_pr__cap_mim_m3_1", {"w": CF_SIDE, "l": CF_SIDE}, {}),
         ("mirror_nfet", "sky130_fd_pr__nfet_01v8", {"w": 0.5, "l": 16, "nf": 1}, {"guard": 0, "botc": 0}),
         ("mirror_pfet", "sky130_fd_pr__pfet_01v8", {"w": 4, "l": 2, "nf": 1}, {"guard": 0}),
         ("mirror_pfets", "sky130_fd_pr__pfet_01v8", {"w": 4, "l": 2, "nf": 33}, {"guard": 0}),
@@ -781,10 +785,12 @@ def draw_feedback():
     plates = sorted(boxes(cap, "met4"), key=lambda box: box.area())
     strip, plate = plates[0], plates[-1]
     bottom = boxes(cap, "met3")[0]
+    feedback = device("feedback_cf")
     units = {}
     for r, row in enumerate(CAP_ARRAY):
         for c, kind in enumerate(row):
-            units[r, c] = place(cell, cap, c * pitch_x, r * pitch_y, angle=180, mirror=True)
+            units[r, c] = place(cell, feedback if kind == "F" else cap, c * pitch_x, r * pitch_y,
+                                angle=180, mirror=True)
 
     def unit(r, c, box):
         return units[r, c] * box
@@ -826,7 +832,7 @@ def draw_feedback():
 
     # CF top plate to the FB gap
     cf = next((r, c) for (r, c) in units if CAP_ARRAY[r][c] == "F")
-    cf_plate = unit(*cf, plate)
+    cf_plate = unit(*cf, max(boxes(feedback, "met4"), key=lambda box: box.area()))
     channel = snap((cf_plate.right + unit(cf[0], cf[1] + 1, strip).left) / 2)
     rect(cell, "met4", cf_plate.right - 0.1, cf_plate.center().y - 1, channel + BAR / 2, cf_plate.center().y + 1)
 
