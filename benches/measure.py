@@ -635,6 +635,19 @@ def bench_psrr(folder):
         yield f"{supply_name}_peak_hz", peak_hz
 
 
+PSRR_BLOCKS = ("core", "shaper", "buffer", "disc", "all")
+
+
+def bench_psrr_split(folder):
+    operating_point(os.path.join(folder, "psrr_split_op.txt"))
+    for block in PSRR_BLOCKS:
+        path = os.path.join(folder, f"psrr_split_{block}.txt")
+        table = read_table(path)
+        gain_db, peak_hz = largest_gain(table["scale"], column(table, "out", path))
+        yield f"{block}_db", gain_db
+        yield f"{block}_peak_hz", peak_hz
+
+
 # ----------------------------------------------------------------------------
 # Discriminator firing charge
 # ----------------------------------------------------------------------------
@@ -916,6 +929,7 @@ BENCHES = {
     "core_loop": bench_core_loop,
     "noise_hits": bench_noise_hits,
     "psrr": bench_psrr,
+    "psrr_split": bench_psrr_split,
     "disc": bench_disc,
     "disc_margin": bench_disc_margin,
     "disc_range": bench_disc_range,

@@ -526,6 +526,76 @@ def test_psrr_refuses_a_real_column_and_a_high_hit(tmp_path):
     assert measure.main(["measure.py", "psrr", str(tmp_path)]) == 1
 
 
+def write_split_folder(folder, responses, frequency=None, hit=0.0):
+    frequency = sweep() if frequency is None else frequency
+    write_table(os.path.join(folder, "psrr_split_op.txt"), ["out", "hit"], [[0.6], [hit]])
+    for block, response in responses.items():
+        values = response(frequency)
+        write_table(os.path.join(folder, f"psrr_split_{block}.txt"), ["frequency", "out", "out"],
+                    [frequency, values.real, values.imag])
+
+
+def split_responses(**overrides):
+    responses = {"core": lambda f: single_pole(f, 2.0, 1e5),
+                 "shaper": lambda f: single_pole(f, 0.03, 1e5),
+                 "buffer": lambda f: single_pole(f, 0.01, 1e5),
+                 "disc": lambda f: single_pole(f, 1e-4, 1e5),
+                 "all": lambda f: single_pole(f, 2.04, 1e5)}
+    responses.update(overrides)
+    return responses
+
+
+def test_psrr_split_gives_each_block_its_own_figure(tmp_path):
+    # a pole at 100 kHz is 0.0432 dB down at the 10 kHz edge
+    write_split_folder(str(tmp_path), split_responses())
+    figures = dict(measure.bench_psrr_split(str(tmp_path)))
+    edge = 10 * math.log10(1.01)
+    assert figures["core_db"] == pytest.approx(20 * math.log10(2.0) - edge, abs=1e-6)
+    assert figures["shaper_db"] == pytest.approx(20 * math.log10(0.03) - edge, abs=1e-6)
+    assert figures["buffer_db"] == pytest.approx(-40.0 - edge, abs=1e-6)
+    assert figures["disc_db"] == pytest.approx(-80.0 - edge, abs=1e-6)
+    assert figures["all_db"] == pytest.approx(20 * math.log10(2.04) - edge, abs=1e-6)
+    assert figures["buffer_peak_hz"] == pytest.approx(1e4, rel=1e-6)
+
+
+@pytest.mark.parametrize("heights", [(0.2, 0.05), (0.05, 0.2)])
+def test_psrr_split_takes_the_larger_peak_in_either_order(tmp_path, heights):
+    write_split_folder(str(tmp_path), split_responses(buffer=lambda f: bumps(f, *heights)))
+    figures = dict(measure.bench_psrr_split(str(tmp_path)))
+    assert figures["buffer_db"] == pytest.approx(20 * math.log10(0.2 + 1e-3), abs=0.01)
+    assert figures["buffer_peak_hz"] == pytest.approx(50e3 if heights[0] > heights[1] else 2e6, rel=0.03)
+
+
+@pytest.mark.parametrize("name", ["psrr_split_op.txt", "psrr_split_core.txt", "psrr_split_shaper.txt",
+                                  "psrr_split_buffer.txt", "psrr_split_disc.txt", "psrr_split_all.txt"])
+def test_psrr_split_fails_on_a_missing_file(tmp_path, name):
+    write_split_folder(str(tmp_path), split_responses())
+    os.remove(os.path.join(str(tmp_path), name))
+    assert measure.main(["measure.py", "psrr_split", str(tmp_path)]) == 1
+
+
+def test_psrr_split_refuses_garbled_input(tmp_path):
+    write_split_folder(str(tmp_path), split_responses())
+    with open(os.path.join(str(tmp_path), "psrr_split_shaper.txt"), "a") as handle:
+        handle.write(" 2e8 0.1 x\n")
+    assert measure.main(["measure.py", "psrr_split", str(tmp_path)]) == 1
+
+    write_split_folder(str(tmp_path), split_responses())
+    frequency = sweep()
+    write_table(os.path.join(str(tmp_path), "psrr_split_disc.txt"), ["frequency", "out"],
+                [frequency, np.abs(single_pole(frequency, 1e-4, 1e5))])
+    assert measure.main(["measure.py", "psrr_split", str(tmp_path)]) == 1
+
+
+@pytest.mark.parametrize("frequency", [sweep(stop=5e6), sweep(per_decade=10)])
+def test_psrr_split_refuses_a_short_sweep_and_a_high_hit(tmp_path, frequency):
+    write_split_folder(str(tmp_path), split_responses(), frequency=frequency)
+    assert measure.main(["measure.py", "psrr_split", str(tmp_path)]) == 1
+
+    write_split_folder(str(tmp_path), split_responses(), hit=1.8)
+    assert measure.main(["measure.py", "psrr_split", str(tmp_path)]) == 1
+
+
 # ----------------------------------------------------------------------------
 # Noise crossings
 # ----------------------------------------------------------------------------
