@@ -70,17 +70,32 @@ XM2 casc2 VREF tail tail sky130_fd_pr__nfet_01v8_lvt w=800 l=0.35 nf=40
 + ad=121.8 as=121.8 pd=852.4 ps=852.4
 
 * The pair drains are cascoded because the lvt pair alone gives an OTA gain near
-* 50, far short of the loop gain the shaper needs. Gates at two Vgs.
-XMC1 ota_out IBSH casc1 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=10
+* 50, far short of the loop gain the shaper needs. Gates at two Vgs, filtered.
+XMC1 ota_out cgate casc1 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=10
 + ad=34.8 as=34.8 pd=243.48 ps=243.48
-XMC2 mirror  IBSH casc2 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=10
+XMC2 mirror  cgate casc2 VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=10
 + ad=34.8 as=34.8 pd=243.48 ps=243.48
 
-* L = 1 for output resistance, Vsd,sat below 0.35 V at ss_cold
-XM3 mirror  mirror VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4
-+ ad=8.7 as=8.7 pd=61.74 ps=61.74
-XM4 ota_out mirror VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4
-+ ad=8.7 as=8.7 pd=61.74 ps=61.74
+* L = 1 for output resistance. The width keeps Vsg low enough that MC2 stays
+* saturated under the mirror node at ss_cold.
+XM3 mirror  mirror VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8
++ ad=14.5 as=14.5 pd=102.9 ps=102.9
+XM4 ota_out mirror VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8
++ ad=14.5 as=14.5 pd=102.9 ps=102.9
+
+* ----------------------------------------------------------------------------
+* Cascode gate filter
+* ----------------------------------------------------------------------------
+
+* The mirror node rides on VDD, and MC2's gate capacitance put that ripple on
+* IBSH and so on both cascodes and the lift. The cascode gates therefore sit
+* behind about 400 kOhm and 0.7 pF to VSS, while the lift keeps IBSH itself.
+XRC1 IBSH rc1   VSS sky130_fd_pr__res_high_po w=0.35 l=146
+XRC2 rc1  cgate VSS sky130_fd_pr__res_high_po w=0.35 l=146
+
+* lvt gate capacitor, inverted at every corner, source and drain on VSS
+XCG VSS cgate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=8
++ ad=7.25 as=7.25 pd=52.9 ps=52.9
 
 * ----------------------------------------------------------------------------
 * Feedback R2 || C2 and lift
@@ -133,5 +148,6 @@ CWMIR   mirror  VSS 3f
 CWCASC1 casc1   VSS 3f
 CWCASC2 casc2   VSS 3f
 CWBIAS  bias    VSS 5f
+CWCGATE cgate   VSS 3f
 
 .ends pisfe_shaper
