@@ -351,10 +351,6 @@ def series(cell, ends):
 
 
 # ----------------------------------------------------------------------------
-# Row helpers
-
-
-# ----------------------------------------------------------------------------
 # Groups
 # ----------------------------------------------------------------------------
 
@@ -1084,6 +1080,47 @@ def draw_mirror():
 
 
 # ----------------------------------------------------------------------------
+# Shield and screen
+# ----------------------------------------------------------------------------
+
+def shield(cell, area, ground, openings):
+    """VSS met2 over area clear of other met2, met3, met4 and the open nets, tied down to VSS met1 (sizes in nm)."""
+    plane = {name: db.Region(cell.begin_shapes_rec(layer(name))).merged() for name in METALS[1:] + ["via1"]}
+
+    def net(seeds):
+        found = [plane[name].interacting(db.Region([box.to_itype(layout.dbu) for box in seeds])) for name in METALS[1:3]]
+        while True:
+            joints = plane["via1"].interacting(found[0] | found[1])
+            grown = [part | plane[name].interacting(joints) for part, name in zip(found, METALS[1:3])]
+            if sum(part.count() for part in grown) == sum(part.count() for part in found):
+                return found
+            found = grown
+
+    lower = net([ground])[0]
+    keep = plane["met2"].sized(300) | (plane["met3"] | plane["met4"]).sized(1000)
+    for seeds in openings:
+        keep |= (lambda parts: parts[0] | parts[1])(net(seeds)).sized(1200)
+    sheet = db.Region(area.to_itype(layout.dbu)) - keep
+    for island in (sheet.sized(-100).sized(100) & sheet).each():
+        spots = [spot.bbox().to_dtype(layout.dbu).enlarged(-0.1, -0.1) for spot in
+                 (db.Region(island).sized(-85) & lower.sized(-85)).decompose_trapezoids_to_region().each()]
+        spots = [box for box in spots if min(box.width(), box.height()) >= 0.15]
+        if spots:
+            cell.shapes(layer("met2")).insert(island)
+        for box in spots:
+            cuts(cell, "via1", box, 0.15, 1.0)
+
+
+def screen(cell, rows, net, supply):
+    """li on the supply under the tracks and spine of a net."""
+    x, tracks, left = rows["spines"][net], rows["tracks"][net], rows["spines"][supply]
+    for track in tracks:
+        rect(cell, "li", left - 0.3, track.bottom - 0.2, track.right + 0.2, track.top + 0.2)
+    rect(cell, "li", x - 0.3, min(t.bottom for t in tracks), x + 0.3, max(t.top for t in tracks))
+    via(cell, left, min(t.center().y for t in tracks), "li", "met2", 0.32)
+
+
+# ----------------------------------------------------------------------------
 # Core
 # ----------------------------------------------------------------------------
 
@@ -1181,6 +1218,10 @@ def draw_core():
     label(core, "met2", "IFB", ifb.center().x, ring.top - 0.5)
     for net in ("IBCSA", "VREF"):
         label(core, "met2", net, rows["spines"][net], rows["tracks"][net][0].center().y)
+
+    # VDD screen under vbp, shield clear of IN, vbp and fold
+    screen(csa, rows, "vbp", "VDD")
+    shield(core, inner, db.DBox(ring.left, ring.bottom, ring.right, inner.bottom), [[gate]] + [rows["tracks"][net] for net in ("vbp", "fold")])
     return core
 
 
