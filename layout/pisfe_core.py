@@ -35,7 +35,6 @@ layout.dbu = 0.001
 devices = {}
 device_folder = Path("build/layout")
 
-
 # ----------------------------------------------------------------------------
 # Devices of the charge amplifier
 # ----------------------------------------------------------------------------
@@ -81,12 +80,10 @@ FILTER_SEGMENT = 18.0
 CPZ_SIDE = 6.92
 CF_SIDE = 6.6
 
-
 def finger(name, fingers=1):
     """Generator arguments of a cell holding fingers of a schematic device."""
     kind, width, length, count = CSA[name]
     return f"sky130_fd_pr__{kind}", {"w": round(width / count, 4), "l": length, "nf": fingers}
-
 
 # ----------------------------------------------------------------------------
 # Placement tables
@@ -150,11 +147,9 @@ INPUT_PITCH = 1.7
 # XRF units, V the XMPV string
 UNIT_ROW = "DBBBBBRFFFFFFFFVVVVVVVD"
 
-
 def input_row():
     half = CSA["XM1"][3] // 2
     return "D" + "A" * half + "B" + "A" * (CSA["XM1"][3] - half) + "D"
-
 
 def cell_list():
     """Every kit cell as (name, generator, arguments)."""
@@ -189,14 +184,12 @@ def cell_list():
         unique.setdefault(name, (generator, {**sizes, **options}))
     return unique
 
-
 def write_cell_list(path):
     with open(path, "w") as handle:
         for name, (generator, arguments) in cell_list().items():
             words = " ".join(f"{key} {value:g}" if isinstance(value, float) else f"{key} {value}"
                              for key, value in arguments.items())
             handle.write(f"{name} {generator} {words}\n")
-
 
 # ----------------------------------------------------------------------------
 # Drawing helpers
@@ -205,27 +198,22 @@ def write_cell_list(path):
 def snap(value):
     return round(value / GRID) * GRID
 
-
 def layer(name):
     return layout.layer(*LAYERS[name])
-
 
 def rect(cell, name, left, bottom, right, top):
     box = db.DBox(snap(left), snap(bottom), snap(right), snap(top))
     cell.shapes(layer(name)).insert(box)
     return box
 
-
 def fill(cell, name, box):
     return rect(cell, name, box.left, box.bottom, box.right, box.top)
-
 
 def wire(cell, name, points, width):
     """Manhattan path with square ends."""
     half = width / 2
     for (x1, y1), (x2, y2) in zip(points, points[1:]):
         rect(cell, name, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
-
 
 def cuts(cell, name, box, size, space):
     """As many cuts as fit in box, centred."""
@@ -238,7 +226,6 @@ def cuts(cell, name, box, size, space):
         for j in range(rows):
             rect(cell, name, x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + size, y0 + j * pitch + size)
 
-
 def via(cell, x, y, bottom, top, width=0.6, height=None):
     """Via stack centred at (x, y), with every metal from bottom to top."""
     height = height or width
@@ -250,17 +237,14 @@ def via(cell, x, y, bottom, top, width=0.6, height=None):
         name, size, space, enclosure = CUTS[metal]
         cuts(cell, name, box.enlarged(-enclosure, -enclosure), size, space)
 
-
 def label(cell, metal, text, x, y):
     cell.shapes(layout.layer(LAYERS[metal][0], LABEL_TYPE)).insert(db.DText(text, snap(x), snap(y)))
-
 
 def pin(cell, pins, metal, name, box):
     """Label a port on its metal and keep its box for the level above."""
     fill(cell, metal, box)
     label(cell, metal, name, box.center().x, box.center().y)
     pins[name] = box
-
 
 def sides(inner, outer):
     return [
@@ -269,7 +253,6 @@ def sides(inner, outer):
         db.DBox(outer.left, inner.bottom, inner.left, inner.top),
         db.DBox(inner.right, inner.bottom, outer.right, inner.top),
     ]
-
 
 def tap_ring(cell, box, well=False):
     """p+ tap ring around box, or an n+ ring in an n-well that fills it."""
@@ -286,14 +269,12 @@ def tap_ring(cell, box, well=False):
         fill(cell, "nwell", outer.enlarged(0.18, 0.18))
     return outer
 
-
 def tap_strip(cell, box):
     """p+ tap on li alone, so that met1 can cross it."""
     fill(cell, "tap", box)
     fill(cell, "li", box)
     fill(cell, "psdm", box.enlarged(0.125, 0))
     cuts(cell, "licon", box.enlarged(-0.12, -0.3), 0.17, 0.33)
-
 
 # ----------------------------------------------------------------------------
 # Kit devices
@@ -312,17 +293,14 @@ def device(name):
         devices[name].copy_tree(kit)
     return devices[name]
 
-
 def boxes(cell, name):
     region = db.Region(cell.begin_shapes_rec(layer(name)))
     return [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
-
 
 def place(parent, child, x, y, angle=0, mirror=False):
     trans = db.DCplxTrans(1, angle, mirror, snap(x), snap(y))
     parent.insert(db.DCellInstArray(child.cell_index(), trans))
     return trans
-
 
 def mos_pads(cell):
     """met1 pads of a one-finger MOS drawn without a bottom gate contact."""
@@ -331,7 +309,6 @@ def mos_pads(cell):
     ends = sorted((box for box in pads if box != gate), key=lambda box: box.left)
     return {"gate": gate, "source": ends[0], "drain": ends[-1]}
 
-
 def finger_pads(cell):
     """Source and drain strips of a MOS from left to right, its upper and lower gate pads."""
     pads = boxes(cell, "met1")
@@ -339,12 +316,10 @@ def finger_pads(cell):
     gates = [box for box in pads if box.width() > box.height()]
     return strips, [box for box in gates if box.center().y > 0], [box for box in gates if box.center().y < 0]
 
-
 def resistor_ends(cell, trans):
     """(lower pad, upper pad) of each resistor segment, from left to right."""
     pads = sorted((trans * box for box in boxes(cell, "met1")), key=lambda box: (round(box.center().x, 2), box.center().y))
     return list(zip(pads[0::2], pads[1::2]))
-
 
 def series(cell, ends):
     """Join the segments in series and give both free ends."""
@@ -352,7 +327,6 @@ def series(cell, ends):
         a, b = ends[k][k % 2], ends[k + 1][k % 2]
         rect(cell, "met1", a.left, a.bottom, b.right, a.top)
     return ends[0][1], ends[-1][1 - len(ends) % 2]
-
 
 # ----------------------------------------------------------------------------
 # Groups
@@ -374,11 +348,9 @@ class Group:
         self.exits.append((net, outer.left + RING / 2, y, side))
         return outer
 
-
 def gate_pads(pads, right):
     bottom = min(pad.bottom for pad in pads)
     return db.DBox(min(pad.left for pad in pads), bottom, right, max(bottom + 0.33, max(pad.top for pad in pads)))
-
 
 def mos_row(name, table):
     """Devices of one kind side by side in one ring, strip bottoms aligned."""
@@ -427,7 +399,6 @@ def mos_row(name, table):
     group.ring(ring_net, inner, well=ring_net == "VDD")
     return group
 
-
 def cap_bank(name, table):
     """MOS capacitors in two rows, source, drain and body on the ring net under
     one met1 plate that also screens the gates from above."""
@@ -465,7 +436,6 @@ def cap_bank(name, table):
     group.ring(ring_net, inner, well=ring_net == "VDD")
     return group
 
-
 def filter_lines(name, table):
     """Filter resistors as series segments in one ring, both ends of a line at the top."""
     ring_net, lines = table
@@ -485,7 +455,6 @@ def filter_lines(name, table):
             group.exits.append((net, head.center().x, head.center().y, "up"))
     group.ring(ring_net, inner, well=ring_net == "VDD")
     return group
-
 
 def degeneration_units():
     """RF, the XMPB and XMPV strings and XRR0 in one row, VDD on top."""
@@ -525,7 +494,6 @@ def degeneration_units():
         group.exits.append(("VDD", head.center().x, head.center().y, "up"))
     group.ring("VSS", inner)
     return group
-
 
 def input_pair():
     """XM1 and XMR1 fingers between dummies, the antenna diode beside them."""
@@ -607,7 +575,6 @@ def input_pair():
     group.ring("VSS", inner)
     return group
 
-
 def isolated_cascodes():
     """XMNCAS and XMRCAS, each in its own p-well on one deep n-well tied to vcas."""
     group = Group("csa_cascodes")
@@ -657,14 +624,12 @@ def isolated_cascodes():
     group.exits.append(("vcas", tap.left + 0.3, tap.center().y, "up"))
     return group
 
-
 # ----------------------------------------------------------------------------
 # Rows and channels
 # ----------------------------------------------------------------------------
 
 TRACK_PITCH = 0.8
 SPINE_PITCH = 0.8
-
 
 def stack(cell, rows, left, bottom, spine_left, spined=()):
     """Rows of groups from the bottom, joined through channels of met1 tracks
@@ -738,7 +703,6 @@ def stack(cell, rows, left, bottom, spine_left, spined=()):
     check_drops(points, levels, placements)
     return dict(top=top, tracks=tracks, spines=spine_x, placements=placements, levels=levels)
 
-
 def check_drops(points, levels, placements):
     """Refuse two drops of different nets that would touch in a channel."""
     runs = []
@@ -753,7 +717,6 @@ def check_drops(points, levels, placements):
             if a[0] == b[0] and a[1] != b[1] and abs(a[2] - b[2]) < 0.47 and a[3] < b[4] + 0.5 and b[3] < a[4] + 0.5:
                 sys.exit(f"pisfe_core.py: drops of {a[1]} ({a[5]}) and {b[1]} ({b[5]}) meet at x = {a[2]:.2f}")
 
-
 # ----------------------------------------------------------------------------
 # Feedback
 # ----------------------------------------------------------------------------
@@ -767,7 +730,6 @@ CAP_PITCH = (9.98, 8.52)
 FEEDBACK_ROW = "DPPPPPMPPPPPD"
 FEEDBACK_PITCH = 1.6
 BAR = 0.52
-
 
 def draw_feedback():
     cell, pins = layout.create_cell("pisfe_feedback"), {}
@@ -898,7 +860,6 @@ def draw_feedback():
     pin(cell, pins, "met3", "CSAOUT", db.DBox(start, side.center().y - 1, start + 0.6, side.center().y + 1))
     return cell, pins
 
-
 # ----------------------------------------------------------------------------
 # Mirror
 # ----------------------------------------------------------------------------
@@ -914,7 +875,6 @@ TRACK = 0.3
 # XMP1 as rows of 33 fingers in one well
 PFET_ROWS = 3
 
-
 def unit_kind(row, column):
     """D a dummy, F the FB unit, S an SI unit, B a diode unit."""
     if not (0 < row <= UNIT_ROWS and 0 < column <= UNIT_COLUMNS):
@@ -925,7 +885,6 @@ def unit_kind(row, column):
         return "F"
     partner = (2 * centre[0] - row, 2 * centre[1] - column)
     return "S" if (row, column) in SI_UNITS or partner in SI_UNITS else "B"
-
 
 def draw_units(cell, pins):
     """Unit array, its ring, and the FB, SI and bias buses above it."""
@@ -996,7 +955,6 @@ def draw_units(cell, pins):
     pins["FB"] = db.DBox(x - 0.3, y + 2 * pitch_y - 0.3, x + 0.3, y + 2 * pitch_y + 0.3)
     pin(cell, pins, "met1", "VSS", db.DBox(ring.left, ring.bottom, ring.right, ring.bottom + RING))
     return array, ring, bus["B"]
-
 
 def draw_mirror():
     cell, pins = layout.create_cell("pisfe_fbmirror"), {}
@@ -1084,7 +1042,6 @@ def draw_mirror():
         via(cell, *corner, "met1", "met2", 0.4, 0.32)
     return cell, pins
 
-
 # ----------------------------------------------------------------------------
 # Shield and screen
 # ----------------------------------------------------------------------------
@@ -1116,7 +1073,6 @@ def shield(cell, area, ground, openings):
         for box in spots:
             cuts(cell, "via1", box, 0.15, 1.0)
 
-
 def screen(cell, rows, net, supply):
     """li on the supply under the tracks and spine of a net."""
     x, tracks, left = rows["spines"][net], rows["tracks"][net], rows["spines"][supply]
@@ -1124,7 +1080,6 @@ def screen(cell, rows, net, supply):
         rect(cell, "li", left - 0.3, track.bottom - 0.2, track.right + 0.2, track.top + 0.2)
     rect(cell, "li", x - 0.3, min(t.bottom for t in tracks), x + 0.3, max(t.top for t in tracks))
     via(cell, left, min(t.center().y for t in tracks), "li", "met2", 0.32)
-
 
 # ----------------------------------------------------------------------------
 # Core
@@ -1138,7 +1093,6 @@ SPINE_LEFT = 1.6
 ROWS_LEFT = 20.0
 SPINED = ("CSAOUT", "VDD", "VSS", "IBCSA", "VREF")
 
-
 def csa_rows():
     return [
         [(lambda: mos_row("csa_sinks", SINK_ROW), 0.0)],
@@ -1149,7 +1103,6 @@ def csa_rows():
         [(lambda: isolated_cascodes(), 0.0), (lambda: mos_row("csa_fold", FOLD_ROW), 4.0)],
         [(lambda: mos_row("csa_cascode", CASCODE_ROW), 24.0)],
     ]
-
 
 def draw_core():
     core, pins = layout.create_cell("pisfe_core"), {}
