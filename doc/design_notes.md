@@ -182,3 +182,59 @@ The supply rejection testbench reads +2.75 dB (ss_hot) to +5.24 dB (ff_cold) fro
 ## 24. Search steps that all counted as fired
 
 The first firing-charge search wrote every step as fired. In ngspice's control language `let fired = hit_after > level` is read as an output redirection into a file named after the level, so fired took the value of hit_after, which is never zero. The comparisons in the search now use `gt` and `lt`, and measure.py refuses a fired flag other than 0 or 1.
+
+## 25. Input device chosen again for the electrode
+
+With the electrode estimate of 1.1 pF on IN the channel read 278.9 e- at ff_hot in the new pixel noise testbench (`signoff sim signoff/pisfe.toml noise_pixel --corner ff_hot --schematic`, input cascode and MOS filters in), of which the input device gave 205 e-. The input device and its VREF copy (XMR1 at 1/8 of the width, the same length and finger width) were replaced together in scratch copies of the project, with everything else as in the cells. ENC comes from `noise_pixel` on the schematic at ff_hot and ss_cold, and IN and the shaper OTA tail from an operating point of the channel at ss_cold with 2.1 pF on IN. The table below gives the sweep.
+
+| Device | W/L (um) | Copy gate (um2) | ENC ff_hot (e-) | ENC ss_cold (e-) | IN ss_cold (V) | Tail ss_cold (V) |
+|---|---|---|---|---|---|---|
+| nfet_01v8_lvt | 100/0.7 | 8.75 | 278.9 | 204.0 | 0.590 | 0.129 |
+| nfet_01v8_lvt | 150/0.7 | 13.1 | 278.7 | 203.4 | 0.569 | 0.108 |
+| nfet_01v8_lvt | 200/0.7 | 17.5 | 283.0 | 205.8 | 0.555 | 0.095 |
+| nfet_01v8_lvt | 300/0.7 | 26.3 | 296.4 | 213.9 | 0.537 | 0.078 |
+| nfet_01v8_lvt | 200/1.0 | 25 | 316.9 | 227.8 | 0.558 | 0.098 |
+| nfet_01v8_lvt | 300/1.0 | 37.5 | 336.9 | 240.7 | 0.538 | 0.079 |
+| nfet_01v8_lvt | 100/0.5 | 6.25 | 260.8 | 192.1 | 0.591 | 0.130 |
+| nfet_01v8_lvt | 120/0.5 | 7.5 | 259.6 | 191.2 | 0.582 | 0.121 |
+| nfet_01v8_lvt | 150/0.5 | 9.4 | 259.7 | 190.9 | 0.572 | 0.111 |
+| nfet_01v8_lvt | 200/0.5 | 12.5 | 262.4 | 192.3 | 0.558 | 0.098 |
+| nfet_01v8_lvt | 150/0.4 | 7.5 | 249.5 | 184.5 | 0.572 | 0.111 |
+| nfet_01v8_lvt | 200/0.4 | 10 | 251.6 | 185.5 | 0.559 | 0.099 |
+| nfet_01v8_lvt | 150/0.35 | 6.6 | 244.4 | 181.3 | 0.575 | 0.114 |
+| nfet_01v8_lvt | 200/0.35 | 8.75 | 246.4 | 182.1 | 0.562 | 0.102 |
+| nfet_01v8_lvt | 250/0.35 | 15.6 | 249.6 | 183.8 | 0.553 | 0.093 |
+
+At the larger input capacitance the thermal noise of the input device dominates, so a shorter channel (more gm for the same gate) wins and width barely matters. nfet_01v8_lvt 150/0.4 was chosen. It is the quietest device whose copy keeps 7.5 um2 and whose tail keeps 0.11 V at ss_cold. 200/0.35 is 3 e- quieter but leaves the tail at 0.102 V, and 150/0.35 has a 6.6 um2 copy. With the core extracted the pixel reads 254.3 e- at ff_hot (`noise_pixel`).
+
+## 26. Supply rejection of the cascoded input stage
+
+The input cascode took the fold node off the input device's drain, but the first cascoded core still gave -24 dB at OUT from its own supply at tt and -21 dB at ss_hot (scratch deck with the core's VDD split from the shaper's and buffer's, schematic, 2.1 pF on IN), against a share of -34 dB. Any current error at the fold node is referred to IN through the input device's gm and comes out at CSAOUT times the noise gain, so an error of 0.3 uA per volt of ripple already uses the share. Splitting the fold-source current into its terminal terms in the same deck found four paths, and three recorded attempts closed them.
+
+| Attempt | Change | Core to OUT, worst corner |
+|---|---|---|
+| 1 | filter resistors of vbp and vcp over VDD (body on VDD) | -29.7 dB (ss_cold) |
+| 2 | input cascode body on its source, lower fold Vsd (XMPD 2/2) so MPF leaves the edge of triode, cascode gate on a line of its own | -33.5 to -36.6 dB |
+| 3 | input device 150/0.4 (section 25), cascode 30/1 instead of 50/0.5 | -34.1 (ff_hot) to -39.6 dB |
+
+The resistor bodies on VSS divided vbp against its filter. MPF sat at a Vsd of 0.10 V at ss_cold, where its gds (0.29 mS) times the fold node's 15 mV/V error against VDD (set by the PMOS cascode's intrinsic gain) gave about 4 uA/V. The cascode's gate-drain capacitance carried the fold node's ripple onto nbias, which moves the sink current, and the cascode's drain junction to the substrate drew a current from the fold node. Several single changes made the total worse, because they removed one of two paths that had cancelled in part (a longer PMOS cascode, for example, pushed MPF into triode at ss_cold, and a longer and wider input cascode added gate-drain capacitance). The shorter input device of section 25 has a larger drain conductance, which the longer, narrower cascode of attempt 3 makes up.
+
+## 27. vbp divided by its wiring on the extraction
+
+On the extracted core the whole pixel read -18.4 dB at ff_hot in `psrr_split` (core share) where the schematic core gave -34 dB. The extraction puts 12.5 fF between vbp and VSS, from the vbp channel tracks and spine, and that divider against the 9 pF filter bank lets the fold current follow VDD. With that one capacitor set to zero in a copy of the extracted netlist, the core's share at ff_hot fell from -22.2 to -52.6 dB. The drawn shield keeps clear of vbp, and the pixel meets the row (-21.9 dB at ff_hot to -29.4 dB at ss_cold, `psrr` at each corner). The short vbp line under a VDD screen that would take the 12.5 fF away is listed in signoff/pending.
+
+## 28. Follower drain cascode that lowered OUT
+
+The first follower drain cascode (lvt, gate one lvt Vgs above the sink gate in the IBBUF stack) brought the buffer's share to -45 to -48 dB but held the follower's drain only 0.19 V above OUT. The follower's drain-induced threshold shift then lowered OUT by 36 to 58 mV, and the discriminator's 5 nA tracking at ss_cold read 0.109 fC against at most 0.05 fC (`disc` at ss_cold). The extra diode of the stack is now an nfet_01v8, which raises the cascode gate by about 0.2 V. The buffer's share then reads -46.5 dB (ff_hot) and -49.3 dB (ss_cold) in `psrr_split`, and the same tracking row 0.039 fC at ss_cold.
+
+## 29. Shaper cascode in triode at ss_cold
+
+Splitting the shaper's supply showed -22.5 dB at ss_cold against -27.5 dB at tt (`psrr_split`). The mirror node of the OTA follows VDD, and MC2 sat in triode under it at ss_cold (mirror node 0.49 V, casc2 0.41 V), while MC2's gate capacitance put the mirror's ripple on IBSH and so on both cascodes and the lift. The mirror load is now 80/1 instead of 40/1, which lowers its Vsg and keeps MC2 saturated, and the cascode gates sit behind about 400 kOhm and 0.7 pF to VSS while the lift keeps IBSH. The shaper's share is -33.5 dB (ss_cold) to -36.5 dB.
+
+## 30. Replica capacitance ratio and the gain
+
+The extracted core read a replica current ratio of 10.50 and a capacitance ratio of 9.70 at tt (model testbench fit), because MF's gate and the wiring between CSAOUT and FB add to CF alone. CF is now drawn at 6.6 um instead of the CPZ unit's 6.92 um. The model testbench then read the capacitance ratio 0.6 % above the current ratio at tt, 1.9 % below at ss_cold and 2.7 % above at ff_hot. The two ratios move in opposite directions over the corners, so no CF meets 2 % at every corner, and this stays listed in signoff/pending. The pole-zero tail row reads 0.15 % at ss_cold on the extracted core (`recovery`). The smaller CF raised the gain to 23.9 to 27.8 mV/fC (`pulse`, four outer corners, no mismatch), and C2 went from 108 to 112 fF with R2 and the lift resistor shortened by the same 3.5 %, which gave 23.2 to 26.9 mV/fC.
+
+## 31. Drawing the core within the tile
+
+The redrawn input row first shorted drain and rdrain, because one met2 drain bar over every XM1 finger passed over XMR1's bar; each run of XM1 fingers on either side of XMR1 now has its own bar. XMRCAS's p-well first came out floating, because its source-to-ring tie was sized from one side of the generated ring. With the input device at L = 0.4 its gate pad fell under the met1 minimum area and the vrep drop met the rdrain drop of the same finger, so unused pads are grown and vrep leaves over the source side. The shield merged with VSS met2 routing turned drops at minimum spacing into wide-metal spacing faults, so it keeps 0.3 um clear of all met2 and is drawn only in pieces that a via ties to VSS.
