@@ -18,7 +18,7 @@ EXTRACTED  := build/extracted/pisfe_core.spice
 MERGED     := build/extracted/pisfe_core_merged.spice
 
 BENCHES := noise pulse recovery baseline loop power startup block_csa block_mirror block_shaper \
-           disc disc_margin disc_range disc_drag disc_hits pixel_startup pixel_power psrr
+           disc disc_margin disc_range disc_drag disc_hits disc_step pixel_startup pixel_power psrr
 
 CROSS_CONFIG  := benches/crossings.toml
 CROSS_DIR     := build/crossings

@@ -813,14 +813,18 @@ DRAG_TRAIN_PULSES = 6
 HITS_CHARGES_FC = (1, 3, 10, 30, 50)
 HITS_LEAKAGES = ("0", "1n")
 STARTUP_VBL_MV = 1.0
+STEP_CASES = ("0u4_1n", "1u_2n")
+STEP_PROBE_T = 42e-6
+STEP_PROBE_WINDOW = 2e-6
 
 
-def count_pulses(v, low=HIT_LOW_V, high=HIT_HIGH_V):
+def count_pulses(v, low=HIT_LOW_V, high=HIT_HIGH_V, running=False):
     """Rising edges of a logic waveform, each counted when it passes high
-    after it was last below low. It must start low."""
-    if v[0] > low:
+    after it was last below low. It must start low, unless running, when a
+    pulse already under way at the start is not counted."""
+    if v[0] > low and not running:
         raise MeasureError(f"starts at {v[0]:.2f} V, not low")
-    count, armed = 0, True
+    count, armed = 0, bool(v[0] <= low)
     for value in v:
         if armed and value > high:
             count, armed = count + 1, False
@@ -878,6 +882,35 @@ def bench_disc_hits(folder):
     yield "hits_max", max(counts)
 
 
+def step_hits(t, hit, probe=STEP_PROBE_T, window=STEP_PROBE_WINDOW):
+    """HIT pulses from the start to the probe, and from the probe to the end
+    of its window. A HIT still high at the probe gives no probe pulse."""
+    if t[-1] < probe + window:
+        raise MeasureError(f"run ends at {t[-1] * 1e6:.2f} us, inside the probe window")
+    before = t < probe
+    inside = (t >= probe) & (t <= probe + window)
+    if np.count_nonzero(before) < 2 or np.count_nonzero(inside) < 2:
+        raise MeasureError("too few samples before or after the probe")
+    return count_pulses(hit[before]), count_pulses(hit[inside], running=True)
+
+
+def bench_disc_step(folder):
+    steps, probes = [], []
+    for case in STEP_CASES:
+        path = os.path.join(folder, f"step_{case}.txt")
+        table = read_table(path)
+        try:
+            counts = step_hits(table["scale"], column(table, "hit", path))
+        except MeasureError as error:
+            raise MeasureError(f"{path}: {error}") from None
+        yield f"step_hits_{case}", counts[0]
+        yield f"probe_hits_{case}", counts[1]
+        steps.append(counts[0])
+        probes.append(counts[1])
+    yield "step_hits", max(steps)
+    yield "probe_hits", min(probes)
+
+
 def bench_pixel_startup(folder):
     reference_path = os.path.join(folder, "pixel_startup_op.txt")
     path = os.path.join(folder, "pixel_startup.txt")
@@ -921,6 +954,7 @@ BENCHES = {
     "disc_range": bench_disc_range,
     "disc_drag": bench_disc_drag,
     "disc_hits": bench_disc_hits,
+    "disc_step": bench_disc_step,
     "pixel_startup": bench_pixel_startup,
     "pixel_power": bench_pixel_power,
 }

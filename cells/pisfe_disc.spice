@@ -112,10 +112,15 @@ XMG  g2 cout VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 XMGL g2 IBDISC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* hysteresis, 0.1 x ITHR held on cout while tripped
+* Hysteresis held on cout while tripped: 0.1 x ITHR, and 0.5 uA from IBDISC,
+* about 1.7 mV at OUT. HIT's edge reaches IN through 0.03 fF and moves OUT
+* by about 1.3 mV, so a slow crossing (a leakage step, or the loop catching
+* up with one) chattered on the ITHR part alone.
 XMHW cout g2 hsnk VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMHS hsnk ITHR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHF hsnk IBDISC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 XI1N g3 g2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -141,6 +146,14 @@ XOP HIT g3 VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 * to d, the small-signal time constant is about 16 us at tt. The pair's gates load
 * d, whose time constant is part of the HIT delay.
 XMLT ltail nlo VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 30 nA more tail once the freeze's timer has run out while HIT is held,
+* so the loop follows a baseline step in a few us instead of tens of us
+XMLX ltail frzb lbx VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLH lbx hold lbs VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMLS lbs nlo VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=3
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 XML1 lpa d1 ltail VSS sky130_fd_pr__nfet_01v8 w=2 l=2
 + ad=0.58 as=0.58 pd=4.58 ps=4.58

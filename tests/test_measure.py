@@ -839,6 +839,75 @@ def test_disc_hits_bench_refuses_a_missing_run(tmp_path):
     assert measure.main(["measure.py", "disc_hits", str(tmp_path)]) == 1
 
 
+def test_count_pulses_skips_a_running_pulse_only_when_asked():
+    t = np.arange(0.0, 4e-6, 1e-9)
+    hit = logic(t, [(0.0, 1e-6), (2e-6, 3e-6)])
+    assert measure.count_pulses(hit, running=True) == 1
+    with pytest.raises(measure.MeasureError):
+        measure.count_pulses(hit)
+
+
+def write_step_folder(folder, edges=None):
+    """One HIT pulse for each step and one for each probe, unless edges
+    gives a case its own."""
+    t = np.arange(0.0, 45e-6, 20e-9)
+    probe = measure.STEP_PROBE_T
+    for case in measure.STEP_CASES:
+        case_edges = (edges or {}).get(case, [(2.8e-6, 16e-6), (probe + 0.1e-6, probe + 0.8e-6)])
+        write_table(os.path.join(folder, f"step_{case}.txt"), ["time", "hit"], [t, logic(t, case_edges)])
+
+
+def test_disc_step_bench_known_answer(tmp_path):
+    write_step_folder(str(tmp_path))
+    figures = dict(measure.bench_disc_step(str(tmp_path)))
+    assert figures["step_hits"] == 1
+    assert figures["probe_hits"] == 1
+    assert figures["step_hits_0u4_1n"] == 1
+    assert figures["probe_hits_1u_2n"] == 1
+
+
+CHATTER = [(2.8e-6, 30e-6), (30.2e-6, 30.3e-6), (30.5e-6, 30.6e-6), (42.1e-6, 42.8e-6)]
+LOST_PROBE = [(2.8e-6, 44e-6)]
+
+
+@pytest.mark.parametrize("case", ["0u4_1n", "1u_2n"])
+def test_disc_step_bench_takes_the_worst_case_in_either_order(tmp_path, case):
+    write_step_folder(str(tmp_path), edges={case: CHATTER})
+    figures = dict(measure.bench_disc_step(str(tmp_path)))
+    assert figures["step_hits"] == 3
+    assert figures["probe_hits"] == 1
+    write_step_folder(str(tmp_path), edges={case: LOST_PROBE})
+    figures = dict(measure.bench_disc_step(str(tmp_path)))
+    assert figures["step_hits"] == 1
+    assert figures["probe_hits"] == 0
+
+
+def test_disc_step_bench_counts_a_pulse_before_the_step(tmp_path):
+    write_step_folder(str(tmp_path), edges={"1u_2n": [(1e-6, 1.2e-6), (2.8e-6, 16e-6), (42.1e-6, 42.8e-6)]})
+    assert dict(measure.bench_disc_step(str(tmp_path)))["step_hits"] == 2
+
+
+def test_disc_step_bench_refuses_a_missing_run(tmp_path):
+    write_step_folder(str(tmp_path))
+    os.remove(os.path.join(str(tmp_path), "step_0u4_1n.txt"))
+    assert measure.main(["measure.py", "disc_step", str(tmp_path)]) == 1
+
+
+def test_disc_step_bench_refuses_a_garbled_or_cut_run(tmp_path):
+    write_step_folder(str(tmp_path))
+    path = os.path.join(str(tmp_path), "step_1u_2n.txt")
+    with open(path, "a") as handle:
+        handle.write("4.5e-05 1.8x\n")
+    assert measure.main(["measure.py", "disc_step", str(tmp_path)]) == 1
+    t = np.arange(0.0, 43e-6, 20e-9)
+    write_table(path, ["time", "hit"], [t, logic(t, [(2.8e-6, 16e-6), (42.1e-6, 42.8e-6)])])
+    assert measure.main(["measure.py", "disc_step", str(tmp_path)]) == 1
+    write_step_folder(str(tmp_path))
+    t = np.arange(0.0, 45e-6, 20e-9)
+    write_table(path, ["time", "out"], [t, np.full_like(t, 0.65)])
+    assert measure.main(["measure.py", "disc_step", str(tmp_path)]) == 1
+
+
 def write_pixel_startup(folder, settle=(50e-6, 120e-6, 180e-6), hit_edges=((5e-6, 9e-6),), hit_op=0.0):
     t = np.arange(0.0, 1e-3, 100e-9)
     levels = {"out": 0.65, "csaout": 0.9, "vbl": 0.66}
