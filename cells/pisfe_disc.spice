@@ -151,7 +151,7 @@ XMLT ltail nlo VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8
 * so the loop follows a baseline step in a few us instead of tens of us
 XMLX ltail frzb lbx VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMLH lbx hold lbs VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+XMLH lbx held lbs VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMLS lbs nlo VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 m=3
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -208,6 +208,14 @@ XCH hold VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 XI3N holdb hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XI3P holdb hold VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* held, a clean copy of hold for the loop's extra tail. The slow fall of
+* hold itself would leave the extra tail half on for about 1 us after
+* every freeze.
+XI5N held holdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XI5P held holdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * timer: 10 nA into 0.45 pF while held
