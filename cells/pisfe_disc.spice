@@ -112,10 +112,10 @@ XMG  g2 cout VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 XMGL g2 IBDISC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Hysteresis held on cout while tripped: 0.1 x ITHR, and 0.5 uA from IBDISC,
-* about 1.7 mV at OUT. HIT's edge reaches IN through 0.03 fF and moves OUT
-* by about 1.3 mV, so a slow crossing (a leakage step, or the loop catching
-* up with one) chattered on the ITHR part alone.
+* Hysteresis on cout while tripped, 0.1 x ITHR and 0.5 uA from IBDISC,
+* about 3 mV at OUT at tt. Each HIT edge reaches IN through 0.03 fF and
+* moves OUT by about 1.3 mV, so a slow crossing (a leakage step, or the loop
+* catching up with one) chattered on the ITHR part alone.
 XMHW cout g2 hsnk VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMHS hsnk ITHR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8
@@ -147,8 +147,9 @@ XOP HIT g3 VDDD VDDD sky130_fd_pr__pfet_01v8 w=2 l=0.15
 * d, whose time constant is part of the HIT delay.
 XMLT ltail nlo VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 30 nA more tail once the freeze's timer has run out while HIT is held,
-* so the loop follows a baseline step in a few us instead of tens of us
+
+* 30 nA more tail once the freeze's timer has run out and until the hold
+* ends, so the loop follows a baseline step in a few us, not tens of us
 XMLX ltail frzb lbx VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMLH lbx held lbs VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
@@ -193,7 +194,7 @@ XCB7 VBL VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 * While tripped and for about 3 us after, the loop output is steered into
 * OUT, which sits near VBL, so the loop pair can saturate and recover
 * without dragging VBL. The timer ends a freeze after about 10 us, so a real
-* step of the baseline is still tracked.
+* step of the baseline is still tracked, on the loop's extra tail.
 XSA lo frzb VBL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSB lo frz  OUT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
