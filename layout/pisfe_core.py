@@ -127,17 +127,19 @@ CASCODE_ROW = ("VDD", [
 
 # MOS capacitor banks as (ring net, lower units, upper units), each unit
 # (device, fingers, gate). The lower units are flipped, so their gates leave
-# downwards and the upper ones upwards.
+# downwards and the upper ones upwards, except in the vbp bank, whose rows
+# face each other on one gate bar.
 NCAP_BANK = ("VSS", [("XCNB0", 10, "nbias")] * 3 + [("XCCN0", 8, "vcn")],
                     [("XCCS0", 10, "vcas")] * 3)
 LVT_BANK = ("VSS", [("XCRF0", 9, "VREF")] * 3,
                    [("XCRF0", 9, "VREF"), ("XCREF0", 9, "vrep"), ("XCREF0", 9, "vrep")])
-PCAP_BANK = ("VDD", [("XCBP", 10, "vbp")] * 4 + [("XCCP0", 10, "vcp")],
-                    [("XCBP", 10, "vbp")] * 4)
+PCAP_BANK = ("VDD", [("XCCP0", 5, "vcp")], [("XCCP0", 5, "vcp")])
+VBP_BANK = ("VDD", [("XCBP", 10, "vbp")] * 4, [("XCBP", 10, "vbp")] * 4)
 
 # filter lines as (ring net, lines from the filtered end); every line has
-# FILTER_LENGTH / FILTER_SEGMENT segments
-VDD_FILTERS = ("VDD", [("vbp", "vbpref"), ("vcp", "vcpref")])
+# FILTER_LENGTH / FILTER_SEGMENT segments. vbp leaves at the right end, next
+# to the vbp bank above it.
+VDD_FILTERS = ("VDD", [("vcp", "vcpref"), ("vbpref", "vbp")])
 VSS_FILTERS = ("VSS", [("nbias", "IBCSA"), ("vcas", "IBCSA"), ("vcn", "vcnref"), ("VREF", "vrep")])
 
 # input row: A an XM1 finger, B the XMR1 finger, D a shorted dummy
@@ -157,7 +159,7 @@ def cell_list():
     for _, entries in (SINK_ROW, FOLD_ROW, CASCODE_ROW):
         for name, fingers, *_ in entries:
             cells.append((f"{name.lower()}_{fingers}", *finger(name, fingers), {"guard": 0, "botc": 0}))
-    for _, lower, upper in (NCAP_BANK, LVT_BANK, PCAP_BANK):
+    for _, lower, upper in (NCAP_BANK, LVT_BANK, PCAP_BANK, VBP_BANK):
         for name, fingers, _ in lower + upper:
             cells.append((f"{name.lower()}_{fingers}", *finger(name, fingers), {"guard": 0, "botc": 0}))
     cells.append(("csa_input", *finger("XM1"), {"guard": 0}))
@@ -348,12 +350,16 @@ class Group:
         self.exits.append((net, outer.left + RING / 2, y, side))
         return outer
 
-def gate_pads(pads, right):
-    bottom = min(pad.bottom for pad in pads)
-    return db.DBox(min(pad.left for pad in pads), bottom, right, max(bottom + 0.33, max(pad.top for pad in pads)))
+def gate_pads(pads, right, flip=False):
+    """Bar over the gate pads, grown away from the strips to the met1 minimum width."""
+    bottom, top = min(pad.bottom for pad in pads), max(pad.top for pad in pads)
+    if flip:
+        return db.DBox(min(pad.left for pad in pads), min(bottom, top - 0.33), right, top)
+    return db.DBox(min(pad.left for pad in pads), bottom, right, max(bottom + 0.33, top))
 
-def mos_row(name, table):
-    """Devices of one kind side by side in one ring, strip bottoms aligned."""
+def mos_row(name, table, flip=False):
+    """Devices of one kind side by side in one ring, strip ends aligned, gates
+    at the top or, flipped, at the bottom."""
     ring_net, entries = table
     group = Group(name)
     cell = group.cell
@@ -362,7 +368,7 @@ def mos_row(name, table):
         kit = device(f"{device_name.lower()}_{fingers}")
         strips, pads, _ = finger_pads(kit)
         outline = kit.dbbox()
-        trans = place(cell, kit, x - outline.left, -strips[0].bottom)
+        trans = place(cell, kit, x - outline.left, strips[0].bottom if flip else -strips[0].bottom, mirror=flip)
         box = trans * outline
         strips = [trans * strip for strip in strips]
         pads = [trans * pad for pad in pads]
@@ -371,11 +377,12 @@ def mos_row(name, table):
         x = box.right + 1.4
 
         if gate is None:
-            rect(cell, "met1", strips[0].left, strips[0].top - 0.3, strips[-1].right, pads[0].top)
+            near = strips[0].bottom + 0.3 if flip else strips[0].top - 0.3
+            rect(cell, "met1", strips[0].left, min(near, pads[0].bottom), strips[-1].right, max(near, pads[0].top))
         else:
-            bar = fill(cell, "met1", gate_pads(pads, box.right + 0.61))
+            bar = fill(cell, "met1", gate_pads(pads, box.right + 0.61, flip))
             via(cell, box.right + 0.45, bar.center().y, "met1", "met2", 0.32)
-            group.exits.append((gate, box.right + 0.45, bar.center().y, "up"))
+            group.exits.append((gate, box.right + 0.45, bar.center().y, "down" if flip else "up"))
 
         # source and drain bars
         height = strips[0].height()
@@ -395,54 +402,61 @@ def mos_row(name, table):
     for box, strips, pads, nets in placed:
         for strip, net in zip(strips, nets):
             if net == ring_net:
-                rect(cell, "met1", strip.left, inner.bottom - 0.05, strip.right, strip.bottom + 0.1)
+                rect(cell, "met1", strip.left, strip.top - 0.1 if flip else inner.bottom - 0.05,
+                     strip.right, inner.top + 0.05 if flip else strip.bottom + 0.1)
     group.ring(ring_net, inner, well=ring_net == "VDD")
     return group
 
-def cap_bank(name, table):
+def cap_bank(name, table, facing=False):
     """MOS capacitors in two rows, source, drain and body on the ring net under
-    one met1 plate that also screens the gates from above."""
+    met1 plates that also screen the gates from above. Facing rows share one
+    gate bar between them, which leaves once to each channel."""
     ring_net, lower, upper = table
     group = Group(name)
     cell = group.cell
-    plate = []
-    for units, flip in ((lower, True), (upper, False)):
+    plate, bars = [], []
+    for units, flip in ((lower, not facing), (upper, facing)):
         x = 0.0
         for device_name, fingers, gate in units:
             kit = device(f"{device_name.lower()}_{fingers}")
             strips, pads, _ = finger_pads(kit)
             outline = kit.dbbox()
-            if flip:
-                trans = place(cell, kit, x - outline.left, strips[0].bottom - 0.5, mirror=True)
+            if facing:
+                y = outline.top + 0.2 if flip else -0.2 - outline.top
             else:
-                trans = place(cell, kit, x - outline.left, 0.5 - strips[0].bottom)
+                y = strips[0].bottom - 0.5 if flip else 0.5 - strips[0].bottom
+            trans = place(cell, kit, x - outline.left, y, mirror=flip)
             pads = [trans * pad for pad in pads]
             x = (trans * outline).right + 0.6
-            left, right = min(pad.left for pad in pads), max(pad.right for pad in pads)
-            if flip:
-                top = max(pad.top for pad in pads)
-                bar = rect(cell, "met1", left, min(top - 0.33, min(pad.bottom for pad in pads)), right, top)
-            else:
-                bar = fill(cell, "met1", gate_pads(pads, right))
-            centre = bar.center()
-            via(cell, centre.x, centre.y, "met1", "met2", 0.32)
-            group.exits.append((gate, centre.x, centre.y, "down" if flip else "up"))
+            right = max(pad.right for pad in pads)
+            bars.append(fill(cell, "met1", gate_pads(pads, right, flip)))
             plate.append(pads[0].bottom - 0.35 if not flip else pads[0].top + 0.35)
+            if not facing:
+                via(cell, bars[-1].center().x, bars[-1].center().y, "met1", "met2", 0.32)
+                group.exits.append((gate, bars[-1].center().x, bars[-1].center().y, "down" if flip else "up"))
     inner = cell.dbbox().enlarged(0.6, 0.6)
-    rect(cell, "met1", inner.left - 0.05, max(value for value in plate if value < 0),
-         inner.right + 0.05, min(value for value in plate if value > 0))
+    low, high = max(value for value in plate if value < 0), min(value for value in plate if value > 0)
+    for bottom, top in [(inner.bottom - 0.05, low), (high, inner.top + 0.05)] if facing else [(low, high)]:
+        rect(cell, "met1", inner.left - 0.05, bottom, inner.right + 0.05, top)
+    if facing:
+        bar = rect(cell, "met1", min(box.left for box in bars), min(box.bottom for box in bars),
+                   max(box.right for box in bars), max(box.top for box in bars))
+        for x, side in ((bar.left + 0.3, "up"), (bar.right - 0.3, "down")):
+            via(cell, x, bar.center().y, "met1", "met2", 0.32)
+            group.exits.append((upper[0][2], x, bar.center().y, side))
     if any(CSA[unit[0]][0].endswith("lvt") for unit in lower + upper):
         fill(cell, "lvtn", cell.dbbox())
-    group.ring(ring_net, inner, well=ring_net == "VDD")
+    group.ring(ring_net, inner, well=ring_net == "VDD", side="up" if facing else "down")
     return group
 
-def filter_lines(name, table):
-    """Filter resistors as series segments in one ring, both ends of a line at the top."""
+def filter_lines(name, table, flip=False):
+    """Filter resistors as series segments in one ring, both ends of a line at
+    the top or, flipped, at the bottom."""
     ring_net, lines = table
     group = Group(name)
     cell = group.cell
     kit = device(name)
-    ends = resistor_ends(kit, place(cell, kit, 0, 0))
+    ends = [pair[::-1] if flip else pair for pair in resistor_ends(kit, place(cell, kit, 0, 0))]
     inner = cell.dbbox().enlarged(1.0, 1.0)
     for pair in (ends[0], ends[-1]):
         for head in pair:
@@ -452,7 +466,7 @@ def filter_lines(name, table):
     for k, nets in enumerate(lines):
         for net, head in zip(nets, series(cell, ends[1 + k * segments:1 + (k + 1) * segments])):
             via(cell, head.center().x, head.center().y, "met1", "met2", 0.32)
-            group.exits.append((net, head.center().x, head.center().y, "up"))
+            group.exits.append((net, head.center().x, head.center().y, "down" if flip else "up"))
     group.ring(ring_net, inner, well=ring_net == "VDD")
     return group
 
@@ -492,7 +506,7 @@ def degeneration_units():
     for head in (upper[f[1]], upper[f[-2]]):
         via(cell, head.center().x, head.center().y, "met1", "met2", 0.32)
         group.exits.append(("VDD", head.center().x, head.center().y, "up"))
-    group.ring("VSS", inner)
+    group.ring("VSS", inner, side="up")
     return group
 
 def input_pair():
@@ -572,7 +586,7 @@ def input_pair():
     for x in (inner.left - RING / 2, inner.right + RING / 2):
         via(cell, x, low, "met1", "met2", 0.32)
     group.pins["IN"] = gate
-    group.ring("VSS", inner)
+    group.ring("VSS", inner, side="up")
     return group
 
 def isolated_cascodes():
@@ -631,10 +645,10 @@ def isolated_cascodes():
 TRACK_PITCH = 0.8
 SPINE_PITCH = 0.8
 
-def stack(cell, rows, left, bottom, spine_left, spined=()):
+def stack(cell, rows, left, bottom, spine_left, spined=(), joined=()):
     """Rows of groups from the bottom, joined through channels of met1 tracks
     between them; a net in several channels also runs on a met2 spine at the
-    left. Returns the tracks of each net as boxes."""
+    left, unless a group joins it. Returns the tracks of each net as boxes."""
     built = [[(builder(), offset) for builder, offset in row] for row in rows]
     channel_exits = [[] for _ in range(len(rows) + 1)]
     for r, row in enumerate(built):
@@ -688,7 +702,7 @@ def stack(cell, rows, left, bottom, spine_left, spined=()):
     channels_of = {}
     for channel, net in points:
         channels_of.setdefault(net, []).append(channel)
-    spines = [net for net in sorted(channels_of) if len(channels_of[net]) > 1 or net in spined]
+    spines = [net for net in sorted(channels_of) if (len(channels_of[net]) > 1 and net not in joined) or net in spined]
     spine_x = {net: spine_left + k * SPINE_PITCH for k, net in enumerate(spines)}
     for (channel, net), xs in points.items():
         y1 = levels[channel][net]
@@ -1047,7 +1061,8 @@ def draw_mirror():
 # ----------------------------------------------------------------------------
 
 def shield(cell, area, ground, openings):
-    """VSS met2 over area clear of other met2, met3, met4 and the open nets, tied down to VSS met1 (sizes in nm)."""
+    """VSS met2 over area clear of other met2, met3, met4 and the open nets by
+    their margins, tied down to VSS met1 (sizes in nm)."""
     plane = {name: db.Region(cell.begin_shapes_rec(layer(name))).merged() for name in METALS[1:] + ["via1"]}
 
     def net(seeds):
@@ -1061,8 +1076,8 @@ def shield(cell, area, ground, openings):
 
     lower = net([ground])[0]
     keep = plane["met2"].sized(300) | (plane["met3"] | plane["met4"]).sized(1000)
-    for seeds in openings:
-        keep |= (lambda parts: parts[0] | parts[1])(net(seeds)).sized(1200)
+    for seeds, margin in openings:
+        keep |= (lambda parts: parts[0] | parts[1])(net(seeds)).sized(margin)
     sheet = db.Region(area.to_itype(layout.dbu)) - keep
     for island in (sheet.sized(-100).sized(100) & sheet).each():
         spots = [spot.bbox().to_dtype(layout.dbu).enlarged(-0.1, -0.1) for spot in
@@ -1074,12 +1089,15 @@ def shield(cell, area, ground, openings):
             cuts(cell, "via1", box, 0.15, 1.0)
 
 def screen(cell, rows, net, supply):
-    """li on the supply under the tracks and spine of a net."""
-    x, tracks, left = rows["spines"][net], rows["tracks"][net], rows["spines"][supply]
-    for track in tracks:
-        rect(cell, "li", left - 0.3, track.bottom - 0.2, track.right + 0.2, track.top + 0.2)
-    rect(cell, "li", x - 0.3, min(t.bottom for t in tracks), x + 0.3, max(t.top for t in tracks))
-    via(cell, left, min(t.center().y for t in tracks), "li", "met2", 0.32)
+    """li under each track of a net, tied to the supply's track in the same channel."""
+    for level in rows["levels"]:
+        track, cover = (next((box for box in rows["tracks"][name] if abs(box.center().y - level.get(name, 0)) < 0.01), None)
+                        for name in (net, supply))
+        if track and cover:
+            x = max(cover.left + 0.3, min(track.left, cover.right - 0.3))
+            low, high = sorted((level[net], level[supply]))
+            rect(cell, "li", min(x, track.left) - 0.2, low - 0.4, max(x, track.right) + 0.2, high + 0.4)
+            via(cell, x, level[supply], "li", "met1", 0.32)
 
 # ----------------------------------------------------------------------------
 # Core
@@ -1097,10 +1115,11 @@ def csa_rows():
     return [
         [(lambda: mos_row("csa_sinks", SINK_ROW), 0.0)],
         [(lambda: cap_bank("csa_ncaps", NCAP_BANK), 0.0), (lambda: cap_bank("csa_lvtcaps", LVT_BANK), 0.0)],
-        [(lambda: cap_bank("csa_pcaps", PCAP_BANK), 0.0), (lambda: filter_lines("filter_vdd", VDD_FILTERS), 0.0)],
+        [(lambda: filter_lines("filter_vss", VSS_FILTERS, flip=True), 0.0), (lambda: cap_bank("csa_pcaps", PCAP_BANK), 0.6),
+         (lambda: filter_lines("filter_vdd", VDD_FILTERS), 0.0)],
         [(lambda: input_pair(), 0.0), (lambda: degeneration_units(), 0.0),
-         (lambda: filter_lines("filter_vss", VSS_FILTERS), 0.0)],
-        [(lambda: isolated_cascodes(), 0.0), (lambda: mos_row("csa_fold", FOLD_ROW), 4.0)],
+         (lambda: cap_bank("csa_vbp", VBP_BANK, facing=True), 0.0)],
+        [(lambda: isolated_cascodes(), 0.0), (lambda: mos_row("csa_fold", FOLD_ROW, flip=True), 4.0)],
         [(lambda: mos_row("csa_cascode", CASCODE_ROW), 24.0)],
     ]
 
@@ -1111,7 +1130,7 @@ def draw_core():
     ring = tap_ring(core, inner)
     csa = layout.create_cell("pisfe_csa")
     place(core, csa, 0, 0)
-    rows = stack(csa, csa_rows(), ROWS_LEFT, inner.bottom + 0.4, SPINE_LEFT, SPINED)
+    rows = stack(csa, csa_rows(), ROWS_LEFT, inner.bottom + 0.4, SPINE_LEFT, SPINED, joined=("vbp",))
     feedback, feedback_pins = draw_feedback()
     mirror, mirror_pins = draw_mirror()
 
@@ -1178,9 +1197,11 @@ def draw_core():
     for net in ("IBCSA", "VREF"):
         label(core, "met2", net, rows["spines"][net], rows["tracks"][net][0].center().y)
 
-    # VDD screen under vbp, shield clear of IN, vbp and fold
+    # VDD screen under vbp, shield clear of IN, vbp and fold. The shield's
+    # edge couples to the vbp bank's gate bar by fringe, so vbp keeps 3 um.
     screen(csa, rows, "vbp", "VDD")
-    shield(core, inner, db.DBox(ring.left, ring.bottom, ring.right, inner.bottom), [[gate]] + [rows["tracks"][net] for net in ("vbp", "fold")])
+    shield(core, inner, db.DBox(ring.left, ring.bottom, ring.right, inner.bottom),
+           [([gate], 1200), (rows["tracks"]["vbp"], 3000), (rows["tracks"]["fold"], 1200)])
     return core
 
 
