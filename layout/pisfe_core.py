@@ -129,10 +129,8 @@ CASCODE_ROW = ("VDD", [
 # (device, fingers, gate). The lower units are flipped, so their gates leave
 # downwards and the upper ones upwards, except in the vbp bank, whose rows
 # face each other on one gate bar.
-NCAP_BANK = ("VSS", [("XCNB0", 10, "nbias")] * 3 + [("XCCN0", 8, "vcn")],
-                    [("XCCS0", 10, "vcas")] * 3)
-LVT_BANK = ("VSS", [("XCRF0", 9, "VREF")] * 3,
-                   [("XCRF0", 9, "VREF"), ("XCREF0", 9, "vrep"), ("XCREF0", 9, "vrep")])
+NCAP_BANK = ("VSS", [("XCNB0", 10, "nbias")] * 3 + [("XCCN0", 8, "vcn")], [("XCCS0", 10, "vcas")] * 3)
+LVT_BANK = ("VSS", [("XCRF0", 9, "VREF")] * 3, [("XCRF0", 9, "VREF"), ("XCREF0", 9, "vrep"), ("XCREF0", 9, "vrep")])
 PCAP_BANK = ("VDD", [("XCCP0", 5, "vcp")], [("XCCP0", 5, "vcp")])
 VBP_BANK = ("VDD", [("XCBP", 10, "vbp")] * 4, [("XCBP", 10, "vbp")] * 4)
 
@@ -358,8 +356,7 @@ def gate_pads(pads, right, flip=False):
     return db.DBox(min(pad.left for pad in pads), bottom, right, max(bottom + 0.33, top))
 
 def mos_row(name, table, flip=False):
-    """Devices of one kind side by side in one ring, strip ends aligned, gates
-    at the top or, flipped, at the bottom."""
+    """Devices of one kind side by side in one ring, strip ends aligned, gates at the top or, flipped, below."""
     ring_net, entries = table
     group = Group(name)
     cell = group.cell
@@ -408,9 +405,8 @@ def mos_row(name, table, flip=False):
     return group
 
 def cap_bank(name, table, facing=False):
-    """MOS capacitors in two rows, source, drain and body on the ring net under
-    met1 plates that also screen the gates from above. Facing rows share one
-    gate bar between them, which leaves once to each channel."""
+    """MOS capacitors in two rows, source, drain and body on the ring net under met1 plates that also screen
+    the gates from above. Facing rows share one gate bar, which leaves once to each channel."""
     ring_net, lower, upper = table
     group = Group(name)
     cell = group.cell
@@ -421,11 +417,8 @@ def cap_bank(name, table, facing=False):
             kit = device(f"{device_name.lower()}_{fingers}")
             strips, pads, _ = finger_pads(kit)
             outline = kit.dbbox()
-            if facing:
-                y = outline.top + 0.2 if flip else -0.2 - outline.top
-            else:
-                y = strips[0].bottom - 0.5 if flip else 0.5 - strips[0].bottom
-            trans = place(cell, kit, x - outline.left, y, mirror=flip)
+            lift = outline.top + 0.2 if facing else strips[0].bottom - 0.5
+            trans = place(cell, kit, x - outline.left, lift if flip else -lift, mirror=flip)
             pads = [trans * pad for pad in pads]
             x = (trans * outline).right + 0.6
             right = max(pad.right for pad in pads)
@@ -439,8 +432,7 @@ def cap_bank(name, table, facing=False):
     for bottom, top in [(inner.bottom - 0.05, low), (high, inner.top + 0.05)] if facing else [(low, high)]:
         rect(cell, "met1", inner.left - 0.05, bottom, inner.right + 0.05, top)
     if facing:
-        bar = rect(cell, "met1", min(box.left for box in bars), min(box.bottom for box in bars),
-                   max(box.right for box in bars), max(box.top for box in bars))
+        bar = fill(cell, "met1", sum(bars[1:], bars[0]))
         for x, side in ((bar.left + 0.3, "up"), (bar.right - 0.3, "down")):
             via(cell, x, bar.center().y, "met1", "met2", 0.32)
             group.exits.append((upper[0][2], x, bar.center().y, side))
@@ -450,8 +442,7 @@ def cap_bank(name, table, facing=False):
     return group
 
 def filter_lines(name, table, flip=False):
-    """Filter resistors as series segments in one ring, both ends of a line at
-    the top or, flipped, at the bottom."""
+    """Filter resistors as series segments in one ring, both ends of a line at the top or, flipped, below."""
     ring_net, lines = table
     group = Group(name)
     cell = group.cell
@@ -645,10 +636,10 @@ def isolated_cascodes():
 TRACK_PITCH = 0.8
 SPINE_PITCH = 0.8
 
-def stack(cell, rows, left, bottom, spine_left, spined=(), joined=()):
+def stack(cell, rows, left, bottom, spine_left, spined=(), joined=(), last=()):
     """Rows of groups from the bottom, joined through channels of met1 tracks
-    between them; a net in several channels also runs on a met2 spine at the
-    left, unless a group joins it. Returns the tracks of each net as boxes."""
+    between them; a net in several channels that no group joins also runs on a
+    met2 spine at the left, those of last nearest the rows."""
     built = [[(builder(), offset) for builder, offset in row] for row in rows]
     channel_exits = [[] for _ in range(len(rows) + 1)]
     for r, row in enumerate(built):
@@ -702,7 +693,8 @@ def stack(cell, rows, left, bottom, spine_left, spined=(), joined=()):
     channels_of = {}
     for channel, net in points:
         channels_of.setdefault(net, []).append(channel)
-    spines = [net for net in sorted(channels_of) if (len(channels_of[net]) > 1 and net not in joined) or net in spined]
+    spines = [net for net in sorted(channels_of, key=lambda net: (last.index(net) if net in last else -1, net))
+              if (len(channels_of[net]) > 1 and net not in joined) or net in spined]
     spine_x = {net: spine_left + k * SPINE_PITCH for k, net in enumerate(spines)}
     for (channel, net), xs in points.items():
         y1 = levels[channel][net]
@@ -761,8 +753,7 @@ def draw_feedback():
     units = {}
     for r, row in enumerate(CAP_ARRAY):
         for c, kind in enumerate(row):
-            units[r, c] = place(cell, feedback if kind == "F" else cap, c * pitch_x, r * pitch_y,
-                                angle=180, mirror=True)
+            units[r, c] = place(cell, feedback if kind == "F" else cap, c * pitch_x, r * pitch_y, angle=180, mirror=True)
 
     def unit(r, c, box):
         return units[r, c] * box
@@ -1061,12 +1052,11 @@ def draw_mirror():
 # ----------------------------------------------------------------------------
 
 def shield(cell, area, ground, openings):
-    """VSS met2 over area clear of other met2, met3, met4 and the open nets by
-    their margins, tied down to VSS met1 (sizes in nm)."""
+    """VSS met2 over area clear of other met2, met3, met4 and the open nets by their margins (nm), tied to VSS met1."""
     plane = {name: db.Region(cell.begin_shapes_rec(layer(name))).merged() for name in METALS[1:] + ["via1"]}
 
     def net(seeds):
-        found = [plane[name].interacting(db.Region([box.to_itype(layout.dbu) for box in seeds])) for name in METALS[1:3]]
+        found = [plane["met1"].interacting(db.Region([box.to_itype(layout.dbu) for box in seeds])), db.Region()]
         while True:
             joints = plane["via1"].interacting(found[0] | found[1])
             grown = [part | plane[name].interacting(joints) for part, name in zip(found, METALS[1:3])]
@@ -1088,16 +1078,23 @@ def shield(cell, area, ground, openings):
         for box in spots:
             cuts(cell, "via1", box, 0.15, 1.0)
 
-def screen(cell, rows, net, supply):
-    """li under each track of a net, tied to the supply's track in the same channel."""
-    for level in rows["levels"]:
+def screen(cell, rows, nets, supply):
+    """li on the supply under the spines and tracks of nets, tied to the supply's spine or its track in the channel."""
+    x = rows["spines"][supply]
+    ys = [track.center().y for net in nets if net in rows["spines"] for track in rows["tracks"][net]]
+    rect(cell, "li", x - 0.3, min(ys) - 0.2, max(rows["spines"].get(net, x) for net in nets) + 0.3, max(ys) + 0.2)
+    for y in (track.center().y for track in rows["tracks"][supply] if min(ys) < track.center().y < max(ys)):
+        via(cell, x, y, "li", "met1", 0.32)
+    for net, level in ((net, level) for net in nets for level in rows["levels"]):
         track, cover = (next((box for box in rows["tracks"][name] if abs(box.center().y - level.get(name, 0)) < 0.01), None)
                         for name in (net, supply))
-        if track and cover:
-            x = max(cover.left + 0.3, min(track.left, cover.right - 0.3))
+        if track and net in rows["spines"]:
+            rect(cell, "li", x, track.bottom - 0.2, track.right + 0.2, track.top + 0.2)
+        elif track and cover:
+            tie = max(cover.left + 0.3, min(track.left, cover.right - 0.3))
             low, high = sorted((level[net], level[supply]))
-            rect(cell, "li", min(x, track.left) - 0.2, low - 0.4, max(x, track.right) + 0.2, high + 0.4)
-            via(cell, x, level[supply], "li", "met1", 0.32)
+            rect(cell, "li", min(tie, track.left) - 0.2, low - 0.4, max(tie, track.right) + 0.2, high + 0.4)
+            via(cell, tie, level[supply], "li", "met1", 0.32)
 
 # ----------------------------------------------------------------------------
 # Core
@@ -1110,6 +1107,7 @@ OUTLINE = (300.0, 150.0)
 SPINE_LEFT = 1.6
 ROWS_LEFT = 20.0
 SPINED = ("CSAOUT", "VDD", "VSS", "IBCSA", "VREF")
+VDD_LINES = ("vbpref", "vcp", "vcpref")
 
 def csa_rows():
     return [
@@ -1130,7 +1128,7 @@ def draw_core():
     ring = tap_ring(core, inner)
     csa = layout.create_cell("pisfe_csa")
     place(core, csa, 0, 0)
-    rows = stack(csa, csa_rows(), ROWS_LEFT, inner.bottom + 0.4, SPINE_LEFT, SPINED, joined=("vbp",))
+    rows = stack(csa, csa_rows(), ROWS_LEFT, inner.bottom + 0.4, SPINE_LEFT, SPINED, ("vbp",), ("VDD",) + VDD_LINES)
     feedback, feedback_pins = draw_feedback()
     mirror, mirror_pins = draw_mirror()
 
@@ -1162,9 +1160,15 @@ def draw_core():
     rect(csa, "met3", x - 0.3, track.center().y, x + 0.3, target.center().y)
     label(core, "met3", "CSAOUT", x, target.center().y)
 
+    # The vbp bank's n-well spans both channels to the fold row's and the VDD
+    # filters' wells, so that the lines over them see VDD, not the substrate.
+    placed = {group.cell.name: trans * group.cell.dbbox() for _, group, trans in rows["placements"]}
+    bank, fold, pcaps = placed["csa_vbp"], placed["csa_fold"], placed["csa_pcaps"]
+    fill(csa, "nwell", db.DBox(bank.left, bank.top - 1.0, bank.right, fold.bottom + 1.0))
+    fill(csa, "nwell", db.DBox(pcaps.left, pcaps.top - 1.0, bank.right, bank.bottom + 1.0))
+
     # IN from the input row to the top edge on met3
-    gate, trans = next((group.pins["IN"], trans) for _, group, trans in rows["placements"] if "IN" in group.pins)
-    gate = trans * gate
+    gate = next(trans * group.pins["IN"] for _, group, trans in rows["placements"] if "IN" in group.pins)
     x = gate.right - 0.5
     via(csa, x, gate.center().y, "met1", "met3", 0.6)
     rect(csa, "met3", x - 0.3, gate.center().y, x + 0.3, height)
@@ -1175,12 +1179,10 @@ def draw_core():
     rect(csa, "met2", x - 0.16, ring.bottom + RING / 2, x + 0.16, rows["levels"][0]["VSS"])
     via(csa, x, ring.bottom + RING / 2, "met1", "met2", 0.32)
     label(core, "met1", "VSS", ring.left + RING / 2, ring.center().y)
-    x = rows["spines"]["VDD"]
-    label(core, "met2", "VDD", x, rows["tracks"]["VDD"][0].center().y)
+    label(core, "met2", "VDD", rows["spines"]["VDD"], rows["tracks"]["VDD"][0].center().y)
     for block, block_pins in ((left, feedback_pins), (right, mirror_pins)):
         vss = block * block_pins["VSS"]
         y = vss.center().y
-        side = ring.right - RING / 2 if block is right else ring.left - RING / 2
         if block is right:
             via(core, vss.center().x, ring.bottom + RING / 2, "met1", "met2", 0.6, 0.32)
             rect(core, "met2", vss.center().x - 0.3, ring.bottom + RING / 2, vss.center().x + 0.3, y)
@@ -1197,11 +1199,11 @@ def draw_core():
     for net in ("IBCSA", "VREF"):
         label(core, "met2", net, rows["spines"][net], rows["tracks"][net][0].center().y)
 
-    # VDD screen under vbp, shield clear of IN, vbp and fold. The shield's
-    # edge couples to the vbp bank's gate bar by fringe, so vbp keeps 3 um.
-    screen(csa, rows, "vbp", "VDD")
+    # The PMOS bias lines must follow VDD, so they lie on a VDD li screen and the shield keeps off
+    # them as it does off IN and fold. vbp keeps 3 um, because the shield's edge reaches its bank's bar.
+    screen(csa, rows, ("vbp",) + VDD_LINES, "VDD")
     shield(core, inner, db.DBox(ring.left, ring.bottom, ring.right, inner.bottom),
-           [([gate], 1200), (rows["tracks"]["vbp"], 3000), (rows["tracks"]["fold"], 1200)])
+           [([gate], 1200), (rows["tracks"]["vbp"], 3000)] + [(rows["tracks"][net], 1200) for net in ("fold",) + VDD_LINES])
     return core
 
 
