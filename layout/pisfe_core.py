@@ -1163,9 +1163,9 @@ def draw_core():
     # The vbp bank's n-well spans both channels to the fold row's and the VDD
     # filters' wells, so that the lines over them see VDD, not the substrate.
     placed = {group.cell.name: trans * group.cell.dbbox() for _, group, trans in rows["placements"]}
-    bank, fold, pcaps = placed["csa_vbp"], placed["csa_fold"], placed["csa_pcaps"]
-    fill(csa, "nwell", db.DBox(bank.left, bank.top - 1.0, bank.right, fold.bottom + 1.0))
-    fill(csa, "nwell", db.DBox(pcaps.left, pcaps.top - 1.0, bank.right, bank.bottom + 1.0))
+    bank, fold, pcaps, filters = (placed[name] for name in ("csa_vbp", "csa_fold", "csa_pcaps", "filter_vdd"))
+    fill(csa, "nwell", db.DBox(fold.left, bank.top - 1.0, bank.right, fold.bottom + 1.0))
+    fill(csa, "nwell", db.DBox(pcaps.left, pcaps.top - 1.0, filters.right, bank.bottom + 1.0))
 
     # IN from the input row to the top edge on met3
     gate = next(trans * group.pins["IN"] for _, group, trans in rows["placements"] if "IN" in group.pins)
@@ -1200,10 +1200,10 @@ def draw_core():
         label(core, "met2", net, rows["spines"][net], rows["tracks"][net][0].center().y)
 
     # The PMOS bias lines must follow VDD, so they lie on a VDD li screen and the shield keeps off
-    # them as it does off IN and fold. vbp keeps 3 um, because the shield's edge reaches its bank's bar.
+    # them as it does off IN and fold. vbp keeps 4.5 um, because the shield's edge reaches its bank's bar.
     screen(csa, rows, ("vbp",) + VDD_LINES, "VDD")
     shield(core, inner, db.DBox(ring.left, ring.bottom, ring.right, inner.bottom),
-           [([gate], 1200), (rows["tracks"]["vbp"], 3000)] + [(rows["tracks"][net], 1200) for net in ("fold",) + VDD_LINES])
+           [([gate], 1200), (rows["tracks"]["vbp"], 4500)] + [(rows["tracks"][net], 1200) for net in ("fold",) + VDD_LINES])
     return core
 
 
