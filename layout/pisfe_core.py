@@ -154,12 +154,10 @@ def input_row():
 def cell_list():
     """Every kit cell as (name, generator, arguments)."""
     cells = []
-    for _, entries in (SINK_ROW, FOLD_ROW, CASCODE_ROW):
-        for name, fingers, *_ in entries:
-            cells.append((f"{name.lower()}_{fingers}", *finger(name, fingers), {"guard": 0, "botc": 0}))
-    for _, lower, upper in (NCAP_BANK, LVT_BANK, PCAP_BANK, VBP_BANK):
-        for name, fingers, _ in lower + upper:
-            cells.append((f"{name.lower()}_{fingers}", *finger(name, fingers), {"guard": 0, "botc": 0}))
+    units = [entry[:2] for _, entries in (SINK_ROW, FOLD_ROW, CASCODE_ROW) for entry in entries]
+    units += [unit[:2] for _, lower, upper in (NCAP_BANK, LVT_BANK, PCAP_BANK, VBP_BANK) for unit in lower + upper]
+    for name, fingers in units:
+        cells.append((f"{name.lower()}_{fingers}", *finger(name, fingers), {"guard": 0, "botc": 0}))
     cells.append(("csa_input", *finger("XM1"), {"guard": 0}))
     for name in ("XMNCAS", "XMRCAS"):
         cells.append((name.lower(), *finger(name, CSA[name][3]), {"guard": 1, "botc": 0}))
@@ -421,8 +419,7 @@ def cap_bank(name, table, facing=False):
             trans = place(cell, kit, x - outline.left, lift if flip else -lift, mirror=flip)
             pads = [trans * pad for pad in pads]
             x = (trans * outline).right + 0.6
-            right = max(pad.right for pad in pads)
-            bars.append(fill(cell, "met1", gate_pads(pads, right, flip)))
+            bars.append(fill(cell, "met1", gate_pads(pads, max(pad.right for pad in pads), flip)))
             plate.append(pads[0].bottom - 0.35 if not flip else pads[0].top + 0.35)
             if not facing:
                 via(cell, bars[-1].center().x, bars[-1].center().y, "met1", "met2", 0.32)
@@ -1200,10 +1197,13 @@ def draw_core():
         label(core, "met2", net, rows["spines"][net], rows["tracks"][net][0].center().y)
 
     # The PMOS bias lines must follow VDD, so they lie on a VDD li screen and the shield keeps off
-    # them as it does off IN and fold. vbp keeps 4.5 um, because the shield's edge reaches its bank's bar.
+    # them as it does off IN and fold. vbp keeps 6.5 um, because the shield's edge reaches its bank's bar.
+    # The ring's top and left sides are widened on met1, so that islands of the shield there have a tie.
     screen(csa, rows, ("vbp",) + VDD_LINES, "VDD")
-    shield(core, inner, db.DBox(ring.left, ring.bottom, ring.right, inner.bottom),
-           [([gate], 1200), (rows["tracks"]["vbp"], 4500)] + [(rows["tracks"][net], 1200) for net in ("fold",) + VDD_LINES])
+    for band in sides(inner.enlarged(-0.6, -0.6), ring)[1:3]:
+        fill(core, "met1", band)
+    shield(core, ring, db.DBox(ring.left, ring.bottom, ring.right, inner.bottom),
+           [([gate], 1200), (rows["tracks"]["vbp"], 6500)] + [(rows["tracks"][net], 1200) for net in ("fold",) + VDD_LINES])
     return core
 
 
