@@ -1196,9 +1196,8 @@ def draw_core():
     for net in ("IBCSA", "VREF"):
         label(core, "met2", net, rows["spines"][net], rows["tracks"][net][0].center().y)
 
-    # The PMOS bias lines must follow VDD, so they lie on a VDD li screen and the shield keeps off
-    # them as it does off IN and fold. vbp keeps 6.5 um, because the shield's edge reaches its bank's bar.
-    # The ring's top and left sides are widened on met1, so that islands of the shield there have a tie.
+    # The PMOS bias lines follow VDD, so they lie on a VDD li screen and the shield keeps off them
+    # (vbp by 6.5 um, as its edge reaches the bank's bar). Widened ring sides tie the shield's islands.
     screen(csa, rows, ("vbp",) + VDD_LINES, "VDD")
     for band in sides(inner.enlarged(-0.6, -0.6), ring)[1:3]:
         fill(core, "met1", band)
