@@ -8,9 +8,10 @@
 * Bias stack
 * ----------------------------------------------------------------------------
 
-* The IBBUF current also makes the cascode gate level, one nfet_01v8 Vgs
-* above the sink gate, so the cascode costs no current of its own.
-XMT IBBUF IBBUF sink VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1
+* The IBBUF current also makes the cascode gate level, one lvt Vgs above
+* the sink gate, so the cascode costs no current of its own. The pin then
+* stays 0.3 V or more below VDD at ss_cold.
+XMT IBBUF IBBUF sink VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * 8/2 unit at 2 uA, moderate inversion
@@ -50,18 +51,21 @@ XCK VSS kgate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=8
 * Follower
 * ----------------------------------------------------------------------------
 
-* The cascode holds the follower's drain at a VSS-referenced 0.75 to 0.85 V,
+* The cascode holds the follower's drain at a VSS-referenced 0.89 to 0.94 V,
 * which takes VDD off the follower's drain conductance and gate-drain
-* capacitance. Its p-well on deep n-well has the body on its source, so that
-* it leaves the follower 0.15 V or more of drain-source voltage.
-XMK VDD kgate drain drain sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4
-+ ad=8.7 as=8.7 pd=61.74 ps=61.74
+* capacitance. Wide, near weak inversion, and in its own p-well on deep
+* n-well with the body on its source, so that it leaves the follower about
+* 0.3 V of drain-source voltage.
+XMK VDD kgate drain drain sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=16
++ ad=26.1 as=26.1 pd=185.2 ps=185.2
 
-* 100/0.15: low Vgs at 10 uA keeps OUT high enough for the sink at ff_hot.
+* 200/0.15: a low Vgs at 10 uA keeps OUT high enough for the sink at
+* ff_hot and near its uncascoded level, which the discriminator's preamp
+* tail needs, despite the short channel's threshold rise at the lower Vds.
 * Its p-well sits on deep n-well with the body on OUT, so that the follower
 * gain is near one at every corner instead of 0.85 to 0.92 with body effect.
-XMF drain SHOUT OUT OUT sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10
-+ ad=17.4 as=17.4 pd=123.48 ps=123.48
+XMF drain SHOUT OUT OUT sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20
++ ad=31.9 as=31.9 pd=226.4 ps=226.4
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads

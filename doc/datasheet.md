@@ -39,15 +39,15 @@ The pixel is built from the cells in the next table, each a hand-written SPICE s
 
 | Cell | Ports | Content |
 |---|---|---|
-| pisfe_csa | IN CSAOUT VREF IBCSA VDD VSS | folded-cascode charge amplifier, VREF from a 1/8 copy |
+| pisfe_csa | IN CSAOUT VREF IBCSA VDD VSS | folded-cascode charge amplifier with a cascoded input device, MOS filter capacitors, VREF from a 1/8 copy, antenna diode on IN |
 | pisfe_feedback | FB CSAOUT SI VSS | MF and CF, ten MPZ and ten CPZ units |
-| pisfe_fbmirror | IFB FB SI VSS | 99:1 degenerated PMOS stage, 100:1 weak-inversion unit array |
+| pisfe_fbmirror | IFB FB SI VSS | degenerated 100:1 PMOS stage, 100:1 weak-inversion unit array |
 | pisfe_core | IN FB CSAOUT SI VREF IBCSA IFB VDD VSS | the three cells above, drawn as one layout |
 | pisfe_shaper | SI SFB VREF SHOUT IBSH VDD VSS | cascoded OTA, R2 and C2, lift sink, R3 and C3 |
-| pisfe_buffer | SHOUT OUT IBBUF VDD VSS | nfet_01v8 follower with its body on OUT, 10 uA sink |
+| pisfe_buffer | SHOUT OUT IBBUF VDD VSS | nfet_01v8 follower with its body on OUT under a drain cascode, 10 uA sink |
 | pisfe_channel | IN OUT IBCSA IFB IBSH IBBUF VDD VSS | core, shaper and buffer, FB joined to IN and SFB to SI |
 | pisfe_disc | OUT HIT ITHR IBDISC VDD VSS VDDD VSSD | preamplifier, baseline loop with freeze and catch-up, comparator, HIT driver |
-| pisfe_pixel | IN OUT HIT IBCSA IFB IBSH IBBUF ITHR IBDISC VDD VSS VDDD VSSD | channel and discriminator, 0.03 fF from HIT to IN as an estimated wire load |
+| pisfe_pixel | IN OUT HIT IBCSA IFB IBSH IBBUF ITHR IBDISC VDD VSS VDDD VSSD | channel and discriminator, 0.03 fF from HIT to IN and the electrode's 1.1 pF from IN to VSS as estimated wire loads |
 
 ## 3. Pins and operating conditions
 
@@ -175,39 +175,21 @@ The VDD row is not met and stands in signoff/pending. The fold node of the drawn
 
 ### 5.1 Input device
 
-The input device is an nfet_01v8_lvt of W/L = 100/0.7 um in eight 12.5 um fingers, at 120 uA and about 2.1 mS. It was chosen on a sweep of type, width and length with the noise, loop and pulse testbenches at tt on the schematic, with the VREF copy (1/8 of the width at the same length) changed with it. The sweep is listed below. The shaper tail is the OTA tail node, which needs about 0.1 V.
+The input device is an nfet_01v8_lvt of W/L = 150/0.4 um in eight 18.75 um fingers at 120 uA. It was chosen on the pixel noise testbench, with the electrode estimate of 1.1 pF beside the 1 pF detector on IN, at ff_hot and ss_cold on the schematic, with the VREF copy (1/8 of the width at the same length) changed with it and the shaper tail read at ss_cold in the same sweep. At about 2.5 pF on IN the input device's thermal noise dominates, so a shorter channel wins and width barely matters. 150/0.4 is the quietest device whose copy keeps 7.5 um2 of gate for the VREF match and whose shaper tail keeps 0.11 V at ss_cold (249.5 e- at ff_hot and 184.5 e- at ss_cold on the schematic, against 278.9 and 204.0 e- for the earlier 100/0.7). The sweep of fifteen devices is in `doc/design_notes.md`, section 25, and the earlier sweep at 1 pF in section 10.
 
-| Device | W/L (um) | Copy gate (um2) | ENC (e- rms) | IN (V) | Shaper tail (V) | CSA phase margin (deg) |
-|---|---|---|---|---|---|---|
-| nfet_01v8 | 100/0.3 | 3.75 | 204.7 | 0.642 | 0.223 | 98.3 |
-| nfet_01v8 | 200/0.3 | 7.5 | 191.6 | 0.609 | 0.192 | 97.9 |
-| nfet_01v8 | 300/0.3 | 11.3 | 191.8 | 0.590 | 0.174 | 97.3 |
-| nfet_01v8 | 200/0.15 | 3.75 | 175.5 | 0.553 | 0.139 | 99.1 |
-| nfet_01v8 | 300/0.15 | 5.6 | 169.6 | 0.536 | 0.122 | 98.7 |
-| nfet_01v8 | 200/0.5 | 12.5 | 196.9 | 0.612 | 0.195 | 97.1 |
-| nfet_01v8 | 200/1.0 | 25 | 230.4 | 0.620 | 0.202 | 95.7 |
-| nfet_01v8_lvt | 200/0.35 | 8.75 | 150.5 | 0.495 | 0.084 | 98.2 |
-| nfet_01v8_lvt | 100/0.35 | 4.4 | 145.7 | 0.528 | 0.115 | 98.9 |
-| nfet_01v8_lvt | 200/0.25 | 6.25 | 145.1 | 0.510 | 0.098 | 98.6 |
-| nfet_01v8_lvt | 100/0.5 | 6.25 | 152.6 | 0.531 | 0.118 | 98.4 |
-| nfet_01v8_lvt | 100/0.7 | 8.75 | 162.3 | 0.534 | 0.121 | 97.8 |
-| nfet_01v8_lvt | 150/0.7 | 13.1 | 166.2 | 0.512 | 0.100 | 97.4 |
-| nfet_01v8_lvt | 60/1.0 | 7.5 | 176.8 | 0.577 | 0.162 | 97.1 |
-| nfet_01v8_lvt | 100/1.0 | 12.5 | 178.2 | 0.543 | 0.129 | 97.0 |
-
-The lvt devices are 30 to 45 e- lower than the nfet_01v8 because the kit's lvt flicker model leaves almost no 1/f noise in the shaper band. 100/0.7 is the lowest-noise lvt device whose 1/8 copy keeps the 7.5 um2 of gate that the VREF match needs, and it leaves the shaper tail room. The choice rests on the kit's lvt flicker model. With the flicker noise of the nfet_01v8 the channel would read close to 192 e-, still within the limit. The full sweep, with gain and peaking, is in `doc/design_notes.md`, section 10.
+An lvt cascode of 30/1 um holds the input device's drain 0.24 to 0.27 V above VSS. Its gate line comes from the IBCSA pin diode through 540 kOhm and a MOS capacitor to VSS of its own, and it sits in its own p-well on deep n-well with the body on its source, so the fold node, which rides on VDD, reaches neither IN nor the sink's bias line. Every filter capacitor of the core other than CF and CPZ is a MOS gate in 2 um fingers contacted on both sides, sized for its value at the bias point. The vbp and vcp filter resistors lie over an n-well on VDD. An antenna diode (diode_pw2nd_05v5, 0.45 x 0.45 um) sits on IN for the electrode plate.
 
 ### 5.2 Feedback, mirror and replica
 
-MF is an nfet_01v8_lvt of 0.5/8 um, diode-connected from CSAOUT to FB. Its length of 8 um keeps it in weak inversion from 100 pA to about 2 nA with a low DIBL, and the lvt device needs little gate drive, which keeps CSAOUT low. CF is one MIM unit (cap_mim_m3_1, 6.92 x 6.92 um, 100 fF) with its bottom plate on CSAOUT. With the wiring of the extraction and the gate of MF the effective CF is 100.6 to 129.5 fF over the corners (model testbench, section 9.2), of which about 12 % is the MIM corner.
+MF is an nfet_01v8_lvt of 0.5/8 um, diode-connected from CSAOUT to FB. Its length of 8 um keeps it in weak inversion from 100 pA to about 2 nA with a low DIBL, and the lvt device needs little gate drive, which keeps CSAOUT low. CF is one MIM unit (cap_mim_m3_1, 6.6 x 6.6 um) with its bottom plate on CSAOUT, a little smaller than the 6.92 um CPZ units, because the gate of MF and the wiring between CSAOUT and FB add to CF alone. With them the effective CF is 91.5 fF (ff_hot) to 117.8 fF (ss_cold) in the model testbench fit.
 
 The mirror divides IFB by 10000 in two stages. A PMOS pair running from the IFB pin, degenerated by res_high_po, sources IFB/100 into a diode of 100 weak-inversion units (nfet_01v8 0.5/16), and one unit of that array sinks Imin from FB while ten units sink 10 Imin from SI. Its block testbench on the schematic reads 100.3 to 101.1 pA at IFB = 1 uA (80 to 120 pA allowed) and 984 to 1022 pA at 10 uA (800 to 1200 pA), and leaves the IFB pin 0.092 V below VDD - 0.3 V at 10 uA at ss_cold. The unit array is drawn in common centroid.
 
-The replica scales MF and CF by N = 10: ten MPZ devices of MF's size and ten CPZ units of CF's size, with MF drawn among the MPZ units and CF among the CPZ units. The model testbench measures the two ratios on the extracted core (section 9.2). The current ratio is 10.31 to 10.62, and the capacitance ratio 9.51 to 9.67, because the wiring between CSAOUT and FB (7.4 fF in the extraction) and the gate of MF add to CF without being copied ten times. The difference leaves a slow tail of about 1 % of the pulse, which the return rows hold.
+The replica scales MF and CF by N = 10: ten MPZ devices of MF's size and ten CPZ units, with MF drawn among the MPZ units and CF among the CPZ units. The model testbench measures the two ratios on the extracted core (`signoff sim signoff/pisfe.toml model` at tt, ss_cold and ff_hot). The current ratio is 10.50, 10.68 and 10.32, and the capacitance ratio 10.56, 10.48 and 10.60, so the two agree within 0.6 % at tt and 1.9 % at ss_cold but differ by 2.7 % at ff_hot, against the 2 % aimed at. The ratios move in opposite directions over the corners, and this stays listed in signoff/pending. The slow tail it leaves is held by the pole-zero tail row (section 4.1).
 
 ### 5.3 Shaper and buffer
 
-The shaper OTA has an nfet_01v8_lvt pair of 800/0.35 um on a tail of nineteen 80/1 units (about 80 uA), NMOS cascodes and a PMOS mirror load. R2 (six res_high_po segments, 874 kOhm at tt) and C2 (one 7.19 um MIM unit, 108 fF) feed ota_out back to SI. A lift sink degenerated by four R2 segments sets the ota_out level. R3 (about 430 kOhm) and C3 (0.25 pF) form the low-pass. The model testbench fits the shaper as a pole pair of 111.8 ns and Q = 0.527 at tt (86.2 to 142.2 ns over the corners). The follower is an nfet_01v8 of 100/0.15 um with its body on OUT in its own p-well, which gives it a gain of 0.963 to 0.968, and five 8/2 units sink 10 uA from OUT.
+The shaper OTA has an nfet_01v8_lvt pair of 800/0.35 um on a tail of nineteen 80/1 units (about 80 uA), NMOS cascodes and a PMOS mirror load. The cascode gates sit behind about 400 kOhm and 0.7 pF to VSS, so the mirror node's supply ripple does not reach them through MC2's gate capacitance, and the mirror load is 80/1 so that MC2 stays saturated at ss_cold. R2 (six res_high_po segments of 141 um) and C2 (one 7.32 um MIM unit, 112 fF) feed ota_out back to SI. A lift sink degenerated by four R2 segments sets the ota_out level. R3 (about 430 kOhm) and C3 (0.25 pF) form the low-pass. The model testbench fits the shaper as a pole pair of 111.8 ns and Q = 0.527 at tt (86.2 to 142.2 ns over the corners). The follower is an nfet_01v8 of 100/0.15 um with its body on OUT in its own p-well, and five 8/2 units sink 10 uA from OUT. Its drain is held by an lvt cascode of 40/0.5 um whose gate is one nfet_01v8 Vgs above the sink gate in the IBBUF stack, filtered to VSS, so the follower's drain conductance no longer carries VDD to OUT and the cascode costs no current.
 
 ### 5.4 Node headroom at 1.8 V
 
@@ -228,9 +210,9 @@ The next table gives the idle level of each node at tt and 1.8 V, and what limit
 
 The preamplifier is an nfet_01v8_lvt pair of 10/0.5 um on a 6 uA tail, each source degenerated by 6 kOhm, with OUT on one gate and the held level VBL on the other. PMOS sources feed each drain with 4 uA, 1 uA more than the pair's half, and the surplus returns through a chain of 200 kOhm (d to t) and 200 kOhm (t to cm) to a diode node cm near 0.7 V. The baseline loop nulls the drain nodes d1 and d2, which puts the preamplifier's own offset inside the loop. The comparator reads the taps t1 and t2. The threshold current, 0.4 ITHR out of t1 and 0.4 ITHR into t2, is seen whole by the comparator and half by the loop, so the comparator input idles at about 82 mV (tt) from its trip point and trips when OUT falls by the threshold below its held level. Splitting the current between the taps keeps their common level still over the ITHR range.
 
-The loop is a three-mirror OTA at about 3 nA on a 10 pF hold capacitor, with a small-signal time constant of 12 to 24 us over the corners (the model fit in section 9.5). While HIT is high and for about 3 us after it, its output is steered into OUT, which sits near VBL, so a pulse can neither drag VBL nor leave a memory in the loop's nA mirrors. A timer ends a freeze after about 10 us, so a real step of the baseline larger than the threshold is still tracked. When OUT stands more than a few mV above VBL, as after power-up, a catch-up path adds 100 nA into VBL.
+The loop is a three-mirror OTA at about 3 nA on a 10 pF hold capacitor, with a small-signal time constant of 12 to 24 us over the corners (the model fit in section 9.5). While HIT is high and for about 3 us after it, its output is steered into OUT, which sits near VBL, so a pulse can neither drag VBL nor leave a memory in the loop's nA mirrors. A timer ends a freeze after about 10 us, so a real step of the baseline larger than the threshold is still tracked. When OUT stands more than a few mV above VBL, as after power-up, a catch-up path adds 100 nA into VBL. Once the freeze's timer has run out and until the hold ends, a 30 nA tail is added to the loop, so the loop follows a baseline step larger than the threshold (a leakage step of 1 nA at ITHR 0.4 uA, or 2 nA at 1 uA) in a few us, and the step ends in one HIT pulse (disc_step testbench).
 
-The comparator is an nfet_01v8_lvt pair of 4/1 um on a 3 uA tail with a PMOS mirror load. Its output drives a PMOS common-source stage and an inverter in the VDD domain, and the HIT driver (1 and 2 um at L = 0.15 um) runs from VDDD and VSSD. While tripped, a current of 0.1 ITHR is held on the comparator's output as hysteresis. The idle levels at tt with 1 nA of leakage are t1 0.881 V, t2 0.963 V, OUT 0.641 V and VBL 0.651 V (`doc/noise_hits.md`).
+The comparator is an nfet_01v8_lvt pair of 4/1 um on a 3 uA tail with a PMOS mirror load. Its output drives a PMOS common-source stage and an inverter in the VDD domain, and the HIT driver (1 and 2 um at L = 0.15 um) runs from VDDD and VSSD. While tripped, a current of 0.1 ITHR plus 0.5 uA from IBDISC is held on the comparator's output as hysteresis, about 3 mV at OUT at tt, so a slow crossing does not chatter on the 1.3 mV that each HIT edge puts on OUT through its 0.03 fF to IN. The idle levels at tt with 1 nA of leakage are t1 0.881 V, t2 0.963 V, OUT 0.641 V and VBL 0.651 V (`doc/noise_hits.md`).
 
 ## 6. Noise
 

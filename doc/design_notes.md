@@ -238,3 +238,19 @@ The extracted core read a replica current ratio of 10.50 and a capacitance ratio
 ## 31. Drawing the core within the tile
 
 The redrawn input row first shorted drain and rdrain, because one met2 drain bar over every XM1 finger passed over XMR1's bar; each run of XM1 fingers on either side of XMR1 now has its own bar. XMRCAS's p-well first came out floating, because its source-to-ring tie was sized from one side of the generated ring. With the input device at L = 0.4 its gate pad fell under the met1 minimum area and the vrep drop met the rdrain drop of the same finger, so unused pads are grown and vrep leaves over the source side. The shield merged with VSS met2 routing turned drops at minimum spacing into wide-metal spacing faults, so it keeps 0.3 um clear of all met2 and is drawn only in pieces that a via ties to VSS.
+
+## 32. HIT chatter after a baseline step
+
+A leakage step larger than the threshold (2 nA in 1 us at ITHR 1 uA, or 1 nA at ITHR 0.4 uA) ended in 10 and 5 HIT pulses at tt in the new `disc_step` testbench. Every HIT edge puts 0.054 fC on IN through the 0.03 fF estimate and moves OUT by about 1.3 mV some 200 ns later, while the hysteresis of 0.1 ITHR on the comparator output was worth only about 0.1 mV at OUT, so a slow crossing chattered. Crossings are slow at the release, where the 3 nA loop slews at about 0.3 mV/us after the freeze's timer, and at ITHR 0.4 uA also at the onset of the 1 nA ramp. A fixed 0.5 uA from IBDISC now joins the hysteresis sink while HIT is held (about 2.9 mV at OUT at tt, model fit), and 30 nA are added to the loop's tail once the timer has run out and until the hold ends. The speed-up alone still left 3 and 2 pulses at tt, and half the hysteresis still gave two at ff_hot. Two first tries broke other rows. Hysteresis taken out of t2 sat on the comparator input, which disc_margin and disc_drag read as the pulse (idle margin 0.11 Vth, drag 5.6 fC at tt). The speed-up gated by hold itself stayed half on for about 1 us after every freeze, because hold decays slowly, and raised the drag at tt to 0.024 fC, so it is gated by a clean inverter copy (held). Each step now ends in one pulse and the probe 40 us later fires once at every corner, with HIT high for 9.3 to 18.3 us.
+
+## 33. OUT lowered by the follower's cascode, and the threshold spread
+
+The first merged pixel read a threshold sigma of 0.049 fC (tt) and 0.058 fC (ss_hot) against at most 0.04 fC, and the change of the firing charge from 0 to 5 nA 0.055 fC at ss_hot against at most 0.05 fC (sign-off run inside `.ci/run` on commit 443faeb). The discriminator cell was the same that read 0.040 fC with the earlier buffer. The follower's drain cascode had lowered OUT by 29 to 41 mV (0.615 V at tt against 0.646 V), and with OUT the discriminator's preamplifier tail, which sits one lvt Vgs and the 6 kOhm drop below OUT, left saturation in part, so the preamplifier's gain from OUT to the comparator taps fell and every offset behind it grew at OUT. Per sample the firing charge followed the comparator's idle input t2 - t1 (0.41 fC at 72 mV, 0.56 fC at 89 mV at tt). Larger PMOS loads (4/8, 0.056 fC) and a larger comparator and loop pair (0.053 fC, delay 63 ns) were tried first on scratch copies at ss_hot and did not help. A wider follower (200/0.15) under a wider cascode (160/0.5) with an lvt diode in the IBBUF stack brought OUT back within 3 to 21 mV of its uncascoded level and the spread at ss_hot to 0.0400 fC, the 5 nA change to 0.031 fC (`disc_margin --samples 30` and `disc` at ss_hot on scratch copies).
+
+## 34. A short vbp line
+
+The first short vbp line made the supply rejection worse (-16.9 dB at ff_hot), because once vbp's long tracks were gone the shield covered vcp, vbpref and vcpref, whose capacitance to VSS rose to 52, 73 and 56 fF; vcp's divides it against its filter. The shield now keeps off every line that must follow VDD, and these lie on a VDD li screen with their spines beside the VDD spine. Magic also gives each gate finger a fringe to the substrate beyond the n-well edge, about 0.1 fF per finger 2 um from it, and the shield's edge coupled 7 fF to the bank's 96 um gate bar at 1.2 um. The n-well now spans both channels and vbp keeps 6.5 um from the shield. vbp then reads 2.95 fF to VSS and 0.02 fF to vbpref, and the pixel -26.9 dB at ff_hot (`psrr`). Its 17.9 fF to fsrc and 16 fF to fold are the fold source's own gate fringes inside the kit cell, and both nets follow VDD.
+
+## 35. Planted comparator fault latched by the hysteresis
+
+The planted fault that writes the comparator tail as one unit (0.5 uA) instead of six stopped moving the delay row: with the new fixed hysteresis (0.5 uA plus 0.1 ITHR) larger than that tail, the faulted comparator latched high at start-up and disc_margin refused the run ("HIT at 1.80 V before the 0.2 fC pulse"), which signoff does not count as a catch. The planted slip is now two units where six are meant (1 uA), which still releases and reads 56.4 ns against at most 50 ns at ss_hot on a patched copy.
