@@ -44,9 +44,10 @@ XMP1 d1 OUT s1 tail sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5
 XMP2 d2 VBL s2 tail sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* 6 kOhm keeps the pair linear to the 4 uA end of ITHR
-XRS1 s1 tail VSS sky130_fd_pr__res_high_po w=0.35 l=6
-XRS2 s2 tail VSS sky130_fd_pr__res_high_po w=0.35 l=6
+* 3.7 kOhm keeps the pair linear to the 4 uA end of ITHR and leaves it
+* enough gain from OUT to the taps that the offsets behind it stay small
+XRS1 s1 tail VSS sky130_fd_pr__res_high_po w=0.35 l=4
+XRS2 s2 tail VSS sky130_fd_pr__res_high_po w=0.35 l=4
 
 * 4 uA each, 1 uA more than the pair, so the load chains never reverse
 XMS1 d1 pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 m=8

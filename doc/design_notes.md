@@ -245,7 +245,7 @@ A leakage step larger than the threshold (2 nA in 1 us at ITHR 1 uA, or 1 nA at 
 
 ## 33. OUT lowered by the follower's cascode, and the threshold spread
 
-The first merged pixel read a threshold sigma of 0.049 fC (tt) and 0.058 fC (ss_hot) against at most 0.04 fC, and the change of the firing charge from 0 to 5 nA 0.055 fC at ss_hot against at most 0.05 fC (sign-off run inside `.ci/run` on commit 443faeb). The discriminator cell was the same that read 0.040 fC with the earlier buffer. The follower's drain cascode had lowered OUT by 29 to 41 mV (0.615 V at tt against 0.646 V), and with OUT the discriminator's preamplifier tail, which sits one lvt Vgs and the 6 kOhm drop below OUT, left saturation in part, so the preamplifier's gain from OUT to the comparator taps fell and every offset behind it grew at OUT. Per sample the firing charge followed the comparator's idle input t2 - t1 (0.41 fC at 72 mV, 0.56 fC at 89 mV at tt). Larger PMOS loads (4/8, 0.056 fC) and a larger comparator and loop pair (0.053 fC, delay 63 ns) were tried first on scratch copies at ss_hot and did not help. A wider follower (200/0.15) under a wider cascode (160/0.5) with an lvt diode in the IBBUF stack brought OUT back within 3 to 21 mV of its uncascoded level and the spread at ss_hot to 0.0400 fC, the 5 nA change to 0.031 fC (`disc_margin --samples 30` and `disc` at ss_hot on scratch copies).
+The first merged pixel read a threshold sigma of 0.049 fC (tt) and 0.058 fC (ss_hot) against at most 0.04 fC, and the change of the firing charge from 0 to 5 nA 0.055 fC at ss_hot against at most 0.05 fC (sign-off run inside `.ci/run` on commit 443faeb). The discriminator cell was the same that read 0.040 fC with the earlier buffer. The follower's drain cascode had lowered OUT by 29 to 41 mV (0.615 V at tt against 0.646 V), and with OUT the discriminator's preamplifier tail, which sits one lvt Vgs and the 6 kOhm drop below OUT, left saturation in part, so the preamplifier's gain from OUT to the comparator taps fell and every offset behind it grew at OUT. Per sample the firing charge followed the comparator's idle input t2 - t1 (0.41 fC at 72 mV, 0.56 fC at 89 mV at tt). Larger PMOS loads (4/8, 0.056 fC) and a larger comparator and loop pair (0.053 fC, delay 63 ns) were tried first on scratch copies at ss_hot and did not help. A wider follower (200/0.15) under a wider cascode (160/0.5) with an lvt diode in the IBBUF stack brought OUT back within 3 to 21 mV of its uncascoded level and the spread at ss_hot to 0.0400 fC, the 5 nA change to 0.031 fC (`disc_margin --samples 30` and `disc` at ss_hot on scratch copies). An lvt follower, with OUT 25 to 40 mV above its old level, read 0.042 fC, so the spread was then the discriminator's own. The preamplifier's source degeneration went from 5.5 to 3.7 kOhm (res_high_po 0.35 x 6 to 0.35 x 4 um), which raises its gain from OUT to the taps by about an eighth. The spread at ss_hot then read 0.0371 fC, the firing charge at tt 0.470 fC and at ITHR 0.4 and 4 uA 0.179 and 2.13 fC (`disc_margin`, `disc` and `disc_range` on a scratch copy).
 
 ## 34. A short vbp line
 
