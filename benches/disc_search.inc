@@ -17,7 +17,7 @@
 .control
 set num_threads=1
 let t_start = 200e-9
-let t_stop = 1e-6
+let t_stop = 0.8e-6
 
 foreach ith $ithrs
   foreach leak $leaks
@@ -40,7 +40,7 @@ foreach ith $ithrs
       end
       alterparam qfc = $&q
       reset
-      tran 0.5n 1u
+      tran 2n 0.8u
       let cmp = v(xdut.xdisc.t1) - v(xdut.xdisc.t2)
       meas tran hit_after max v(hit) from=$&t_start to=$&t_stop
       meas tran hit_before max v(hit) from=0 to=$&t_start

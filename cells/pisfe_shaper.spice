@@ -102,27 +102,27 @@ XCG VSS cgate VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=8
 * ----------------------------------------------------------------------------
 
 * R2 in six segments so that its body capacitance is distributed
-XR2A ota_out r2a VSS sky130_fd_pr__res_high_po w=0.35 l=141
-XR2B r2a     r2b VSS sky130_fd_pr__res_high_po w=0.35 l=141
-XR2C r2b     r2c VSS sky130_fd_pr__res_high_po w=0.35 l=141
-XR2D r2c     r2d VSS sky130_fd_pr__res_high_po w=0.35 l=141
-XR2E r2d     r2e VSS sky130_fd_pr__res_high_po w=0.35 l=141
-XR2F r2e     SFB VSS sky130_fd_pr__res_high_po w=0.35 l=141
+XR2A ota_out r2a VSS sky130_fd_pr__res_high_po w=0.35 l=146
+XR2B r2a     r2b VSS sky130_fd_pr__res_high_po w=0.35 l=146
+XR2C r2b     r2c VSS sky130_fd_pr__res_high_po w=0.35 l=146
+XR2D r2c     r2d VSS sky130_fd_pr__res_high_po w=0.35 l=146
+XR2E r2d     r2e VSS sky130_fd_pr__res_high_po w=0.35 l=146
+XR2F r2e     SFB VSS sky130_fd_pr__res_high_po w=0.35 l=146
 
-* 112 fF centres the gain between the MIM corners with the replica ratio met,
+* 108 fF centres the gain between the MIM corners with the replica ratio met,
 * bottom plate on ota_out. R2 and the lift shortened with it keep the time
 * constant and the baseline.
-XC2 SFB ota_out sky130_fd_pr__cap_mim_m3_1 w=7.32 l=7.32
+XC2 SFB ota_out sky130_fd_pr__cap_mim_m3_1 w=7.19 l=7.19
 
 * D2 density at 0.67 uA: the source sits one D1 Vgs above VSS
 XML SFB IBSH lift VSS sky130_fd_pr__nfet_01v8_lvt w=10.7 l=1 nf=1
 + ad=3.1 as=3.1 pd=21.98 ps=21.98
 
 * four R2 segments: lift = 1.5 x Vgs(D1), free of the sheet resistance corner
-XRLA lift rla VSS sky130_fd_pr__res_high_po w=0.35 l=141
-XRLB rla  rlb VSS sky130_fd_pr__res_high_po w=0.35 l=141
-XRLC rlb  rlc VSS sky130_fd_pr__res_high_po w=0.35 l=141
-XRLD rlc  VSS VSS sky130_fd_pr__res_high_po w=0.35 l=141
+XRLA lift rla VSS sky130_fd_pr__res_high_po w=0.35 l=146
+XRLB rla  rlb VSS sky130_fd_pr__res_high_po w=0.35 l=146
+XRLC rlb  rlc VSS sky130_fd_pr__res_high_po w=0.35 l=146
+XRLD rlc  VSS VSS sky130_fd_pr__res_high_po w=0.35 l=146
 
 * ----------------------------------------------------------------------------
 * Low-pass R3 C3
