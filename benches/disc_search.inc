@@ -14,6 +14,8 @@
 * FIRED is HIT's maximum after t0, PRE before it, OUT_PEAK the largest fall of
 * OUT below its level at t0, CMP_PEAK the largest t1 - t2 after t0.
 
+* 2 ns steps over 0.8 us find the same firing charges as 0.5 ns over 1 us
+* (disc, disc_margin and disc_range at tt and ss_hot) in 60 % of the time.
 .control
 set num_threads=1
 let t_start = 200e-9
