@@ -54,100 +54,107 @@ HIT idles low and drives 0.3 pF.
 
 ## 2. Results
 
-The channel figures below come from one whole run of `signoff run signoff/pisfe.toml` on commit 9a6c254, over the five corners of the specification (tt, ss_cold and ss_hot at 1.71 V, ff_cold and ff_hot at 1.89 V, 0 and 70 C). Every channel row ran with the extracted core (Magic, capacitance only, with the fingers of each transistor merged by `layout/merge_fingers.py`) and with the shaper and buffer on the schematic. signoff marks these rows "on the schematic" because two of the three cells are schematics. Each figure is the worst over the corners and conditions of its row, and the margin is its distance to the limit.
-
-| Row | Limit | Worst | Where | Margin | Netlist |
-|---|---|---|---|---|---|
-| ENC, 1 pF, 1 nA | at most 300 e- rms | 189.5 e- rms | ff_hot | 110.5 e- | core extracted |
-| Gain at OUT | 20 to 30 mV/fC | 22.55 to 26.89 mV/fC | ss_cold 1 nA, ff_hot | 2.55 and 3.11 mV/fC | core extracted |
-| Nonlinearity, 0.5 to 10 fC | at most 2 % | 0.050 % | ss_cold | 1.95 % | core extracted |
-| Offset sigma at OUT, no trim | at most 8 mV | 3.93 mV | tt, 30 samples | 4.07 mV | core extracted |
-| Return within 1 % after 10 fC, IFB 1 uA | at most 5 us | 1.36 us | ss_cold, 1 nA | 3.64 us | core extracted |
-| Phase margin, charge amplifier with 1 pF | at least 60 deg | 96.1 deg | ff_cold | 36.1 deg | core extracted |
-| Phase margin, shaper | at least 60 deg | 90.9 deg | ss_cold | 30.9 deg | core extracted |
-| Power at 1.8 V, tt | at most 550 uW | 502.0 uW | tt | 48.0 uW | core extracted |
-| Peaking, 2 fC, tt | 180 to 220 ns | 195 ns | tt | 15 ns | core extracted |
-| Peaking, 2 fC, every corner | 140 to 280 ns | 164 to 230 ns | ff_cold, ss_hot | 24 and 50 ns | core extracted |
-| Start-up, IFB 1 uA | at most 500 us | 142.5 us | ss_cold | 357.5 us | core extracted |
-| Baseline shift 0 to 1 nA (stretch) | at most 15 mV | 9.89 mV | ss_hot | 5.11 mV | core extracted |
-| ENC at tt (stretch) | at most 200 e- rms | 164.7 e- rms | tt | 35.3 e- | core extracted |
-| Model peak at 5 fC against the transistors | at most 3 % | 0.89 % | ss_hot | 2.11 % | core extracted |
-
-That run ended in SIGNOFF PASS, and the sign-off run inside `.ci/run` on commit 019c116, in a clean clone, gave the same channel figures to the last digit. The drawn core has its own configuration, `signoff/pisfe_core.toml`, whose run in that `.ci/run` ended in SIGNOFF PASS. It found no DRC error in the kit's KLayout deck or in Magic's full rules, matched the schematic in LVS (210 devices and 9 ports), and gave a charge amplifier phase margin on the extracted core alone, with SI held at VREF and 1 pF attached, of 85.7 to 86.3 deg (worst at ss_cold, against at least 60 deg). The core measures 314.0 x 128.8 um.
-
-The project's own rows from the same run are given below. The three mirror rows come from the mirror's block testbench on its schematic.
-
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| CSAOUT headroom at 10 fC, IFB 10 uA, 1 nA | at least 100 mV | 289.2 mV | ss_cold |
-| SI excursion at 10 fC | at most 5 mV | 4.40 mV | ff_hot |
-| VREF against IN | -3 to 3 mV | 0.23 mV | ss_cold |
-| OUT at 10 fC, IBSH 4 and 6 uA | at least 0.2 V | 0.316 V | ff_hot, 4 uA |
-| Gain, IBSH 4 and 6 uA | 20 to 30 mV/fC | 22.52 to 27.01 mV/fC | ss_cold, ff_hot |
-| Imin at IFB 1 uA | 80 to 120 pA | 100.3 to 101.1 pA | schematic mirror |
-| Imin at IFB 10 uA | 800 to 1200 pA | 984 to 1022 pA | schematic mirror |
-| IFB pin below VDD - 0.3 V at 10 uA | at least 0 V | 0.092 V | ss_cold, schematic mirror |
-
-The pixel adds the discriminator, whose figures below come from the sign-off run inside `.ci/run` on commit 019c116, with the core extracted and the shaper, buffer and discriminator on the schematic. Every pixel testbench feeds each supply through 1 Ohm and 1 nH and loads HIT with 0.3 pF. The model's agreement comes from `signoff sim signoff/pisfe.toml model` at each corner on commit da7b815, because the model testbench stopped at ss_hot in that run on a fit that was mended after it.
+The figures below come from the whole sign-off run inside `.ci/run` on commit 192e95e, in a clean clone with an empty HOME, over the five corners of the specification (tt, ss_cold and ss_hot at 1.71 V, ff_cold and ff_hot at 1.89 V, 0 and 70 C). Every channel and pixel row ran with the extracted core (Magic, capacitance only, with the fingers of each transistor merged by `layout/merge_fingers.py`) and with the shaper, buffer and discriminator on the schematic. signoff marks these rows "on the schematic" because three of the four cells are schematics. Each figure is the worst over the corners and conditions of its row, and the margin is its distance to the limit. The channel rows run on pisfe_channel with the 1 pF detector, the pixel rows on pisfe_pixel, which adds the electrode's 1.1 pF on IN.
 
 | Row | Limit | Worst | Where | Margin |
 |---|---|---|---|---|
-| Firing charge of the standard pulse, ITHR 1 uA, tt | 0.4 to 0.6 fC | 0.485 fC | tt | 0.085 fC |
-| Firing charge, 0 and 1 nA, every corner | 0.3 to 0.75 fC | 0.407 to 0.602 fC | ff_cold, ss_hot | 0.107 and 0.148 fC |
-| Firing-charge change from 0 to 1 nA | at most 0.05 fC | 0 fC | every corner | 0.05 fC |
+| ENC, 1 pF, 1 nA | at most 300 e- rms | 171.6 e- rms | ff_hot | 128.4 e- |
+| Gain at OUT | 20 to 30 mV/fC | 22.99 to 26.35 mV/fC | ss_cold ileak=1n, ff_hot ileak=0 | 2.99 mV/fC |
+| Nonlinearity, 0.5 to 10 fC | at most 2 % | 0.226 % | ff_cold ileak=0 | 1.77 % |
+| Offset sigma at OUT, no trim | at most 8 mV | 4.00 mV | tt, 30 samples | 4.00 mV |
+| Return within 1 % after 10 fC, IFB 1 uA | at most 5 us | 1.17 us | ss_hot ileak=0 | 3.83 us |
+| Phase margin, charge amplifier with 1 pF | at least 60 deg | 95.6 deg | ff_cold | 35.6 deg |
+| Phase margin, shaper | at least 60 deg | 93.6 deg | ss_cold | 33.6 deg |
+| Power at 1.8 V, tt | at most 550 uW | 501.2 uW | tt | 48.8 uW |
+| Peaking, 2 fC, tt | 180 to 220 ns | 208 ns | tt | 12 ns |
+| Peaking, 2 fC, every corner | 140 to 280 ns | 178 to 243 ns | ff_cold, ss_hot | 37 ns |
+| Start-up, IFB 1 uA | at most 500 us | 187.8 us | ss_cold | 312.2 us |
+| Baseline shift 0 to 1 nA (stretch) | at most 15 mV | 9.66 mV | ss_hot | 5.34 mV |
+| ENC at tt (stretch) | at most 200 e- rms | 152.4 e- rms | tt | 47.6 e- |
+| Model peak at 5 fC against the transistors | at most 3 % | 2.40 % | ss_hot | 0.60 % |
+
+The drawn core has its own configuration, `signoff/pisfe_core.toml`, which ended in SIGNOFF PASS in the same `.ci/run`. It found no DRC error in the kit's KLayout deck or in Magic's full rules, matched the schematic in LVS (59 devices after the merging of parallel fingers, 33 nets), and gave a charge amplifier phase margin on the extracted core alone, with SI held at VREF and 1 pF attached, of at least 60 deg at every corner (83.7 to 84.6 deg, worst at ss_cold). The core measures 300.0 x 150.0 um.
+
+The project's own rows of the channel from the same run are given below. The three mirror rows come from the mirror's block testbench on its schematic.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| CSAOUT headroom at 10 fC, IFB 10 uA, 1 nA | at least 100 mV | 246.1 mV | ss_cold ifb=10u ileak=1n |
+| SI excursion at 10 fC | at most 5 mV | 4.00 mV | ff_hot |
+| VREF against IN | -3 to 3 mV | 0.07 mV | ss_hot |
+| OUT at 10 fC, IBSH 4 and 6 uA | at least 0.2 V | 0.290 V | ff_hot ibsh=4u |
+| Gain, IBSH 4 and 6 uA | 20 to 30 mV/fC | 23.05 to 26.43 mV/fC | ss_cold ibsh=6u, ff_hot ibsh=4u |
+| Pole-zero tail, 5 to 15 us after 10 fC, IFB 1 uA, 0 and 1 nA | at most 0.25 % | 0.068 % | ss_hot ileak=1n |
+| Imin at IFB 1 uA | 80 to 120 pA | 100.3 to 101.1 pA | schematic mirror |
+| Imin at IFB 10 uA | 800 to 1200 pA | 984 to 1022 pA | schematic mirror |
+| IFB pin below VDD - 0.3 V at 10 uA | at least 0 V | 0.092 V | ss_cold, schematic mirror |
+| Model gain at the standard pulse | 20 to 30 mV/fC | 23.38 to 25.96 mV/fC | ss_cold, ff_hot |
+
+The pixel rows from the same run are given below. Every pixel testbench feeds each supply through 1 Ohm and 1 nH and loads HIT with 0.3 pF, except the pixel noise testbench, whose supplies are ideal so that the bench's resistors add no noise.
+
+| Row | Limit | Worst | Where | Margin |
+|---|---|---|---|---|
+| Firing charge of the standard pulse, ITHR 1 uA, tt | 0.4 to 0.6 fC | 0.454 fC | tt | 0.054 fC |
+| Firing charge, 0 and 1 nA, every corner | 0.3 to 0.75 fC | 0.391 to 0.548 fC | ff_cold ileak=0, ss_hot ileak=1n | 0.091 fC |
+| Firing-charge change from 0 to 1 nA | at most 0.05 fC | 0.008 fC | ss_hot | 0.042 fC |
 | HIT pulses per event, 1 to 50 fC, 0 and 1 nA | exactly 1 | 1 | every corner | |
-| Pixel start-up, IFB 1 uA, HIT quiet | at most 500 us | 142.9 us | ss_cold | 357.1 us |
-| Model firing charge against the transistors | at most 0.03 fC | 0.014 fC | every corner | 0.016 fC |
+| Pixel start-up, IFB 1 uA, HIT quiet | at most 500 us | 185.1 us | ss_cold | 314.9 us |
+| Model firing charge against the transistors | at most 0.03 fC | 0.023 fC | ss_hot | 0.007 fC |
 
 The project's rows of the pixel, from the same run, are given below. The firing charges are found by bisection to within 0.008 fC, so a change of 0 or 0.008 fC is one step of the search.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Firing-charge change from 0 to 5 nA | at most 0.05 fC | 0.016 fC | ss_hot |
-| Idle margin of the comparator input | at least 0.8 Vth | 0.994 Vth | ss_hot |
-| Delay at twice the firing charge | at most 50 ns | 43.2 ns | ss_hot |
-| Firing-charge shift, 10 fC pulses at 100 kHz | at most 0.05 fC | 0.009 fC | tt |
-| Firing charge at ITHR 0.4 uA | at most 0.22 fC | 0.187 fC | tt |
-| Firing charge at ITHR 4 uA | at least 1.8 fC | 2.187 fC | tt |
-| Smallest rise of the firing charge from 0.4 to 1, 2 and 4 uA | at least 0.01 fC | 0.299 fC | tt |
-| Pixel power at 1.8 V, all supplies and pins | at most 550 uW | 529.0 uW | tt |
-| Supply rejection, VDD to OUT, 10 kHz to 10 MHz | at most -20 dB | +5.24 dB (not met) | ff_cold |
-| Supply rejection, VDDD to OUT | at most -40 dB | -124.0 dB | ff_hot |
-| Firing charge, sigma of 30 samples, no trim | at most 0.04 fC | 0.035 fC | ss_hot |
-| Idle margin, every one of 30 samples | at least 0.8 Vth | 0.896 Vth | ss_hot |
-
-The supply rejection from VDD is not met, and the row stands in `signoff/pending` with its figure. The fold node of the drawn core follows VDD, and the input device's drain with it, so the ripple reaches CSAOUT at -9 dB and the shaper passes it as signal. The repair, a cascode on the input device's drain, changes the drawn core, which is redrawn for the pixel pitch next. Because of that row the channel configuration now ends in SIGNOFF OPEN (every failure is on the pending list), not in SIGNOFF PASS, and the pixel is not signed off.
+| ENC of the pixel, electrode estimate, 1 pF, 1 nA | at most 300 e- rms | 239.2 e- rms | ff_hot |
+| ENC of the pixel, goal (stretch) | at most 260 e- rms | 239.2 e- rms | ff_hot |
+| Supply rejection, VDD to OUT, 10 kHz to 10 MHz | at most -20 dB | -26.8 dB | ff_hot |
+| Supply rejection, VDDD to OUT | at most -40 dB | -124.5 dB | ff_hot |
+| Firing-charge change from 0 to 5 nA | at most 0.05 fC | 0.023 fC | ss_hot |
+| Idle margin of the comparator input | at least 0.8 Vth | 0.999 Vth | ss_hot |
+| Delay at twice the firing charge | at most 50 ns | 44.4 ns | ss_hot |
+| Firing-charge shift, 10 fC pulses at 100 kHz | at most 0.05 fC | 0.013 fC | tt |
+| HIT pulses for a leakage step (1 nA at ITHR 0.4 uA, 2 nA at 1 uA) | at most 1 | 1 | every corner |
+| HIT pulses for 1 fC, 40 us after the step | at least 1 | 1 | every corner |
+| Firing charge at ITHR 0.4 uA | at most 0.22 fC | 0.173 fC | tt |
+| Firing charge at ITHR 4 uA | at least 1.8 fC | 2.054 fC | tt |
+| Smallest rise of the firing charge from 0.4 to 1, 2 and 4 uA | at least 0.01 fC | 0.278 fC | tt |
+| Pixel power at 1.8 V, all supplies and pins | at most 530 uW | 528.3 uW | tt |
+| Firing charge, sigma of 30 samples, no trim | at most 0.04 fC | 0.0360 fC | ss_hot, sigma of 30 samples |
+| Idle margin, every one of 30 samples | at least 0.8 Vth | 0.927 Vth | ss_hot sample 29 |
 
 The mismatch rows below run 30 fixed-seed samples at tt and at each row's tightest corner, because a random SI-to-IN offset scales the replica current by exp(-dV/UT). Every sample must hold, except for the VREF offset, which is judged as a sigma.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Return after 10 fC, 1 nA, IFB 1 uA | at most 5 us | 3.04 us | ss_cold |
-| Gain at 1 nA | 20 to 30 mV/fC | 24.46 to 27.09 mV/fC | tt, ff_hot |
-| Nonlinearity at 1 nA | at most 2 % | 0.084 % | tt |
-| SI excursion at 10 fC, 1 nA | at most 5 mV | 4.49 mV | ff_hot |
-| VREF against IN, sigma | at most 3 mV | 1.95 mV | tt |
-| Baseline shift 0 to 1 nA (stretch) | at most 15 mV | 11.37 mV | ss_hot |
+| Return after 10 fC, 1 nA, IFB 1 uA | at most 5 us | 2.87 us | ss_cold ileak=1n sample 5 |
+| Gain at 1 nA | 20 to 30 mV/fC | 24.52 to 26.59 mV/fC | tt ileak=1n sample 26, ff_hot ileak=1n sample 5 |
+| Nonlinearity at 1 nA | at most 2 % | 0.236 % | ff_hot ileak=1n sample 5 |
+| SI excursion at 10 fC, 1 nA | at most 5 mV | 4.09 mV | ff_hot ileak=1n sample 9 |
+| VREF against IN, sigma | at most 3 mV | 2.51 mV | ss_hot, sigma of 30 samples |
+| Baseline shift 0 to 1 nA (stretch) | at most 15 mV | 11.91 mV | ss_hot sample 5 |
 
-The noise testbench also prints the ENC of each group of sources, which add in quadrature to the total. The next table gives them from the same run at tt and at ff_hot, where the total is largest.
+The noise testbenches also print the ENC of each group of sources, which add in quadrature to the total. The next table gives them from the same run at tt and at ff_hot, where the total is largest, for the channel with the 1 pF detector (noise) and for the pixel with the electrode estimate (noise_pixel). The MOS filter capacitors are simulated as transistors, so their channel noise is in the bias group.
 
-| Group | tt | ff_hot |
-|---|---|---|
-| input device | 94.6 e- | 120.0 e- |
-| CSA bias lines, VREF replica and filters | 36.7 e- | 42.9 e- |
-| fold source and output sink | 66.3 e- | 83.4 e- |
-| feedback and mirror | 63.3 e- | 60.2 e- |
-| detector 2qI at 1 nA | 41.5 e- | 38.6 e- |
-| shaper and buffer | 81.7 e- | 87.2 e- |
-| total | 164.6 e- | 189.5 e- |
+| Group | channel, tt | channel, ff_hot | pixel, tt | pixel, ff_hot |
+|---|---|---|---|---|
+| input device and antenna diode | 79.3 e- | 98.9 e- | 132.0 e- | 163.9 e- |
+| CSA bias lines, VREF replica and filters | 34.9 e- | 41.2 e- | 54.9 e- | 66.3 e- |
+| fold source, input cascode and output sink | 55.6 e- | 70.6 e- | 90.0 e- | 113.6 e- |
+| feedback and mirror | 64.5 e- | 61.5 e- | 64.6 e- | 61.7 e- |
+| detector 2qI at 1 nA | 42.6 e- | 39.8 e- | 42.7 e- | 39.9 e- |
+| shaper and buffer | 81.6 e- | 87.3 e- | 81.5 e- | 87.4 e- |
+| discriminator | | | 2.4 e- | 2.5 e- |
+| total | 152.4 e- | 171.6 e- | 202.9 e- | 239.2 e- |
 
-The input device was chosen on a noise sweep recorded in `doc/design_notes.md` (section 10). The block testbenches were also run at six crossed corners outside the sign-off, with the record in `doc/crossed_corners.md`.
+The input device was chosen again for the electrode on a noise sweep recorded in `doc/design_notes.md` (section 25). The block testbenches were run at six crossed corners outside the sign-off with the earlier core, and that record (`doc/crossed_corners.md`) was not run again with the cascoded input stage.
 
-Four faults are planted by signoff in copies of the project. `tests/faults/shaper_tail_units.patch` leaves nine of the nineteen OTA tail units, which the SI excursion row catches at every corner. `tests/faults/shaper_c3_units.patch` draws C3 as four units instead of one, which the gain row catches on the transistors at every corner and the model's gain row catches on the model, whose fitted shaper time constant and gain it moves. `tests/faults/disc_comparator_tail.patch` writes the discriminator's comparator tail as one unit instead of six, which the delay row catches at every corner (53.8 ns at ff_cold, the fastest corner, in `signoff sim` on a patched copy). `tests/faults/input_finger_open.patch` leaves one input finger's drain open in the layout, which LVS catches in the core configuration.
+The supply rejection from VDD is met with 6.8 dB to spare at ff_hot. Its split by block is a record (`psrr_split`, datasheet section 4.5): the core's own share reads -27.8 to -32.0 dB against the -34 dB it was given, and the shaper and buffer come in below their -30 and -32 dB. Three parts of the input stage stay listed in `signoff/pending`. The met2 shield covers 75 % of the core, not all of it. vbp shows 17.9 fF to fsrc and 16 fF to fold in the extraction against at most 3 fF to any net but VDD, from the fold source's own gate fringes (2.95 fF to VSS). The replica's capacitance ratio meets its current ratio within 2 % at tt and ss_cold but not at ff_hot (2.7 %).
+
+Four faults are planted by signoff in copies of the project. `tests/faults/shaper_tail_units.patch` leaves nine of the nineteen OTA tail units, which the SI excursion row catches at every corner. `tests/faults/shaper_c3_units.patch` draws C3 as four units instead of one, which the gain row catches on the transistors at every corner and the model's gain row catches on the model, whose fitted shaper time constant and gain it moves. `tests/faults/disc_comparator_tail.patch` writes the discriminator's comparator tail as two units instead of six, which the delay row catches (56.4 ns at ss_hot in `signoff sim` on a patched copy). `tests/faults/input_finger_open.patch` leaves one input finger's drain open in the layout, which LVS catches in the core configuration.
 
 ## 3. Model
 
-`model/pisfe_channel.sv` is a real-number SystemVerilog model of the channel for chip-level simulation, with a fixed step of 0.5 ns. It integrates the charge on CF against the exponential law of MF, copies the MF and CF currents into SI by their measured ratios, and passes them through the shaper's pole pair and the follower. The `model` testbench of the sign-off (`benches/model.py`) fits its parameters at each corner from simulations of the cells with the core extracted, builds it under Verilator and compares its peak for the standard 5 fC pulse with the transistors (0.09 to 0.89 % over the corners, limit 3 %). `model/pisfe_disc.sv` models the discriminator: a held level with its loop time constant, slew limits, freeze and catch-up, a first-order preamplifier lag, trip and release levels that scale with ITHR, and fixed logic delays to HIT. `model/pisfe_pixel.sv` joins the two, and `model/pisfe_params.sv` reads and checks both parameter files. The same testbench fits the discriminator's parameters from runs of pisfe_disc alone at the same corner and compares the firing charge of the standard pulse on the model and on the pixel (0.014 fC apart at every corner, limit 0.03 fC). `model/tb_pisfe_channel.sv` checks both models against closed-form answers (among them a firing charge that does not move with a constant leakage, and one HIT per event up to 1000 fC) and refuses garbled parameter files, and runs in the tests. `make records` runs the long sweeps on the model (linearity, leakage, pile-up and overload tails) and writes `doc/model_records.md`. The datasheet, `doc/datasheet.md`, gives the whole characterisation.
+`model/pisfe_channel.sv` is a real-number SystemVerilog model of the channel for chip-level simulation, with a fixed step of 0.5 ns. It integrates the charge on CF against the exponential law of MF, copies the MF and CF currents into SI by their measured ratios, and passes them through the shaper's pole pair and the follower. The `model` testbench of the sign-off (`benches/model.py`) fits its parameters at each corner from simulations of the cells with the core extracted, builds it under Verilator and compares its peak for the standard 5 fC pulse with the transistors (0.56 to 2.40 % over the corners in the sign-off run on commit 192e95e, limit 3 %). `model/pisfe_disc.sv` models the discriminator: a held level with its loop time constant, slew limits, freeze and catch-up, a first-order preamplifier lag, trip and release levels that scale with ITHR, and fixed logic delays to HIT. `model/pisfe_pixel.sv` joins the two, and `model/pisfe_params.sv` reads and checks both parameter files. The same testbench fits the discriminator's parameters from runs of pisfe_disc alone at the same corner and compares the firing charge of the standard pulse on the model and on the pixel (0.014 to 0.023 fC apart over the corners in the same run, limit 0.03 fC). `model/tb_pisfe_channel.sv` checks both models against closed-form answers (among them a firing charge that does not move with a constant leakage, and one HIT per event up to 1000 fC) and refuses garbled parameter files, and runs in the tests. `make records` runs the long sweeps on the model (linearity, leakage, pile-up and overload tails) and writes `doc/model_records.md`. The datasheet, `doc/datasheet.md`, gives the whole characterisation.
 
 ## 4. Use
 
@@ -161,7 +168,7 @@ and the tests pass with
 
     make test
 
-`make test` makes its own Python environment in `build/venv` (pytest from PyPI), draws the core (`make layout`), extracts it and merges its fingers (`make extracted`), runs the unit tests and the model's Verilator testbench, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and ends with a line of the form "N passed, N failed". At commit 019c116 it took 15 minutes 14 seconds on 8 cores in a clean clone with an empty HOME. While designing, one testbench runs at one corner with, for example, `make pulse CORNER=ss_cold` (channel: noise, pulse, recovery, baseline, loop, power, startup, and the block testbenches block_csa, block_mirror and block_shaper, which run on the schematic cells; pixel: noise_pixel, disc, disc_margin, disc_range, disc_drag, disc_hits, disc_step, pixel_startup, pixel_power, psrr and the supply split psrr_split, a record with no rows). `make model-test` runs the model's testbench alone, `make records` the model records, `make plots` the datasheet plots from the last sign-off run, `make crossings` the block testbenches at the crossed corners, `make enc-cdet` the ENC against detector capacitance (`doc/enc_cdet.md`), `make noise-hits` the estimate of noise hits (`doc/noise_hits.md`), and `make layout-png` renders the core to `doc/pisfe_core_layout.png`.
+`make test` makes its own Python environment in `build/venv` (pytest from PyPI), draws the core (`make layout`), extracts it and merges its fingers (`make extracted`), runs the unit tests and the model's Verilator testbench, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and ends with a line of the form "N passed, N failed". At commit 192e95e it took 22 minutes 54 seconds on 8 cores in a clean clone with an empty HOME, and ended with "451 passed, 0 failed". While designing, one testbench runs at one corner with, for example, `make pulse CORNER=ss_cold` (channel: noise, pulse, recovery, baseline, loop, power, startup, and the block testbenches block_csa, block_mirror and block_shaper, which run on the schematic cells; pixel: noise_pixel, disc, disc_margin, disc_range, disc_drag, disc_hits, disc_step, pixel_startup, pixel_power, psrr and the supply split psrr_split, a record with no rows). `make model-test` runs the model's testbench alone, `make records` the model records, `make plots` the datasheet plots from the last sign-off run, `make crossings` the block testbenches at the crossed corners, `make enc-cdet` the ENC against detector capacitance (`doc/enc_cdet.md`), `make noise-hits` the estimate of noise hits (`doc/noise_hits.md`), and `make layout-png` renders the core to `doc/pisfe_core_layout.png`.
 
 ## 5. Layout of the project
 

@@ -85,26 +85,27 @@ The standard input is a charge injected through a 5 fF capacitor by a voltage wi
 
 ### 4.1 Over the corners
 
-The main figures at each corner from the sign-off run are given below, extracted, at the nominal pin currents. ENC is taken from `.noise` on the whole channel with 1 nA of leakage and its 2qI noise. The gain is the slope of a line fitted from 0.5 to 10 fC, and the nonlinearity is the largest deviation from that line in percent of the fitted 10 fC amplitude. The return time is taken at IFB = 1 uA.
+The main figures at each corner from the sign-off run are given below, extracted, at the nominal pin currents. ENC is taken from `.noise` on the whole channel with the 1 pF detector and 1 nA of leakage with its 2qI noise. The gain is the slope of a line fitted from 0.5 to 10 fC, and the nonlinearity is the largest deviation from that line in percent of the fitted 10 fC amplitude. The return time and the pole-zero tail are taken at IFB = 1 uA. The tail is the largest distance of OUT from its baseline 5 to 15 us after a 10 fC pulse, in percent of the peak.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| ENC, 1 nA (e- rms) | 164.6 | 152.9 | 172.8 | 165.9 | 189.5 | at most 300, stretch 200 at tt |
-| Gain, 0 nA (mV/fC) | 24.81 | 22.57 | 22.60 | 26.79 | 26.89 | 20 to 30 |
-| Gain, 1 nA (mV/fC) | 24.78 | 22.55 | 22.57 | 26.76 | 26.84 | 20 to 30 |
-| Nonlinearity, 0 nA (%) | 0.038 | 0.050 | 0.044 | 0.036 | 0.029 | at most 2 |
-| Peaking, 2 fC (ns) | 195 | 222 | 230 | 164 | 171 | 180 to 220 at tt, 140 to 280 |
-| Return to 1 %, 10 fC, 0 nA (us) | 0.97 | 1.18 | 1.19 | 0.78 | 0.79 | at most 5 |
-| Return to 1 %, 10 fC, 1 nA (us) | 1.08 | 1.36 | 1.33 | 0.87 | 0.86 | at most 5 |
-| Phase margin, charge amplifier with 1 pF (deg) | 96.9 | 97.5 | 97.8 | 96.1 | 96.2 | at least 60 |
-| Phase margin, shaper (deg) | 93.5 | 90.9 | 93.6 | 93.6 | 95.3 | at least 60 |
-| Start-up, IFB 1 uA (us) | 122.1 | 142.5 | 105.1 | 142.2 | 69.9 | at most 500 |
-| OUT idle (mV) | 649.9 | 681.7 | 645.7 | 653.7 | 609.5 | |
-| Baseline shift, 0 to 1 nA (mV) | 8.82 | 9.68 | 9.89 | 7.67 | 7.85 | stretch, at most 15 |
-| SI excursion at 10 fC (mV) | 3.91 | 3.58 | 4.02 | 3.89 | 4.40 | at most 5 |
-| Lowest OUT at 10 fC (V) | 0.402 | 0.456 | 0.420 | 0.386 | 0.341 | at least 0.2 |
+| ENC, 1 nA (e- rms) | 152.4 | 143.4 | 162.5 | 150.1 | 171.6 | at most 300, stretch 200 at tt |
+| Gain, 0 nA (mV/fC) | 24.90 | 23.10 | 23.11 | 26.21 | 26.35 | 20 to 30 |
+| Gain, 1 nA (mV/fC) | 24.78 | 22.99 | 23.00 | 26.08 | 26.23 | 20 to 30 |
+| Nonlinearity, 0 nA (%) | 0.124 | 0.095 | 0.082 | 0.226 | 0.171 | at most 2 |
+| Peaking, 2 fC (ns) | 208 | 233 | 243 | 178 | 186 | 180 to 220 at tt, 140 to 280 |
+| Return to 1 %, 10 fC, 0 nA (us) | 0.94 | 1.13 | 1.17 | 0.75 | 0.77 | at most 5 |
+| Return to 1 %, 10 fC, 1 nA (us) | 0.91 | 1.10 | 1.12 | 0.72 | 0.74 | at most 5 |
+| Pole-zero tail, 0 nA (%) | 0.041 | 0.019 | 0.046 | 0.033 | 0.055 | at most 0.25 |
+| Pole-zero tail, 1 nA (%) | 0.039 | 0.030 | 0.068 | 0.023 | 0.045 | at most 0.25 |
+| Phase margin, charge amplifier with 1 pF (deg) | 96.8 | 97.7 | 98.1 | 95.6 | 95.8 | at least 60 |
+| Phase margin, shaper (deg) | 94.0 | 93.6 | 95.0 | 93.7 | 95.6 | at least 60 |
+| Start-up, IFB 1 uA (us) | 167.8 | 187.8 | 155.6 | 164.2 | 138.4 | at most 500 |
+| Baseline shift, 0 to 1 nA (mV) | 8.50 | 9.47 | 9.66 | 7.22 | 7.42 | stretch, at most 15 |
+| SI excursion at 10 fC (mV) | 3.71 | 3.54 | 3.95 | 3.54 | 4.00 | at most 5 |
+| Lowest OUT at 10 fC, IBSH 4 uA (V) | 0.361 | 0.422 | 0.379 | 0.343 | 0.290 | at least 0.2 |
 
-The idle power at tt is 502.0 uW, supply and bias pins together, against a limit of 550 uW. Across the IBSH range of 4 to 6 uA the gain stays between 22.52 and 27.01 mV/fC and the lowest OUT at 10 fC is 0.316 V (ff_hot, 4 uA). With IFB at 10 uA and 1 nA of leakage, 289.2 mV of fold cascode headroom are left at the CSAOUT peak of a 10 fC pulse (ss_cold), against at least 100 mV.
+The idle power of the channel at tt is 501.2 uW, supply and bias pins together, against a limit of 550 uW. Across the IBSH range of 4 to 6 uA the gain stays between 23.05 and 26.43 mV/fC and the lowest OUT at 10 fC is 0.290 V (ff_hot ibsh=4u). With IFB at 10 uA and 1 nA of leakage, 246.1 mV of fold cascode headroom are left at the CSAOUT peak of a 10 fC pulse (ss_cold ifb=10u ileak=1n), against at least 100 mV.
 
 ### 4.2 Mismatch
 
@@ -112,64 +113,75 @@ The mismatch rows run 30 fixed-seed samples at tt and at the corner where each r
 
 | Figure | Worst | Where | Limit |
 |---|---|---|---|
-| OUT offset, sigma, no trim | 3.93 mV | tt | at most 8 mV |
-| Return to 1 % after 10 fC, IFB 1 uA | 3.04 us | ss_cold | at most 5 us |
-| Gain | 24.46 to 27.09 mV/fC | tt, ff_hot | 20 to 30 mV/fC |
-| Nonlinearity | 0.084 % | tt | at most 2 % |
-| SI excursion at 10 fC | 4.49 mV | ff_hot | at most 5 mV |
-| VREF against IN, sigma | 1.95 mV | tt | at most 3 mV |
-| Baseline shift, 0 to 1 nA | 11.37 mV | ss_hot | stretch, at most 15 mV |
+| OUT offset, sigma, no trim | 4.00 mV | tt | at most 8 mV |
+| Return to 1 % after 10 fC, IFB 1 uA | 2.87 us | ss_cold ileak=1n sample 5 | at most 5 us |
+| Gain | 24.52 to 26.59 mV/fC | tt ileak=1n sample 26, ff_hot ileak=1n sample 5 | 20 to 30 mV/fC |
+| Nonlinearity | 0.236 % | ff_hot ileak=1n sample 5 | at most 2 % |
+| SI excursion at 10 fC | 4.09 mV | ff_hot ileak=1n sample 9 | at most 5 mV |
+| VREF against IN, sigma | 2.51 mV | ss_hot, sigma of 30 samples | at most 3 mV |
+| Baseline shift, 0 to 1 nA | 11.91 mV | ss_hot sample 5 | stretch, at most 15 mV |
 
 ### 4.3 Discriminator over the corners
 
-The discriminator figures of the sign-off run are given below, at the nominal pins (ITHR and IBDISC 1 uA). The firing charge is the charge of the standard pulse at which HIT first fires, found by bisection to within 0.008 fC. The idle margin is the distance of the comparator input t1 - t2 from its trip point at idle, in units of its excursion for the pulse at the firing charge. The delay runs from OUT passing the amplitude of the firing-charge pulse to HIT at half VDDD, for a pulse of twice the firing charge. The drag is the shift of the firing charge of a 0.5 fC probe after six 10 fC pulses at 100 kHz, taken from the peak of t1 - t2.
+The discriminator figures of the sign-off run are given below, at the nominal pins (ITHR and IBDISC 1 uA), on the pixel with the electrode estimate on IN. The firing charge is the charge of the standard pulse at which HIT first fires, found by bisection to within 0.008 fC. The idle margin is the distance of the comparator input t1 - t2 from its trip point at idle, in units of its excursion for the pulse at the firing charge. The delay runs from OUT passing the amplitude of the firing-charge pulse to HIT at half VDDD, for a pulse of twice the firing charge. The drag is the shift of the firing charge of a 0.5 fC probe after six 10 fC pulses at 100 kHz, taken from the peak of t1 - t2. The step rows count HIT pulses while the leakage steps from 0 to 1 nA (ITHR 0.4 uA) or 2 nA (ITHR 1 uA) in 1 us with no charge, and for a 1 fC pulse 40 us after the step.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Firing charge, 0 nA (fC) | 0.485 | 0.532 | 0.602 | 0.407 | 0.454 | 0.4 to 0.6 at tt, 0.3 to 0.75 |
-| Firing charge, 1 nA (fC) | 0.485 | 0.532 | 0.602 | 0.407 | 0.454 | 0.3 to 0.75 |
-| Change from 0 to 1 nA (fC) | 0 | 0 | 0 | 0 | 0 | at most 0.05 |
-| Change from 0 to 5 nA (fC) | 0.008 | 0 | 0.016 | 0 | 0.008 | at most 0.05 |
-| Firing charge at OUT (mV) | 12.0 | 12.0 | 13.6 | 10.9 | 12.2 | |
-| Idle margin (Vth) | 1.015 | 1.005 | 0.994 | 1.018 | 1.038 | at least 0.8 |
-| Idle margin at the comparator input (mV) | 82.1 | 88.8 | 92.5 | 71.7 | 74.7 | |
-| Delay at twice the firing charge (ns) | 37.6 | 42.4 | 43.2 | 33.0 | 34.6 | at most 50 |
-| Drag, 10 fC at 100 kHz (fC) | 0.009 | 0.008 | 0.005 | 0.001 | 0.002 | at most 0.05 |
+| Firing charge, 0 nA (fC) | 0.454 | 0.477 | 0.540 | 0.391 | 0.446 | 0.4 to 0.6 at tt, 0.3 to 0.75 |
+| Firing charge, 1 nA (fC) | 0.454 | 0.477 | 0.548 | 0.391 | 0.446 | 0.3 to 0.75 |
+| Change from 0 to 1 nA (fC) | 0.000 | 0.000 | 0.008 | 0.000 | 0.000 | at most 0.05 |
+| Change from 0 to 5 nA (fC) | 0.008 | 0.000 | 0.023 | 0.008 | 0.008 | at most 0.05 |
+| Idle margin (Vth) | 1.001 | 1.009 | 0.999 | 1.033 | 1.019 | at least 0.8 |
+| Delay at twice the firing charge (ns) | 37.6 | 42.7 | 44.4 | 34.1 | 34.9 | at most 50 |
+| Drag, 10 fC at 100 kHz (fC) | 0.013 | 0.005 | 0.003 | 0.011 | 0.012 | at most 0.05 |
 | HIT pulses per event, 1 to 50 fC, 0 and 1 nA | 1 | 1 | 1 | 1 | 1 | exactly 1 |
-| Pixel start-up, IFB 1 uA (us) | 122.7 | 142.9 | 139.9 | 142.8 | 75.7 | at most 500 |
+| HIT pulses for a leakage step | 1 | 1 | 1 | 1 | 1 | at most 1 |
+| HIT pulses for 1 fC after the step | 1 | 1 | 1 | 1 | 1 | at least 1 |
+| Pixel start-up, IFB 1 uA (us) | 165.0 | 185.1 | 148.5 | 163.0 | 134.4 | at most 500 |
 
-The change with leakage is one bisection step or none, so the threshold follows the baseline to within the search's resolution. A threshold held at a fixed voltage would rise by the baseline shift over the gain, 0.36 fC per nA at tt (section 8). The firing charge at OUT is the firing charge times the gain at 0 nA of the same corner. The pixel start-up runs the supplies and every pin up in 10 us and holds the channel's criteria (OUT within 2 mV and CSAOUT within 5 mV of the operating point), VBL within 1 mV of its operating point and HIT low to the end of the 1 ms run. At every corner the charge amplifier is the last to settle except at ss_hot and ff_hot, where VBL is, and HIT is last high 9 to 31 us into the ramp.
+The change with leakage is one bisection step or none, so the threshold follows the baseline to within the search's resolution. A threshold held at a fixed voltage would rise by the baseline shift over the gain, 0.36 fC per nA at tt (section 8). The pixel start-up runs the supplies and every pin up in 10 us and holds the channel's criteria (OUT within 2 mV and CSAOUT within 5 mV of the operating point), VBL within 1 mV of its operating point and HIT low to the end of the 1 ms run. After a leakage step HIT stays high for 9.3 to 18.3 us over the corners while the loop follows the new baseline (`disc_step`, corner runs of the discriminator's own design).
 
 The firing charge against ITHR at tt is listed below (disc_range testbench of the sign-off run).
 
-| ITHR (uA) | 0.4 | 1 | 2 | 4 | Limit |
-|---|---|---|---|---|---|
-| Firing charge (fC) | 0.187 | 0.486 | 0.996 | 2.187 | at most 0.22 at 0.4 uA, at least 1.8 at 4 uA, rising |
+| ITHR (uA) | 0.4 | 4 | Limit |
+|---|---|---|---|
+| Firing charge (fC) | 0.173 | 2.054 | at most 0.22 at 0.4 uA, at least 1.8 at 4 uA |
+
+The firing charge rises by at least 0.278 fC from each ITHR step to the next (0.4, 1, 2 and 4 uA).
 
 ### 4.4 Discriminator mismatch
 
-Thirty fixed-seed mismatch samples of the whole pixel run at tt and at ss_hot, where the channel gain is lowest and the threshold's spread in fC widest, in the sign-off run. There is no trim.
+Thirty fixed-seed mismatch samples of the whole pixel run at tt and at ss_hot, where the threshold's spread in fC is widest, in the sign-off run. There is no trim.
 
 | Figure | tt | ss_hot | Limit |
 |---|---|---|---|
-| Firing charge, sigma (fC) | 0.032 | 0.035 | at most 0.04 |
-| Idle margin, lowest sample (Vth) | 0.900 | 0.896 | at least 0.8 |
+| Firing charge, sigma (fC) | 0.0327 | 0.0360 | at most 0.04 |
+| Idle margin, lowest sample (Vth) | 0.950 | 0.927 | at least 0.8 |
 
-The comparator's own offset, divided by the gain of about 7 from OUT to its input, and the loop's input offset, divided by the gain of about 15 to the drain nodes, make most of the spread. The preamplifier's own offset is inside the loop and cancelled.
+The comparator's idle input t2 - t1 sets the spread. Per sample the firing charge follows it (design notes, section 33), and the offsets of the comparator, the loop and the load chains reach it divided by the preamplifier's gain from OUT to the taps. The preamplifier's own offset is inside the loop and cancelled. The spread depends on OUT's idle level, because the preamplifier's tail sits one lvt Vgs and the degeneration drop below OUT.
 
 ### 4.5 Power and supply rejection
 
-The idle power of the pixel at tt and 1.8 V is 529.0 uW, VDD, VDDD and every bias pin together, against at most 550 uW (pixel_power testbench of the sign-off run). The channel takes 502.0 uW of it, and the discriminator about 27 uW, 15 uA with its two pins.
+The idle power of the pixel at tt and 1.8 V is 528.3 uW, VDD, VDDD and every bias pin together, against at most 530 uW, which keeps 20 uW of the channel's 550 uW for the drawn pixel's wiring and the column's bias copies (pixel_power testbench of the sign-off run). The channel takes 501.2 uW of it, and the discriminator the rest.
 
-The gain from each supply to OUT is read over 10 kHz to 10 MHz with 1 V of AC on one supply source at a time, every supply fed through 1 Ohm and 1 nH and 1 nA of leakage (psrr testbench of the sign-off run). The largest values are given below.
+The gain from each supply to OUT is read over 10 kHz to 10 MHz with 1 V of AC on one supply source at a time, every supply fed through 1 Ohm and 1 nH, the electrode estimate on IN and 1 nA of leakage (psrr testbench of the sign-off run). The largest values are given below.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| VDD to OUT (dB) | +3.99 | +2.93 | +2.75 | +5.24 | +5.16 | at most -20 |
-| at (MHz) | 1.41 | 1.19 | 1.12 | 1.88 | 1.78 | |
-| VDDD to OUT (dB) | -148.4 | -150.7 | -150.9 | -145.3 | -124.0 | at most -40 |
+| VDD to OUT (dB) | -29.8 | -30.6 | -30.8 | -28.2 | -26.8 | at most -20 |
+| VDDD to OUT (dB) | -160.4 | -163.3 | -158.4 | -154.0 | -124.5 | at most -40 |
 
-The VDD row is not met and stands in signoff/pending. The fold node of the drawn core follows VDD through the PMOS cascode's gate filter, which returns to VDD, and the input device's drain follows it, so CSAOUT carries the ripple at -9 dB and the shaper passes it as signal. The repair, a cascode on the input device's drain, changes the drawn core and comes with its redraw for the pixel pitch. The shaper and the buffer alone give -16.7 dB at tt, mostly through the follower's drain, which will need its own cascode with the repaired core. Cures in the buffer alone were tried and moved the total by 0.6 dB at most (`doc/design_notes.md`, section 23). VDDD feeds only the HIT driver, and its figures come from the driver's capacitances and the 0.03 fF to IN, without well or substrate coupling.
+The block split of the same figure is a record, not a row. The `psrr_split` testbench feeds the core, the shaper, the buffer and the discriminator each from its own VDD source (through 1 Ohm and 1 nH, with the electrode estimate on IN), and its largest gains from each source to OUT are given below (`signoff sim signoff/pisfe.toml psrr_split` at each corner on commit 192e95e, core extracted).
+
+| Block (dB) | tt | ss_cold | ss_hot | ff_cold | ff_hot | Budget |
+|---|---|---|---|---|---|---|
+| Core | -31.5 | -32.0 | -30.6 | -31.1 | -27.8 | -34 |
+| Shaper | -36.5 | -33.7 | -35.0 | -35.9 | -35.3 | -30 |
+| Buffer | -36.0 | -37.3 | -36.9 | -34.7 | -34.6 | -32 |
+| Discriminator | -72.2 | -71.3 | -70.2 | -72.8 | -72.0 | |
+| All together | -29.8 | -30.6 | -30.8 | -28.2 | -26.8 | -20 |
+
+The core misses its own share by up to 6.2 dB at ff_hot while the whole pixel meets the row with 6.8 dB to spare, because the shaper and buffer come in below their shares. In the core the fold node rides on VDD, and an NMOS cascode on the input device's drain (30/1 um, lvt, in its own p-well with the body on its source) keeps it off IN. The cascode's gate line is its own, filtered to VSS, so that the fold node's kick through the cascode's gate does not move the sink current. What is left at the fold node (MPF's drain conductance times the fold node's small error against VDD, and the fold node's capacitance to VSS-referenced nets) and the 2.95 fF from vbp to VSS in the extraction set the core's share (design notes, sections 26, 27 and 34). The shaper's cascode gates are filtered from IBSH, and the follower's drain sits under a cascode biased from the IBBUF stack (sections 28, 29 and 33). VDDD feeds only the HIT driver, and its figures come from the driver's capacitances and the 0.03 fF to IN, without well or substrate coupling.
 
 ## 5. Design
 
