@@ -2,13 +2,13 @@
 
 ## 1. Description
 
-pisfe is one readout channel of a PET photosensor pixel on SKY130. It reads an a-Si:H n-i-p photodiode of 1 pF that is deposited above the channel and collects electrons, with 0 to 1 nA of leakage leaving the input node. A folded-cascode charge amplifier integrates the charge on a 100 fF MIM capacitor (CF). A diode-connected nfet_01v8_lvt in weak inversion (MF) discharges CF continuously and carries the minimum bias Imin plus the detector leakage, so the reset follows the leakage with no switch and no trim. A two-stage 10000:1 mirror sets Imin from the IFB pin. Ten copies of MF and of CF drive the shaper input SI as a pole-zero replica, which cancels the feedback pole and the exponential law of MF at any leakage and amplitude. A CR-RC shaper on a cascoded OTA peaks 195 ns after the standard input pulse at the typical corner, and an NMOS source follower drives 0.5 pF.
+pisfe is one readout channel of a PET photosensor pixel on SKY130. It reads an a-Si:H n-i-p photodiode of 1 pF that is deposited above the channel and collects electrons, with 0 to 1 nA of leakage leaving the input node. Its bottom electrode is a met5 plate over the whole 300 x 300 um tile, which adds about 1.1 pF at the input. A folded-cascode charge amplifier with a cascoded input device integrates the charge on a 100 fF MIM capacitor (CF). A diode-connected nfet_01v8_lvt in weak inversion (MF) discharges CF continuously and carries the minimum bias Imin plus the detector leakage, so the reset follows the leakage with no switch and no trim. A two-stage 10000:1 mirror sets Imin from the IFB pin. Ten copies of MF and of CF drive the shaper input SI as a pole-zero replica, which cancels the feedback pole and the exponential law of MF at any leakage and amplitude. A CR-RC shaper on a cascoded OTA peaks 195 ns after the standard input pulse at the typical corner, and an NMOS source follower drives 0.5 pF.
 
 A leakage-tracking discriminator (pisfe_disc) turns the shaped pulse into a hit. It holds OUT's own idle level on a slow loop and asserts HIT while OUT lies below that level by more than a threshold set by the ITHR pin current, so the threshold follows the baseline shift of the leakage, the channel's offset and temperature. Channel and discriminator form the pixel (pisfe_pixel).
 
-At the typical corner the channel gives 24.8 mV/fC, 164.6 e- rms of noise with 1 nA of leakage and 502 uW from 1.8 V, and the pixel fires at 0.485 fC for the nominal ITHR of 1 uA and draws 529 uW in all. Every bias is a current pin. The pixel has no clocked logic, so there is no digital testbench, reset test or place-and-route flow.
+At the typical corner the channel gives 24.9 mV/fC and 152.4 e- rms of noise with the 1 pF detector and 1 nA of leakage, and 501 uW from 1.8 V. The pixel, with the electrode's 1.1 pF on IN, reads 202.9 e- rms at tt and 239.2 e- rms at ff_hot, fires at 0.454 fC for the nominal ITHR of 1 uA, rejects VDD ripple by 27 dB or more at OUT and draws 528 uW in all. Every bias is a current pin. The pixel has no clocked logic, so there is no digital testbench, reset test or place-and-route flow.
 
-The figures in this datasheet come from the runs named beside them. "Extracted" means that the charge amplifier, feedback and mirror (the drawn core) ran from Magic's extraction with capacitance, while the shaper and the buffer ran from their schematics with estimated wire loads. "Schematic" means that every cell ran from its schematic. "Model" means the real-number model of section 9. The main run is the whole `signoff run signoff/pisfe.toml` inside `.ci/run` on commit 019c116 in a clean clone, over the five corners of section 3 (called the sign-off run below). Its channel figures equal those of the earlier sign-off run on commit 9a6c254 to the last digit. In that run the model testbench stopped at ss_hot on a fit of the discriminator loop, which was then mended, so the model's figures come from `signoff sim signoff/pisfe.toml model --corner C --samples 0` at each corner on commit da7b815 (called the model runs below). The discriminator always runs from its schematic, with estimated wire loads.
+The figures in this datasheet come from the runs named beside them. "Extracted" means that the charge amplifier, feedback and mirror (the drawn core) ran from Magic's extraction with capacitance, while the shaper, the buffer and the discriminator ran from their schematics with estimated wire loads. "Schematic" means that every cell ran from its schematic. "Model" means the real-number model of section 9. The main run is the whole `signoff run signoff/pisfe.toml` inside `.ci/run` on commit 192e95e in a clean clone, over the five corners of section 3 (called the sign-off run below). Records not rerun with the cascoded input stage say so where they are quoted.
 
 ## 2. Block diagram
 
@@ -228,31 +228,40 @@ The comparator is an nfet_01v8_lvt pair of 4/1 um on a 3 uA tail with a PMOS mir
 
 ## 6. Noise
 
-The noise testbench integrates `.noise` of the whole channel at OUT and divides it by the 1 fC pulse amplitude. It also prints the ENC of six groups of sources, which add in quadrature to the total. The table below gives them from the sign-off run, extracted, with 1 nA of leakage.
+The noise testbenches integrate `.noise` at OUT and divide it by the 1 fC pulse amplitude. `noise` runs the channel with the 1 pF detector, and `noise_pixel` the pixel, whose pisfe_pixel carries the electrode's 1.1 pF on IN. Both also print the ENC of each group of sources, which add in quadrature to the total. The MOS filter capacitors are simulated as transistors, so the noise of their channels is in the bias group. The tables below give them from the sign-off run, extracted, with 1 nA of leakage.
 
-| Group | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| Channel, 1 pF (e- rms) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Input device | 94.6 | 78.2 | 94.3 | 100.5 | 120.0 |
-| CSA bias lines, VREF copy and filters | 36.7 | 34.5 | 37.0 | 38.7 | 42.9 |
-| Fold source and output sink | 66.3 | 56.4 | 64.4 | 72.7 | 83.4 |
-| Feedback and mirror | 63.3 | 66.6 | 70.6 | 57.1 | 60.2 |
-| Detector 2qI at 1 nA | 41.5 | 44.7 | 45.3 | 38.2 | 38.6 |
-| Shaper and buffer | 81.7 | 80.4 | 91.6 | 77.0 | 87.2 |
-| Total (e- rms) | 164.6 | 152.9 | 172.8 | 165.9 | 189.5 |
+| Input device and antenna diode | 79.3 | 66.4 | 79.8 | 82.7 | 98.9 |
+| CSA bias lines, VREF copy and filters | 34.9 | 32.0 | 39.0 | 33.5 | 41.2 |
+| Fold source, input cascode and output sink | 55.6 | 46.3 | 54.7 | 59.9 | 70.6 |
+| Feedback and mirror | 64.5 | 67.5 | 71.7 | 58.2 | 61.5 |
+| Detector 2qI at 1 nA | 42.6 | 45.7 | 46.4 | 39.3 | 39.8 |
+| Shaper and buffer | 81.6 | 79.6 | 90.6 | 77.8 | 87.3 |
+| Total | 152.4 | 143.4 | 162.5 | 150.1 | 171.6 |
 
-Note that ngspice's devices are silent in a transient, so these are the figures of the small-signal noise analysis at the operating point.
+| Pixel, 1 pF and electrode (e- rms) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Input device and antenna diode | 132.0 | 110.9 | 133.3 | 137.2 | 163.9 |
+| CSA bias lines, VREF copy and filters | 54.9 | 49.0 | 60.6 | 53.3 | 66.3 |
+| Fold source, input cascode and output sink | 90.0 | 75.2 | 89.0 | 96.6 | 113.6 |
+| Feedback and mirror | 64.6 | 67.6 | 71.8 | 58.3 | 61.7 |
+| Detector 2qI at 1 nA | 42.7 | 45.8 | 46.5 | 39.3 | 39.9 |
+| Shaper and buffer | 81.5 | 79.5 | 90.5 | 77.8 | 87.4 |
+| Discriminator | 2.4 | 2.4 | 2.7 | 2.3 | 2.5 |
+| Total | 202.9 | 182.6 | 211.8 | 204.9 | 239.2 |
 
-The ENC against the detector capacitance at tt, 1 nA and nominal bias is given below, from `make enc-cdet` (`doc/enc_cdet.md`, noise testbench with the detector as a parameter, extracted core). It rises by about 57 e- per pF, in the input, fold and bias groups, while the feedback, detector and shaper groups stay near 63, 42 and 82 e-.
+The pixel meets the specification's 300 e- at every corner and the 260 e- goal with 20.8 e- to spare at ff_hot. The electrode raises the noise gain of every core source, so the groups of the input device, the fold and the bias lines grow by about 60 %, while the feedback, detector and shaper groups stay. Note that ngspice's devices are silent in a transient, so these are the figures of the small-signal noise analysis at the operating point.
 
-| Detector (pF) | 0.5 | 1 | 1.5 | 2 | 2.5 | 3 |
-|---|---|---|---|---|---|---|
-| ENC (e- rms) | 139.7 | 164.6 | 192.5 | 221.8 | 251.4 | 281.2 |
+The ENC against the detector capacitance in `doc/enc_cdet.md` (`make enc-cdet`) and its figure in section 8 come from the earlier core with the 100/0.7 input device and no input cascode, and were not run again. On that core it rose by about 57 e- per pF at tt.
 
 The rate of noise hits at the nominal threshold is an estimate from `.noise`, not a count (`make noise-hits`, `doc/noise_hits.md`). At tt the comparator input idles 82.1 mV from its trip point against 4.33 mV rms of noise, so Rice's formula f0 exp(-m^2 / (2 sigma^2)), with a mean upcrossing frequency f0 of 32 MHz, gives about 2e-71 crossings per second, none in practice. The estimate is small-signal and leaves out the comparator's second stage and its hysteresis.
 
 ## 7. Layout
 
-The core (pisfe_core) is drawn by `layout/pisfe_core.py`, a klayout.db script that places the kit's Magic device cells. The input fingers are interdigitated with the VREF copy and dummies, the mirror's unit array is common centroid, MF sits among the MPZ units and CF among the CPZ units, and guard rings surround each group. The core measures 314.0 x 128.8 um. In its own configuration (`signoff run signoff/pisfe_core.toml`) it has no DRC error in the kit's KLayout deck or in Magic's full rules, matches its schematic in LVS (210 devices, 9 ports), and gives a charge amplifier phase margin of 85.7 to 86.3 deg with 1 pF attached and SI held at VREF. The shaper and the buffer are not drawn.
+The core (pisfe_core) is drawn by `layout/pisfe_core.py`, a klayout.db script that places the kit's Magic device cells from tables of sizes, one routine for each kind of structure (MOS rows, the interdigitated input row, the cascodes in deep n-well, MOS capacitor banks, filter resistor lines, the feedback array and the mirror array), joined by fixed channels and spines. The input fingers are interdigitated with the VREF copy and dummies, the antenna diode sits beside them on IN, the mirror's unit array is common centroid, MF sits among the MPZ units and CF among the CPZ units, and guard rings surround each group. The input cascode and its copy each sit in a p-well on deep n-well whose n-tap is on vcas. The vbp capacitor bank lies beside the fold-source row inside an n-well on VDD, with a vbp line of about 35 um. IN and SI run on met3 and met4, and a met2 shield at VSS covers 75 % of the core, kept 1.2 um off IN, the fold node and the PMOS bias lines and 6.5 um off vbp. The only MIM are CF and the ten CPZ units.
+
+The core measures 300.0 x 150.0 um, the share of the 300 x 300 um pixel tile under its electrode, with IN on met3 at the top edge. In its own configuration (`signoff run signoff/pisfe_core.toml` inside `.ci/run` on commit 192e95e) it has no DRC error in the kit's KLayout deck or in Magic's full rules, matches its schematic in LVS (59 devices and 33 nets after the merging of parallel fingers), and gives a charge amplifier phase margin of 83.7 to 84.6 deg with 1 pF attached and SI held at VREF. `layout/coupling.py` reads the largest coupling of a net from Magic's extraction. On the extraction of that commit vbp has 2.95 fF to VSS, 17.9 fF to fsrc and 16.0 fF to fold (the fold source's own gate fringes), IN has 17.05 fF to VSS and 0.50 fF to VDD, and the fold node 3.5 fF to VSS. What remains of the shield and of the vbp budget is listed in signoff/pending. The shaper, the buffer and the discriminator are not drawn.
 
 ![Core layout](pisfe_core_layout.png)
 
