@@ -275,7 +275,7 @@ The gain and the ENC over the corners come from the sign-off run, extracted.
 
 ![Gain and ENC over the corners](gain_enc_corners.png)
 
-The tail after 10 fC against the leakage comes from the model at tt (section 9).
+The tail after 10 fC against the leakage comes from the model at tt (section 9), fitted on the earlier core and not redrawn.
 
 ![Tail against leakage](tail_leakage.png)
 
@@ -291,7 +291,7 @@ The supply rejection comes from the psrr testbench of the sign-off run at every 
 
 ![Supply rejection](psrr.png)
 
-The ENC against the detector capacitance comes from `make enc-cdet` at tt, extracted core.
+The ENC against the detector capacitance comes from `make enc-cdet` at tt on the earlier core, extracted, and was not run again (section 6).
 
 ![ENC against detector capacitance](enc_cdet.png)
 
@@ -313,7 +313,7 @@ The law of MF is integrated exactly over each step (exp(-v / n UT) is linear in 
 
 ### 9.2 Parameters and agreement
 
-The parameters come from the `model` command testbench (`benches/model.py`), which runs at each corner in the sign-off. It simulates the cells of the channel, with the core extracted, in one ngspice deck: a DC sweep of the leakage from 0 to 5 nA fits Imin and n UT, an AC run from the input current fits CF and tau_csa (from CSAOUT), N_dc, N_ac and tau_si (from the current at SI), and R2, tau and Q (from SHOUT over the SI current), and a DC sweep of a current into SI gives the saturation limits. The testbench writes the parameter file, builds the model under Verilator, runs the standard 5 fC pulse on the model and on the transistors, and prints the error of the model's peak. Its figures in the sign-off run are listed below.
+The parameters come from the `model` command testbench (`benches/model.py`), which runs at each corner in the sign-off. It simulates the cells of the channel, with the core extracted, in one ngspice deck: a DC sweep of the leakage from 0 to 5 nA fits Imin and n UT, an AC run from the input current fits CF and tau_csa (from CSAOUT), N_dc, N_ac and tau_si (from the current at SI), and R2, tau and Q (from SHOUT over the SI current), and a DC sweep of a current into SI gives the saturation limits. The testbench writes the parameter file, builds the model under Verilator, runs the standard 5 fC pulse on the model and on the transistors, and prints the error of the model's peak. The parameter table below was taken on the earlier core (100/0.7 input device, no input cascode, CF drawn as a CPZ unit) and was not refreshed. On the current core the same testbench (`signoff sim signoff/pisfe.toml model` at tt, ss_cold and ff_hot) reads N_dc 10.50, 10.68 and 10.32, N_ac 10.56, 10.48 and 10.60, and CF 104.1, 117.8 and 91.5 fF, and the sign-off run on commit 192e95e gives a model peak error of 0.56 to 2.40 % (worst at ss_hot, limit 3 %), a model gain of 23.38 to 25.96 mV/fC and a firing charge 0.014 to 0.023 fC from the pixel's (limit 0.03 fC). The rest of this section describes the earlier run.
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
