@@ -233,7 +233,7 @@ Splitting the shaper's supply showed -22.5 dB at ss_cold against -27.5 dB at tt 
 
 ## 30. Replica capacitance ratio and the gain
 
-The extracted core read a replica current ratio of 10.50 and a capacitance ratio of 9.70 at tt (model testbench fit), because MF's gate and the wiring between CSAOUT and FB add to CF alone. CF is now drawn at 6.6 um instead of the CPZ unit's 6.92 um. The model testbench then read the capacitance ratio 0.6 % above the current ratio at tt, 1.9 % below at ss_cold and 2.7 % above at ff_hot. The two ratios move in opposite directions over the corners, so no CF meets 2 % at every corner, and this stays listed in signoff/pending. The pole-zero tail row reads 0.15 % at ss_cold on the extracted core (`recovery`). The smaller CF raised the gain to 23.9 to 27.8 mV/fC (`pulse`, four outer corners, no mismatch), and C2 went from 108 to 112 fF with R2 and the lift resistor shortened by the same 3.5 %, which gave 23.2 to 26.9 mV/fC. The wider follower of section 33 then lowered the gain by about 4 % (22.19 to 25.45 mV/fC in the sign-off run inside `.ci/run` on commit db7d3ee), so C2 went back to 108 fF with R2 and the lift at their earlier length (22.9 to 26.4 mV/fC in `pulse` at ss_cold and ff_hot, no mismatch).
+The extracted core read a replica current ratio of 10.50 and a capacitance ratio of 9.70 at tt (model testbench fit), because MF's gate and the wiring between CSAOUT and FB add to CF alone. CF is now drawn at 6.6 um instead of the CPZ unit's 6.92 um. The model testbench then read the capacitance ratio 0.6 % above the current ratio at tt, 1.9 % below at ss_cold and 2.7 % above at ff_hot. The two ratios move in opposite directions over the corners, so no CF meets 2 % at every corner, and this stays listed in signoff/pending. After the vbp line was shortened (section 34) the same testbench on the circuit of commit 192e95e read +1.8 % at tt, -0.3 % at ss_cold and +3.8 % at ff_hot, a span of 4.1 %. The pole-zero tail row reads 0.15 % at ss_cold on the extracted core (`recovery`). The smaller CF raised the gain to 23.9 to 27.8 mV/fC (`pulse`, four outer corners, no mismatch), and C2 went from 108 to 112 fF with R2 and the lift resistor shortened by the same 3.5 %, which gave 23.2 to 26.9 mV/fC. The wider follower of section 33 then lowered the gain by about 4 % (22.19 to 25.45 mV/fC in the sign-off run inside `.ci/run` on commit db7d3ee), so C2 went back to 108 fF with R2 and the lift at their earlier length (22.9 to 26.4 mV/fC in `pulse` at ss_cold and ff_hot, no mismatch).
 
 ## 31. Drawing the core within the tile
 
