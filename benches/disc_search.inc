@@ -15,7 +15,8 @@
 * OUT below its level at t0, CMP_PEAK the largest t1 - t2 after t0.
 
 * 2 ns steps over 0.8 us find the same firing charges as 0.5 ns over 1 us
-* (disc, disc_margin and disc_range at tt and ss_hot) in 60 % of the time.
+* (disc_margin at tt and ss_hot, disc at ss_hot, disc_range at tt) in 60 %
+* of the time.
 .control
 set num_threads=1
 let t_start = 200e-9
