@@ -1,6 +1,6 @@
 # pisfe
 
-pisfe is the readout of one pixel on SKY130 for a PET photosensor whose a-Si:H n-i-p photodiode (1 pF, 0 to 1 nA leakage) is deposited above the channel, its bottom electrode a met5 plate over the whole 300 x 300 um tile. A folded-cascode charge amplifier with a cascoded nfet_01v8_lvt input device integrates the electrons on a 100 fF MIM capacitor. A diode-connected nfet_01v8_lvt in weak inversion discharges it continuously and carries the minimum bias plus the detector leakage, so the reset tracks the leakage. A two-stage degenerated 10000:1 mirror sets the minimum bias from the IFB pin. Ten copies of the feedback device and capacitor drive the shaper input as a pole-zero replica, which cancels the feedback pole and its exponential nonlinearity at any leakage and amplitude. A CR-RC shaper built on a cascoded OTA gives a 200 ns peaking time, and an NMOS source follower drives 0.5 pF. A leakage-tracking discriminator holds OUT's own idle level on a slow loop and asserts HIT while OUT lies below it by more than a threshold set at the ITHR pin, so the threshold follows the baseline shift of the leakage, the channel's offset and temperature. Channel and discriminator form the pixel. It runs from 1.8 V, the HIT driver from its own VDDD, and every bias is a current pin. There is no clocked logic, so there is no digital testbench, reset test or place-and-route flow.
+pisfe is the readout of one pixel on SKY130 for a PET photosensor whose a-Si:H n-i-p photodiode (1 pF, 0 to 1 nA leakage) is deposited above the channel, its bottom electrode a met5 plate over the whole 300 x 300 um tile. A folded-cascode charge amplifier with a cascoded nfet_01v8_lvt input device integrates the electrons on a 100 fF MIM capacitor. A diode-connected nfet_01v8_lvt in weak inversion discharges it continuously and carries the minimum bias plus the detector leakage, so the reset tracks the leakage. A two-stage degenerated 10000:1 mirror sets the minimum bias from the IFB pin. Ten copies of the feedback device and capacitor drive the shaper input as a pole-zero replica, which cancels the feedback pole and its exponential nonlinearity at any leakage and amplitude. A CR-RC shaper built on a cascoded OTA gives a 200 ns peaking time, and an NMOS source follower drives 0.5 pF. A leakage-tracking discriminator holds OUT's own idle level on a slow loop and asserts HIT while OUT lies below it by more than a threshold set at the ITHR pin, so the threshold follows the baseline shift of the leakage, the channel's offset and temperature. A fixed hysteresis and a faster loop once the freeze's timer has run out make a baseline step larger than the threshold end in one HIT pulse. Channel and discriminator form the pixel. It runs from 1.8 V, the HIT driver from its own VDDD, and every bias is a current pin. There is no clocked logic, so there is no digital testbench, reset test or place-and-route flow.
 
 ## 1. Block diagram
 
