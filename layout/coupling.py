@@ -11,7 +11,7 @@ its own cell (vbp) when exactly one net ends in _vbp."""
 
 import sys
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+from merge_fingers import number
 
 
 class CouplingError(Exception):
@@ -19,13 +19,10 @@ class CouplingError(Exception):
 
 
 def value(word):
-    text = word.lower().rstrip("f") if word.lower().endswith("ff") else word.lower()
-    if text and text[-1] in SUFFIXES:
-        scale, text = SUFFIXES[text[-1]], text[:-1]
-    else:
-        scale = 1.0
+    """A capacitance as Magic writes it, with an optional unit after femto (1.2ff)."""
+    text = word.lower()[:-1] if word.lower().endswith("ff") else word
     try:
-        return float(text) * scale
+        return number(text)
     except ValueError:
         raise CouplingError(f"unreadable capacitance {word}") from None
 
