@@ -148,7 +148,7 @@ The noise testbenches also print the ENC of each group of sources, which add in 
 
 The input device was chosen again for the electrode on a noise sweep recorded in `doc/design_notes.md` (section 25). The block testbenches were run at six crossed corners outside the sign-off with the earlier core, and that record (`doc/crossed_corners.md`) was not run again with the cascoded input stage.
 
-The supply rejection from VDD is met with 6.8 dB to spare at ff_hot. Its split by block is a record (`psrr_split`, datasheet section 4.5): the core's own share reads -27.8 to -32.0 dB against the -34 dB it was given, and the shaper and buffer come in below their -30 and -32 dB. Three parts of the input stage stay listed in `signoff/pending`. The met2 shield covers 75 % of the core, not all of it. vbp shows 17.9 fF to fsrc and 16 fF to fold in the extraction against at most 3 fF to any net but VDD, from the fold source's own gate fringes (2.95 fF to VSS). The replica's capacitance ratio meets its current ratio within 2 % at tt and ss_cold but not at ff_hot (3.8 %).
+The supply rejection from VDD is met with 6.8 dB to spare at ff_hot. Its split by block is a record (`psrr_split`, datasheet section 4.5): the core's own share reads -27.8 to -32.0 dB against the -34 dB it was given, and the shaper and buffer come in below their -30 and -32 dB. Four parts of the input stage stay listed in `signoff/pending`. IN shows 0.50 fF to VDD on the extracted core against the drawn pixel's 0.3 fF budget for VDD-class coupling to IN. The met2 shield covers 75 % of the core, not all of it. vbp shows 17.9 fF to fsrc and 16 fF to fold in the extraction against at most 3 fF to any net but VDD, from the fold source's own gate fringes (2.95 fF to VSS). The replica's capacitance ratio meets its current ratio within 2 % at tt and ss_cold but not at ff_hot (3.8 %).
 
 Four faults are planted by signoff in copies of the project. `tests/faults/shaper_tail_units.patch` leaves nine of the nineteen OTA tail units, which the SI excursion row catches at every corner. `tests/faults/shaper_c3_units.patch` draws C3 as four units instead of one, which the gain row catches on the transistors at every corner and the model's gain row catches on the model, whose fitted shaper time constant and gain it moves. `tests/faults/disc_comparator_tail.patch` writes the discriminator's comparator tail as two units instead of six, which the delay row catches (56.4 ns at ss_hot in `signoff sim` on a patched copy). `tests/faults/input_finger_open.patch` leaves one input finger's drain open in the layout, which LVS catches in the core configuration.
 

@@ -249,8 +249,13 @@ The first merged pixel read a threshold sigma of 0.049 fC (tt) and 0.058 fC (ss_
 
 ## 34. A short vbp line
 
-The first short vbp line made the supply rejection worse (-16.9 dB at ff_hot), because once vbp's long tracks were gone the shield covered vcp, vbpref and vcpref, whose capacitance to VSS rose to 52, 73 and 56 fF; vcp's divides it against its filter. The shield now keeps off every line that must follow VDD, and these lie on a VDD li screen with their spines beside the VDD spine. Magic also gives each gate finger a fringe to the substrate beyond the n-well edge, about 0.1 fF per finger 2 um from it, and the shield's edge coupled 7 fF to the bank's 96 um gate bar at 1.2 um. The n-well now spans both channels and vbp keeps 6.5 um from the shield. vbp then reads 2.95 fF to VSS and 0.02 fF to vbpref, and the pixel -26.9 dB at ff_hot (`psrr`). Its 17.9 fF to fsrc and 16 fF to fold are the fold source's own gate fringes inside the kit cell, and both nets follow VDD.
+The first short vbp line made the supply rejection worse (-16.9 dB at ff_hot), because once vbp's long tracks were gone the shield covered vcp, vbpref and vcpref, whose capacitance to VSS rose to 52, 73 and 56 fF; vcp's divides it against its filter. The shield now keeps off every line that must follow VDD, and these lie on a VDD li screen with their spines beside the VDD spine. Magic also gives each gate finger a fringe to the substrate beyond the n-well edge, about 0.1 fF per finger 2 um from it, and the shield's edge coupled 7 fF to the bank's 96 um gate bar at 1.2 um. The n-well now spans both channels and vbp keeps 6.5 um from the shield. vbp then reads 2.95 fF to VSS and 0.02 fF to vbpref, and the pixel -26.9 dB at ff_hot (`psrr`). Three drawing faults came with it. The trace that opens the shield over a net started on both met1 and met2, so another net's met2 drop crossing one of its tracks joined the open set, which reached VDD and VSS and removed the whole shield; the trace now starts from met1 alone. The flipped fold row's gate bar, grown to the met1 minimum width towards the strips, gave 76 met1 spacing errors against the source vias, so it grows away from them. A ring drop of the XCCP0 bank in line with a vrep drop left a thin shield sliver between them (met2.3a), so the bank is offset by 0.6 um. Its 17.9 fF to fsrc and 16 fF to fold are the fold source's own gate fringes inside the kit cell, and both nets follow VDD.
 
 ## 35. Planted comparator fault latched by the hysteresis
 
 The planted fault that writes the comparator tail as one unit (0.5 uA) instead of six stopped moving the delay row: with the new fixed hysteresis (0.5 uA plus 0.1 ITHR) larger than that tail, the faulted comparator latched high at start-up and disc_margin refused the run ("HIT at 1.80 V before the 0.2 fC pulse"), which signoff does not count as a catch. The planted slip is now two units where six are meant (1 uA), which still releases and reads 56.4 ns against at most 50 ns at ss_hot on a patched copy.
+
+## 36. Finger merge refused Magic's k suffix
+
+The first extraction of the MOS filter capacitors failed in `make extracted`, because Magic writes their large perimeters with a k suffix (ps=3.60884k) and `layout/merge_fingers.py` read every parameter as a plain float. It now reads SPICE suffixes, with a test of the k case, and `layout/coupling.py` reads capacitances with the same routine.
+
