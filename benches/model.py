@@ -755,7 +755,7 @@ def build_model(folder, disc=False):
     shutil.rmtree(objects, ignore_errors=True)
     sources = [os.path.join(ROOT, source) for source in MODEL_SOURCES]
     run(["verilator", "--binary", "--timing", "-Wall", "-j", "1", "-Mdir", objects,
-         "--top-module", "pisfe_drive", f"-GDISC={int(disc)}", *sources], folder, log)
+         "--top-module", "pisfe_drive", f"-GDISC=1'b{int(disc)}", *sources], folder, log)
     return os.path.join(objects, "Vpisfe_drive")
 
 

@@ -49,9 +49,15 @@ module pisfe_disc #(
 
     task automatic load_parameters();
         string path;
+        string names[];
         real   values[];
 
-        pisfe_params::load("pisfe_disc", "pisfe_disc_params", PARAM_FILE, NAMES, path, values);
+        // copied name by name, since Verilator 5.032 cannot pass a fixed
+        // array where the task takes a dynamic one
+        names = new[COUNT];
+        foreach (NAMES[i])
+            names[i] = NAMES[i];
+        pisfe_params::load("pisfe_disc", "pisfe_disc_params", PARAM_FILE, names, path, values);
 
         ithr_fit   = values[0];
         ibdisc_fit = values[1];

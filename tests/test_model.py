@@ -84,7 +84,7 @@ def drive(tmp_path_factory):
 
 @pytest.fixture(scope="session")
 def pixel_drive(tmp_path_factory):
-    return verilate(tmp_path_factory.mktemp("pixel_drive"), "pisfe_drive", SOURCES, "-GDISC=1")
+    return verilate(tmp_path_factory.mktemp("pixel_drive"), "pisfe_drive", SOURCES, "-GDISC=1'b1")
 
 
 def run(binary, *arguments, folder=None):
