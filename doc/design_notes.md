@@ -259,3 +259,7 @@ The planted fault that writes the comparator tail as one unit (0.5 uA) instead o
 
 The first extraction of the MOS filter capacitors failed in `make extracted`, because Magic writes their large perimeters with a k suffix (ps=3.60884k) and `layout/merge_fingers.py` read every parameter as a plain float. It now reads SPICE suffixes, with a test of the k case, and `layout/coupling.py` reads capacitances with the same routine.
 
+
+## 37. Model build under Debian's Verilator
+
+With /usr/bin first on PATH, `.ci/run` builds the model with Debian's Verilator 5.032 instead of 5.046, and 35 model tests failed. 5.032 could not pass the fixed array of parameter names where `pisfe_params::load` takes a dynamic one (no C++ assignment from VlUnpacked to VlQueue), and with -Wall it refused -GDISC=1, a 32-bit value for the one-bit DISC of pisfe_drive. The two callers now copy their names into a dynamic array, and the drive flag is given as 1'b1. `tests/test_model.py` then passed with either Verilator.
