@@ -21,6 +21,9 @@ MODEL_SOURCES = ("model/pisfe_params.sv", "model/pisfe_channel.sv", "model/pisfe
 
 BIAS = {"ifb": 2e-6, "ibcsa": 10e-6, "ibsh": 5e-6, "ibbuf": 2e-6}
 STANDARD_CHARGE_FC = 5
+SWEEP_CHARGES_FC = (0.5, 1, 2, 5, 10)
+SWEEP_LEAKAGES_NA = (0, 1)
+SWEEP_LENGTH_NS = 1600
 LAW_LEAKAGE_MAX = 5e-9
 N_UT_FLOOR = 10e-3
 CSA_BAND_HZ = (1e5, 3e6)
@@ -136,6 +139,50 @@ wrdata pulse_transistors.txt out drive csaout shout
 
 .end
 """
+
+
+# The charges and leakages of the channel's range, one pulse each, written
+# to sweep_<charge>fc_<leakage>na.txt
+SWEEP_DECK = """model sweep
+.include {header}
+.include {netlist}
+{supply}
+.param qfc=1
+
+Cdet   in 0 1p
+Ileak  in 0 {{ileak}}
+Vdecay decay 0     EXP(0 {{-qfc/5*50/48}} 200n 50n 1 1)
+Vrise  drive decay EXP(0 {{qfc/5*2/48}}   200n 2n  1 1)
+Ctest  drive in 5f
+
+xcore   in in csaout si vref ibcsa ifb vdd 0 pisfe_core
+xshaper si si vref shout ibsh vdd 0 pisfe_shaper
+xbuffer shout out ibbuf vdd 0 pisfe_buffer
+Cload   out 0 0.5p
+
+.save v(out) v(drive)
+
+.control
+set wr_singlescale
+set wr_vecnames
+{runs}
+.endc
+
+.end
+"""
+
+SWEEP_RUN = """alterparam qfc = {charge}
+alterparam ileak = {leakage}n
+reset
+tran 1n {length}n
+let out = v(out)
+let drive = v(drive)
+wrdata {name} out drive
+"""
+
+
+def sweep_name(charge, leakage_na):
+    return f"sweep_{charge:g}fc_{leakage_na:g}na"
 
 
 # Analog and digital supplies, each through 1 Ohm and 1 nH
@@ -437,6 +484,24 @@ def peak_error_pct(model_peak, transistor_peak):
     if transistor_peak <= 0 or model_peak <= 0:
         raise MeasureError("a peak amplitude is not positive")
     return abs(model_peak / transistor_peak - 1) * 100
+
+
+def largest_peak_error(cases, expected):
+    """Largest peak error over the cases, {(charge, leakage): (model peak,
+    transistor peak)}, which must be exactly the expected ones. Returns the
+    error in percent, signed (model above the transistors is positive), and
+    its case."""
+    if sorted(cases) != sorted(expected):
+        missing = sorted(set(expected) - set(cases))
+        extra = sorted(set(cases) - set(expected))
+        raise MeasureError(f"peak sweep cases differ from those expected (missing {missing}, extra {extra})")
+    worst = None
+    for case in sorted(cases):
+        model_peak, transistor_peak = cases[case]
+        error = peak_error_pct(model_peak, transistor_peak)
+        if worst is None or error > abs(worst[0]):
+            worst = (math.copysign(error, model_peak - transistor_peak), case)
+    return worst
 
 
 # ----------------------------------------------------------------------------
@@ -829,12 +894,12 @@ class PixelModel:
         self.folder = folder
         self.files = (f"+pisfe_params={parameter_file}", f"+pisfe_disc_params={disc_file}")
 
-    def pulse(self, charge, name, length_ns=1000):
+    def pulse(self, charge, name, length_ns=1000, leakage_na=0):
         dump = os.path.join(self.folder, f"{name}.txt")
         if os.path.exists(dump):
             os.remove(dump)
-        run([self.binary, *self.files, f"+charge_fc={charge:.6f}", f"+length_ns={length_ns}",
-             "+sample_ns=0.5", f"+dump={dump}"], self.folder, f"{name}.log")
+        run([self.binary, *self.files, f"+charge_fc={charge:.6f}", f"+leak_na={leakage_na:g}",
+             f"+length_ns={length_ns}", "+sample_ns=0.5", f"+dump={dump}"], self.folder, f"{name}.log")
         table = measure.read_table(dump)
         t = table["scale"]
         t_inject = measure.injection_time(t, measure.column(table, "drive", dump))
@@ -893,6 +958,24 @@ def main():
             peaks[source] = measure.pulse_peak(t, measure.column(table, "out", path), t_inject)
         error_pct = peak_error_pct(peaks["model"][0], peaks["transistors"][0])
 
+        # the same over the channel's range of charge and leakage
+        expected = [(charge, leakage) for leakage in SWEEP_LEAKAGES_NA for charge in SWEEP_CHARGES_FC]
+        runs = "".join(SWEEP_RUN.format(charge=charge, leakage=leakage, length=SWEEP_LENGTH_NS,
+                                         name=sweep_name(charge, leakage) + ".txt")
+                       for charge, leakage in expected)
+        ngspice(folder, "sweep.sp", SWEEP_DECK.format(header=header, netlist=netlist, supply=supply, runs=runs))
+        cases = {}
+        for charge, leakage in expected:
+            name = sweep_name(charge, leakage)
+            table, t_inject = pixel.pulse(charge, name + "_model", SWEEP_LENGTH_NS, leakage)
+            model_peak = measure.pulse_peak(table["scale"], measure.column(table, "out"), t_inject)[0]
+            path = os.path.join(folder, name + ".txt")
+            table = measure.read_table(path)
+            t = table["scale"]
+            t_inject = measure.injection_time(t, measure.column(table, "drive", path))
+            cases[(charge, leakage)] = (model_peak, measure.pulse_peak(t, measure.column(table, "out", path), t_inject)[0])
+        sweep_error, (sweep_charge, sweep_leakage) = largest_peak_error(cases, expected)
+
         # firing charge of the standard pulse, model then transistors
         microamps = DISC_BIAS["ithr"] * 1e6
         model_charge, model_fired = bisect_firing(
@@ -925,6 +1008,10 @@ def main():
 
     figures = [
         ("peak_error_pct", error_pct),
+        ("peak_error_sweep_pct", abs(sweep_error)),
+        ("peak_error_sweep_signed_pct", sweep_error),
+        ("peak_error_sweep_charge_fc", sweep_charge),
+        ("peak_error_sweep_leakage_na", sweep_leakage),
         ("model_peak_mv", peaks["model"][0] * 1e3),
         ("transistor_peak_mv", peaks["transistors"][0] * 1e3),
         ("gain_mv_fc", peaks["model"][0] * 1e3 / STANDARD_CHARGE_FC),

@@ -193,6 +193,34 @@ def test_peak_error_refuses_non_positive(model_peak, transistor_peak):
         model.peak_error_pct(model_peak, transistor_peak)
 
 
+SWEEP_CASES = [(0.5, 0), (10, 0), (0.5, 1), (10, 1)]
+
+
+@pytest.mark.parametrize("peaks, error, case", [
+    ([(0.0103, 0.0100), (0.196, 0.200), (0.0101, 0.0100), (0.200, 0.200)], 3.0, (0.5, 0)),
+    ([(0.0103, 0.0100), (0.192, 0.200), (0.0101, 0.0100), (0.200, 0.200)], -4.0, (10, 0)),
+    ([(0.0100, 0.0100), (0.200, 0.200), (0.0097, 0.0100), (0.204, 0.200)], -3.0, (0.5, 1)),
+    ([(0.0100, 0.0100), (0.200, 0.200), (0.0098, 0.0100), (0.210, 0.200)], 5.0, (10, 1)),
+], ids=["above, first", "below, second", "below, third", "above, last"])
+def test_largest_peak_error_known_answer(peaks, error, case):
+    cases = dict(zip(SWEEP_CASES, peaks))
+    assert model.largest_peak_error(cases, SWEEP_CASES) == (pytest.approx(error, rel=1e-9), case)
+    backwards = dict(reversed(list(cases.items())))
+    assert model.largest_peak_error(backwards, SWEEP_CASES[::-1]) == (pytest.approx(error, rel=1e-9), case)
+
+
+@pytest.mark.parametrize("cases", [
+    {(0.5, 0): (0.0103, 0.0100), (10, 0): (0.2, 0.2), (0.5, 1): (0.0101, 0.0100)},
+    {(0.5, 0): (0.0103, 0.0100), (10, 0): (0.2, 0.2), (0.5, 1): (0.0101, 0.0100), (10, 1): (0.2, 0.2), (2, 0): (0.04, 0.04)},
+    {(0.5, 0): (0.0103, 0.0100), (10, 0): (0.2, 0.2), (0.5, 1): (float("nan"), 0.0100), (10, 1): (0.2, 0.2)},
+    {(0.5, 0): (0.0103, 0.0100), (10, 0): (0.2, 0.0), (0.5, 1): (0.0101, 0.0100), (10, 1): (0.2, 0.2)},
+    {},
+], ids=["missing", "extra", "nan", "zero", "empty"])
+def test_largest_peak_error_refuses(cases):
+    with pytest.raises(measure.MeasureError):
+        model.largest_peak_error(cases, SWEEP_CASES)
+
+
 def test_parameter_file_written_as_read(tmp_path):
     path = os.path.join(CASES, "model_params_tt.txt")
     with open(path) as handle:
