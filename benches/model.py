@@ -28,6 +28,7 @@ LAW_LEAKAGE_MAX = 5e-9
 N_UT_FLOOR = 10e-3
 CSA_BAND_HZ = (1e5, 3e6)
 SHAPER_BAND_HZ = (1e5, 3e6)
+SHAPER_POLE_RANGE_S = (1e-11, 3e-8)
 REPLICA_BAND_HZ = (1e5, 3e6)
 
 DISC_BIAS = {"ithr": 1e-6, "ibdisc": 1e-6}
@@ -421,20 +422,47 @@ def fit_replica(frequency, ratio, rf, cf, tau_csa):
 
 
 def fit_shaper(frequency, transimpedance):
-    """V_SHOUT / I_SI = -R2 / (1 + s tau / Q + s^2 tau^2). Returns r2, tau, q."""
+    """V_SHOUT / I_SI = -R2 / ((1 + s tau / Q + s^2 tau^2)(1 + s tau_3)): R2 at
+    the lowest frequency; for each tau_3 on a log grid, 1/tau and 1/Q by
+    least squares on the error relative to the response in the band, and the
+    tau_3 of the least error. Returns r2, tau, q, tau_3."""
     frequency, transimpedance = sweep(frequency, transimpedance)
     if np.any(transimpedance == 0):
         raise MeasureError("shaper response has a zero")
     w = 2 * np.pi * frequency
     r2 = -float(transimpedance[0].real)
+    if r2 <= 0:
+        raise MeasureError("shaper response is not inverting")
     selected = band(frequency, SHAPER_BAND_HZ)
     s = 1j * w[selected]
-    normalised = transimpedance[0].real / transimpedance[selected]
-    first, second = complex_lstsq([s, s * s], normalised - 1)
-    if r2 <= 0 or first <= 0 or second <= 0:
+    normalised = transimpedance[selected] / -r2
+
+    # h (1 + s tau_3)(1 + a1 s + a2 s^2) = 1 within the relative error, which
+    # is linear in a1 and a2 for a given tau_3
+    def fit_at(tau_3):
+        lagged = normalised * (1 + s * tau_3)
+        matrix = np.vstack([lagged * s, lagged * s * s]).T
+        stacked = np.vstack([matrix.real, matrix.imag])
+        target = np.concatenate([(1 - lagged).real, (1 - lagged).imag])
+        coefficients, *_ = np.linalg.lstsq(stacked, target, rcond=None)
+        residual = stacked @ coefficients - target
+        return float(residual @ residual), tau_3, coefficients
+
+    grid = np.geomspace(*SHAPER_POLE_RANGE_S, 801)
+    best = min((fit_at(tau_3) for tau_3 in grid), key=lambda fit: fit[0])
+    if best[1] in (grid[0], grid[-1]):
+        raise MeasureError(f"shaper third pole at the edge of its search range ({best[1]:.3g} s)")
+    # refine twice, each time over one step of the last grid either side
+    span = grid[1] / grid[0]
+    for _ in range(2):
+        finer = np.geomspace(best[1] / span, best[1] * span, 201)
+        best = min([best] + [fit_at(tau_3) for tau_3 in finer], key=lambda fit: fit[0])
+        span = finer[1] / finer[0]
+    _, tau_3, (first, second) = best
+    if first <= 0 or second <= 0:
         raise MeasureError("shaper response is not an inverting pole pair")
     tau = math.sqrt(second)
-    return r2, tau, float(tau / first)
+    return r2, tau, float(tau / first), float(tau_3)
 
 
 def fit_parameters(dc, ac, limits):
@@ -443,7 +471,7 @@ def fit_parameters(dc, ac, limits):
     frequency = measure.column(ac, "scale").real
     rf, cf, tau_csa = fit_csa(frequency, measure.column(ac, "vf"))
     n_dc, n_ac, tau_si = fit_replica(frequency, measure.column(ac, "isi"), rf, cf, tau_csa)
-    r2, tau_shaper, q_shaper = fit_shaper(frequency, measure.column(ac, "shout") / measure.column(ac, "isi"))
+    r2, tau_shaper, q_shaper, tau_shaper3 = fit_shaper(frequency, measure.column(ac, "shout") / measure.column(ac, "isi"))
     gain_buffer = float((measure.column(ac, "out")[0] / measure.column(ac, "shout")[0]).real)
     parameters = dict(BIAS)
     parameters.update({
@@ -457,6 +485,7 @@ def fit_parameters(dc, ac, limits):
         "r2": r2,
         "tau_shaper": tau_shaper,
         "q_shaper": q_shaper,
+        "tau_shaper3": tau_shaper3,
         "shout_low": float(np.min(measure.column(limits, "shout"))),
         "shout_high": float(np.max(measure.column(limits, "shout"))),
         "gain_buffer": gain_buffer,
@@ -1027,6 +1056,7 @@ def main():
         ("r2_kohm", parameters["r2"] * 1e-3),
         ("tau_shaper_ns", parameters["tau_shaper"] * 1e9),
         ("q_shaper", parameters["q_shaper"]),
+        ("tau_shaper3_ns", parameters["tau_shaper3"] * 1e9),
         ("gain_buffer", parameters["gain_buffer"]),
         ("disc_threshold_error_fc", threshold_error),
         ("model_threshold_fc", model_charge),

@@ -34,6 +34,7 @@ module pisfe_channel #(
     real r2;              // shaper feedback resistance, Ohm
     real tau_shaper;      // shaper pole pair time constant, s
     real q_shaper;        // shaper pole pair quality factor
+    real tau_shaper3;     // shaper third pole, real, s
     real shout_low;       // SHOUT saturation, V
     real shout_high;
     real gain_buffer;     // OUT / SHOUT
@@ -46,12 +47,12 @@ module pisfe_channel #(
     // Parameter file
     // ------------------------------------------------------------------------
 
-    localparam int COUNT = 21;
+    localparam int COUNT = 22;
 
     localparam string NAMES [COUNT] = '{
         "ifb", "ibcsa", "ibsh", "ibbuf", "imin", "n_ut", "cf", "tau_csa",
         "n_replica_dc", "n_replica_ac", "tau_si", "r2", "tau_shaper", "q_shaper",
-        "shout_low", "shout_high", "gain_buffer", "out_low", "csaout_idle",
+        "tau_shaper3", "shout_low", "shout_high", "gain_buffer", "out_low", "csaout_idle",
         "shout_idle", "out_idle"
     };
 
@@ -81,16 +82,18 @@ module pisfe_channel #(
         r2          = values[11];
         tau_shaper  = values[12];
         q_shaper    = values[13];
-        shout_low   = values[14];
-        shout_high  = values[15];
-        gain_buffer = values[16];
-        out_low     = values[17];
-        csaout_idle = values[18];
-        shout_idle  = values[19];
-        out_idle    = values[20];
+        tau_shaper3 = values[14];
+        shout_low   = values[15];
+        shout_high  = values[16];
+        gain_buffer = values[17];
+        out_low     = values[18];
+        csaout_idle = values[19];
+        shout_idle  = values[20];
+        out_idle    = values[21];
 
-        for (int i = 0; i < 17; i++)
-            if (i != 14 && i != 15 && values[i] <= 0.0)
+        // every entry up to gain_buffer but the SHOUT limits is positive
+        for (int i = 0; i < 18; i++)
+            if (i != 15 && i != 16 && values[i] <= 0.0)
                 $fatal(1, "pisfe_channel: %s: %s must be positive", path, NAMES[i]);
         if (!(shout_low < shout_idle && shout_idle < shout_high && out_low < out_idle))
             $fatal(1, "pisfe_channel: %s: idle levels lie outside the saturation limits", path);
@@ -109,6 +112,7 @@ module pisfe_channel #(
     real i_collected;     // current the amplifier has drawn through CF and MF, A
     real v_feedback;      // Vgs of MF above its level at Imin, V
     real i_si;            // replica current into SI, lagged, A
+    real i_sh;            // SI current behind the shaper's third pole, A
     real y, z;            // shaper output and tau_shaper times its slope, V
     real q_last;
     real step;            // s
@@ -151,9 +155,10 @@ module pisfe_channel #(
         i_replica = n_ac * cf * dv / step + n_dc * (i_mf - imin);
         i_si      = lag(i_si, i_replica, tau_si);
 
-        // shaper pole pair: tau^2 y'' + (tau / Q) y' + y = -R2 i_si
-        y_next = a11 * y + a12 * z + b1 * i_si;
-        z_next = a21 * y + a22 * z + b2 * i_si;
+        // shaper: its third pole, then the pair tau^2 y'' + (tau / Q) y' + y = -R2 i_sh
+        i_sh   = lag(i_sh, i_si, tau_shaper3);
+        y_next = a11 * y + a12 * z + b1 * i_sh;
+        z_next = a21 * y + a22 * z + b2 * i_sh;
         y = y_next;
         z = z_next;
         update_outputs();
@@ -212,6 +217,7 @@ module pisfe_channel #(
         i_collected = i_leak;
         v_feedback  = n_ut * $ln(1.0 + i_leak / imin);
         i_si        = n_dc * i_leak;
+        i_sh        = i_si;
         y           = -r2 * i_si;
         z           = 0.0;
         update_outputs();

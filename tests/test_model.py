@@ -8,6 +8,7 @@ import shutil
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -196,6 +197,39 @@ def test_absent_disc_file_refused(testbench):
     status, output = run(testbench, f"+pisfe_params={KNOWN}")
     assert status != 0
     assert "pisfe_disc: no parameter file" in output
+
+
+def test_third_pole_known_answer(drive, tmp_path):
+    """With the known file's lags at 10 ps and N_ac = N_dc, SHOUT is -R2 N
+    times the test current through (1 + s tau)^-2 (1 + s tau_3)^-1. That
+    convolution, by FFT on a 5 ps grid, gives the standard pulse's peak."""
+    tau_3 = 20e-9
+    with open(KNOWN) as handle:
+        text = handle.read()
+    assert "tau_shaper3    10.0e-12" in text
+    path = tmp_path / "model_params.txt"
+    path.write_text(text.replace("tau_shaper3    10.0e-12", f"tau_shaper3    {tau_3:.1e}"))
+    known = read_parameters(KNOWN)
+    status, output = run(drive, f"+pisfe_params={path}", f"+charge_fc={model.STANDARD_CHARGE_FC}",
+                         "+sample_ns=0.5", "+dump=pulse.txt", folder=str(tmp_path))
+    assert status == 0, output
+    table = measure.read_table(str(tmp_path / "pulse.txt"))
+    t = table["scale"]
+    amplitude, peaking = measure.pulse_peak(t, measure.column(table, "shout"),
+                                            measure.injection_time(t, measure.column(table, "drive")))
+
+    dt, points = 5e-12, 2 ** 19
+    grid = np.arange(points) * dt
+    rise, decay, tau = 2e-9, 50e-9, known["tau_shaper"]
+    current = model.STANDARD_CHARGE_FC * 1e-15 * (np.exp(-grid / decay) - np.exp(-grid / rise)) / (decay - rise)
+    pair = grid / tau ** 2 * np.exp(-grid / tau)
+    pole = np.exp(-grid / tau_3) / tau_3
+    pole[0] *= 0.5      # its step at zero, by the trapezoidal rule
+    spectrum = np.fft.rfft(current) * np.fft.rfft(pair) * np.fft.rfft(pole) * dt * dt
+    shout = known["r2"] * known["n_replica_dc"] * np.fft.irfft(spectrum, points)
+    assert known["q_shaper"] == 0.5 and known["n_replica_ac"] == known["n_replica_dc"]
+    assert amplitude == pytest.approx(float(np.max(shout)), rel=5e-4)
+    assert peaking == pytest.approx(float(grid[np.argmax(shout)]), abs=1e-9)
 
 
 def test_corner_file_gives_standard_pulse(drive, tmp_path):

@@ -33,8 +33,8 @@ def replica(n_dc, n_ac, tau_si, rf, cf, tau_csa):
     return (n_ac * S * cf + n_dc / rf) / ((S * cf + 1 / rf) * (1 + S * tau_csa) * (1 + S * tau_si))
 
 
-def shaper(r2, tau, q):
-    return -r2 / (1 + S * tau / q + (S * tau) ** 2)
+def shaper(r2, tau, q, tau_3):
+    return -r2 / ((1 + S * tau / q + (S * tau) ** 2) * (1 + S * tau_3))
 
 
 def spoiled(values, index):
@@ -153,24 +153,28 @@ def test_replica_refuses(frequency, ratio):
 # Shaper
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("r2, tau, q", [(1e6, 100e-9, 0.5), (875e3, 112e-9, 0.527), (500e3, 60e-9, 0.7)])
-def test_shaper_known_answer(r2, tau, q):
-    fitted = model.fit_shaper(FREQUENCY, shaper(r2, tau, q))
-    assert fitted == pytest.approx((r2, tau, q), rel=1e-4)
+@pytest.mark.parametrize("r2, tau, q, tau_3", [
+    (1e6, 100e-9, 0.5, 1e-9), (875e3, 112e-9, 0.527, 5.5e-9), (500e3, 60e-9, 0.7, 20e-9), (986e3, 151e-9, 0.514, 6.6e-9),
+])
+def test_shaper_known_answer(r2, tau, q, tau_3):
+    fitted = model.fit_shaper(FREQUENCY, shaper(r2, tau, q, tau_3))
+    assert fitted == pytest.approx((r2, tau, q, tau_3), rel=1e-4)
 
 
 def test_shaper_falling_sweep_is_refused():
-    transimpedance = shaper(875e3, 112e-9, 0.527)
+    transimpedance = shaper(875e3, 112e-9, 0.527, 5.5e-9)
     with pytest.raises(measure.MeasureError):
         model.fit_shaper(FREQUENCY[::-1], transimpedance[::-1])
 
 
 @pytest.mark.parametrize("frequency, transimpedance", [
-    (FREQUENCY[BELOW_BAND], shaper(1e6, 100e-9, 0.5)[BELOW_BAND]),
-    (FREQUENCY, -shaper(1e6, 100e-9, 0.5)),
+    (FREQUENCY[BELOW_BAND], shaper(1e6, 100e-9, 0.5, 5e-9)[BELOW_BAND]),
+    (FREQUENCY, -shaper(1e6, 100e-9, 0.5, 5e-9)),
+    (FREQUENCY, shaper(1e6, 100e-9, 0.5, 0.0)),
+    (FREQUENCY, shaper(1e6, 100e-9, 0.5, 100e-9)),
     pytest.param(np.array([]), np.array([], dtype=complex)),
-    pytest.param(FREQUENCY, spoiled(shaper(1e6, 100e-9, 0.5), IN_BAND)),
-], ids=["no band", "wrong sign", "empty", "nan"])
+    pytest.param(FREQUENCY, spoiled(shaper(1e6, 100e-9, 0.5, 5e-9), IN_BAND)),
+], ids=["no band", "wrong sign", "no third pole", "slow third pole", "empty", "nan"])
 def test_shaper_refuses(frequency, transimpedance):
     with pytest.raises(measure.MeasureError):
         model.fit_shaper(frequency, transimpedance)
