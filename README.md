@@ -54,7 +54,7 @@ HIT idles low and drives 0.3 pF.
 
 ## 2. Results
 
-The figures below come from the whole sign-off run inside `.ci/run` on commit 192e95e, in a clean clone with an empty HOME, over the five corners of the specification (tt, ss_cold and ss_hot at 1.71 V, ff_cold and ff_hot at 1.89 V, 0 and 70 C). Every channel and pixel row ran with the extracted core (Magic, capacitance only, with the fingers of each transistor merged by `layout/merge_fingers.py`) and with the shaper, buffer and discriminator on the schematic. signoff marks these rows "on the schematic" because three of the four cells are schematics. Each figure is the worst over the corners and conditions of its row, and the margin is its distance to the limit. The channel rows run on pisfe_channel with the 1 pF detector, the pixel rows on pisfe_pixel, which adds the electrode's 1.1 pF on IN.
+The figures below come from the whole sign-off run inside `.ci/run` on commit 192e95e, in a clean clone with an empty HOME, over the five corners of the specification (tt, ss_cold and ss_hot at 1.71 V, ff_cold and ff_hot at 1.89 V, 0 and 70 C). Every channel and pixel row ran with the extracted core (Magic, capacitance only, with the fingers of each transistor merged by `layout/merge_fingers.py`) and with the shaper, buffer and discriminator on the schematic. signoff marks these rows "on the schematic" because three of the four cells are schematics. Each figure is the worst over the corners and conditions of its row, and the margin is its distance to the limit. The channel rows run on pisfe_channel with the 1 pF detector, the pixel rows on pisfe_pixel, which adds the electrode's 1.1 pF on IN. The four model rows come instead from the model testbench alone (`signoff sim signoff/pisfe.toml model` at each corner on commit 82539f9), which fits the shaper with its third pole; the circuit is that of commit 192e95e.
 
 | Row | Limit | Worst | Where | Margin |
 |---|---|---|---|---|
@@ -71,7 +71,7 @@ The figures below come from the whole sign-off run inside `.ci/run` on commit 19
 | Start-up, IFB 1 uA | at most 500 us | 187.8 us | ss_cold | 312.2 us |
 | Baseline shift 0 to 1 nA (stretch) | at most 15 mV | 9.66 mV | ss_hot | 5.34 mV |
 | ENC at tt (stretch) | at most 200 e- rms | 152.4 e- rms | tt | 47.6 e- |
-| Model peak at 5 fC against the transistors | at most 3 % | 2.40 % | ss_hot | 0.60 % |
+| Model peak at 5 fC against the transistors | at most 3 % | 1.77 % | ff_cold | 1.23 % |
 
 The drawn core has its own configuration, `signoff/pisfe_core.toml`, which ended in SIGNOFF PASS in the same `.ci/run`. It found no DRC error in the kit's KLayout deck or in Magic's full rules, matched the schematic in LVS (59 devices after the merging of parallel fingers, 33 nets), and gave a charge amplifier phase margin on the extracted core alone, with SI held at VREF and 1 pF attached, of at least 60 deg at every corner (83.7 to 84.6 deg, worst at ss_cold). The core measures 300.0 x 150.0 um.
 
@@ -88,7 +88,8 @@ The project's own rows of the channel from the same run are given below. The thr
 | Imin at IFB 1 uA | 80 to 120 pA | 100.3 to 101.1 pA | schematic mirror |
 | Imin at IFB 10 uA | 800 to 1200 pA | 984 to 1022 pA | schematic mirror |
 | IFB pin below VDD - 0.3 V at 10 uA | at least 0 V | 0.092 V | ss_cold, schematic mirror |
-| Model gain at the standard pulse | 20 to 30 mV/fC | 23.38 to 25.96 mV/fC | ss_cold, ff_hot |
+| Model gain at the standard pulse | 20 to 30 mV/fC | 22.67 to 25.74 mV/fC | ss_cold, ff_hot |
+| Model peak against the transistors, 0.5 to 10 fC, 0 and 1 nA | at most 3 % | 2.77 % | ff_cold, 10 fC, no leakage |
 
 The pixel rows from the same run are given below. Every pixel testbench feeds each supply through 1 Ohm and 1 nH and loads HIT with 0.3 pF, except the pixel noise testbench, whose supplies are ideal so that the bench's resistors add no noise.
 
@@ -99,7 +100,7 @@ The pixel rows from the same run are given below. Every pixel testbench feeds ea
 | Firing-charge change from 0 to 1 nA | at most 0.05 fC | 0.008 fC | ss_hot | 0.042 fC |
 | HIT pulses per event, 1 to 50 fC, 0 and 1 nA | exactly 1 | 1 | every corner | |
 | Pixel start-up, IFB 1 uA, HIT quiet | at most 500 us | 185.1 us | ss_cold | 314.9 us |
-| Model firing charge against the transistors | at most 0.03 fC | 0.023 fC | ss_hot | 0.007 fC |
+| Model firing charge against the transistors | at most 0.03 fC | 0.014 fC | ff_cold | 0.016 fC |
 
 The project's rows of the pixel, from the same run, are given below. The firing charges are found by bisection to within 0.008 fC, so a change of 0 or 0.008 fC is one step of the search.
 
@@ -154,7 +155,7 @@ Four faults are planted by signoff in copies of the project. `tests/faults/shape
 
 ## 3. Model
 
-`model/pisfe_channel.sv` is a real-number SystemVerilog model of the channel for chip-level simulation, with a fixed step of 0.5 ns. It integrates the charge on CF against the exponential law of MF, copies the MF and CF currents into SI by their measured ratios, and passes them through the shaper's pole pair and the follower. The `model` testbench of the sign-off (`benches/model.py`) fits its parameters at each corner from simulations of the cells with the core extracted, builds it under Verilator and compares its peak for the standard 5 fC pulse with the transistors (0.56 to 2.40 % over the corners in the sign-off run on commit 192e95e, limit 3 %). `model/pisfe_disc.sv` models the discriminator: a held level with its loop time constant, slew limits, freeze and catch-up, a first-order preamplifier lag, trip and release levels that scale with ITHR, and fixed logic delays to HIT. `model/pisfe_pixel.sv` joins the two, and `model/pisfe_params.sv` reads and checks both parameter files. The same testbench fits the discriminator's parameters from runs of pisfe_disc alone at the same corner and compares the firing charge of the standard pulse on the model and on the pixel (0.014 to 0.023 fC apart over the corners in the same run, limit 0.03 fC). `model/tb_pisfe_channel.sv` checks both models against closed-form answers (among them a firing charge that does not move with a constant leakage, and one HIT per event up to 1000 fC) and refuses garbled parameter files, and runs in the tests. `make records` runs the long sweeps on the model (linearity, leakage, pile-up and overload tails) and writes `doc/model_records.md`. The datasheet, `doc/datasheet.md`, gives the whole characterisation.
+`model/pisfe_channel.sv` is a real-number SystemVerilog model of the channel for chip-level simulation, with a fixed step of 0.5 ns. It integrates the charge on CF against the exponential law of MF, copies the MF and CF currents into SI by their measured ratios, and passes them through the shaper's third pole and pole pair and the follower. The `model` testbench of the sign-off (`benches/model.py`) fits its parameters at each corner from simulations of the cells with the core extracted, builds it under Verilator and compares its peak with the transistors' for the standard 5 fC pulse and over 0.5 to 10 fC at 0 and 1 nA of leakage (1.28 to 1.77 % and at most 2.77 % over the corners, in the model testbench on commit 82539f9, limit 3 % for each). `model/pisfe_disc.sv` models the discriminator: a held level with its loop time constant, slew limits, freeze and catch-up, a first-order preamplifier lag, trip and release levels that scale with ITHR, and fixed logic delays to HIT. `model/pisfe_pixel.sv` joins the two, and `model/pisfe_params.sv` reads and checks both parameter files. The same testbench fits the discriminator's parameters from runs of pisfe_disc alone at the same corner and compares the firing charge of the standard pulse on the model and on the pixel (0.005 to 0.014 fC apart over the corners in the same runs, limit 0.03 fC). `model/tb_pisfe_channel.sv` checks both models against closed-form answers (among them a firing charge that does not move with a constant leakage, and one HIT per event up to 1000 fC) and refuses garbled parameter files, and runs in the tests. `make records` runs the long sweeps on the model (linearity, leakage, pile-up and overload tails) and writes `doc/model_records.md`. The datasheet, `doc/datasheet.md`, gives the whole characterisation.
 
 ## 4. Use
 

@@ -263,3 +263,8 @@ The first extraction of the MOS filter capacitors failed in `make extracted`, be
 ## 37. Model build under Debian's Verilator
 
 With /usr/bin first on PATH, `.ci/run` builds the model with Debian's Verilator 5.032 instead of 5.046, and 35 model tests failed. 5.032 could not pass the fixed array of parameter names where `pisfe_params::load` takes a dynamic one (no C++ assignment from VlUnpacked to VlQueue), and with -Wall it refused -GDISC=1, a 32-bit value for the one-bit DISC of pisfe_drive. The two callers now copy their names into a dynamic array, and the drive flag is given as 1'b1. `tests/test_model.py` then passed with either Verilator.
+
+## 38. Model peak at small charges
+
+The model testbench judged only the 5 fC pulse at 0 nA. Run over 0.5, 1, 2, 5 and 10 fC at 0 and 1 nA, the model read 3.07 % above the transistors for 0.5 fC with 1 nA at ss_hot (`signoff sim signoff/pisfe.toml model` at ss_hot on commit 0e1a8e9), against at most 3 %, while its CSAOUT peak lay within 0.8 % of theirs. The shaper was fitted as one pole pair by linear least squares on its inverted response, H(0)/H - 1 = a1 s + a2 s^2, from 0.1 to 3 MHz. That weighs each point by 1/|H|, so the top of the band, where the response is about twenty times smaller, set tau and Q, and the shaper's third pole near 25 MHz was folded into them. Convolved with the test pulse, the fitted section gave a small-signal peak 4.0 % above the shaper's own AC response at ss_hot, 3.2 % at ss_cold and 1.9 % at tt (the model testbench's AC runs of commit 192e95e's circuit, evaluated by FFT outside the testbench). The section is now the pair and a real pole, fitted together on the error relative to the response, with tau_3 on a log grid; a relative-error fit of the pair alone came within 0.8 % and the pair with its pole within 0.11 % at every corner. On this first attempt the largest error over the range fell to 1.79 % at ss_hot and rose to 2.77 % at ff_cold and 2.28 % at ff_hot (from 2.28 and 1.49 % with the old fit, same cases outside the testbench), in each case at 10 fC without leakage with the model below: the follower's gain grows with the swing on the transistors, and the model takes it at the idle point. The planted C3 fault still fails the model's gain row (12.69 mV/fC at ff_cold on a patched copy).
+

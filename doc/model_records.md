@@ -24,33 +24,31 @@ The table below comes from the model at tt with the parameters fitted on the ext
 
 | Charge (fC) | OUT peak (mV) | Peaking (ns) | Deviation (%)            | OUT lowest (V) | SHOUT lowest (V) |
 |-------------|---------------|--------------|--------------------------|----------------|------------------|
-| 0.1         | 2.48          | 192.0        | +0.015 (outside the fit) | 0.647          | 1.141            |
-| 0.2         | 4.95          | 192.0        | +0.014 (outside the fit) | 0.645          | 1.138            |
-| 0.5         | 12.39         | 192.0        | +0.011                   | 0.638          | 1.131            |
-| 1           | 24.77         | 192.0        | +0.007                   | 0.625          | 1.118            |
-| 2           | 49.55         | 192.0        | -0.001                   | 0.600          | 1.092            |
-| 3           | 74.33         | 192.0        | -0.007                   | 0.576          | 1.067            |
-| 5           | 123.91        | 192.0        | -0.015                   | 0.526          | 1.015            |
-| 7           | 173.51        | 192.0        | -0.013                   | 0.476          | 0.964            |
-| 10          | 247.97        | 192.0        | +0.017                   | 0.402          | 0.887            |
-| 15          | 372.40        | 192.0        | +0.200 (outside the fit) | 0.277          | 0.758            |
-| 20          | 497.69        | 193.0        | +0.725 (outside the fit) | 0.152          | 0.629            |
+| 0.1         | 2.44          | 204.0        | -0.004 (outside the fit) | 0.629          | 1.134            |
+| 0.2         | 4.89          | 204.0        | -0.004 (outside the fit) | 0.627          | 1.131            |
+| 0.5         | 12.22         | 204.0        | -0.003                   | 0.619          | 1.123            |
+| 1           | 24.44         | 204.0        | -0.002                   | 0.607          | 1.110            |
+| 2           | 48.87         | 204.0        | +0.000                   | 0.583          | 1.084            |
+| 3           | 73.30         | 204.0        | +0.002                   | 0.558          | 1.057            |
+| 5           | 122.17        | 204.0        | +0.004                   | 0.509          | 1.005            |
+| 7           | 171.02        | 204.0        | +0.004                   | 0.460          | 0.953            |
+| 10          | 244.29        | 204.0        | -0.005                   | 0.387          | 0.874            |
+| 15          | 366.30        | 204.0        | -0.062 (outside the fit) | 0.265          | 0.743            |
+| 20          | 488.03        | 204.0        | -0.228 (outside the fit) | 0.143          | 0.612            |
 
-The gain is 24.796 mV/fC with an intercept of -0.039 mV. The worst deviation from 0.5 to 10 fC is 0.017 %, so the model meets the nonlinearity limit of 2 %. The deviation is +0.015 % at 0.1 fC and +0.725 % at 20 fC. Up to 20 fC OUT stays above the model's floor (0.00 mV) and SHOUT above its lower limit (0.124 V), so no clamp acts. The model knows no other limit of the follower, whose sink leaves saturation as OUT nears 0.2 V.
+The gain is 24.429 mV/fC with an intercept of +0.011 mV. The worst deviation from 0.5 to 10 fC is 0.005 %, so the model meets the nonlinearity limit of 2 %. The deviation is -0.004 % at 0.1 fC and -0.228 % at 20 fC. Up to 20 fC OUT stays above the model's floor (0.00 mV) and SHOUT above its lower limit (0.118 V), so no clamp acts. The model knows no other limit of the follower, whose sink leaves saturation as OUT nears 0.2 V.
 
 The transistor check runs the 20 fC pulse, with the 5 fC pulse as its reference, on the transistors at tt with the extracted core (shaper and buffer on the schematic). The table below gives both sources.
 
 | Figure                                       | Model  | Transistors |
 |----------------------------------------------|--------|-------------|
-| OUT peak at 20 fC (mV)                       | 497.69 | 493.40      |
-| Peaking at 20 fC (ns)                        | 193.0  | 200.0       |
-| OUT lowest at 20 fC (V)                      | 0.152  | 0.156       |
-| OUT peak at 5 fC (mV)                        | 123.91 | 123.80      |
-| 20 fC peak against 4 times the 5 fC peak (%) | +0.42  | -0.37       |
+| OUT peak at 20 fC (mV)                       | 488.03 | 496.41      |
+| Peaking at 20 fC (ns)                        | 204.0  | 218.0       |
+| OUT lowest at 20 fC (V)                      | 0.143  | 0.135       |
+| OUT peak at 5 fC (mV)                        | 122.17 | 123.75      |
+| 20 fC peak against 4 times the 5 fC peak (%) | -0.13  | +0.28       |
 
-The transistors' 20 fC peak lies -0.50 % from the model's fitted line and -0.86 % from the model's own 20 fC peak.
-
-The two sources differ in how the peak grows with the charge. The model weights the charge that MF carries by n_replica_dc (10.47) and the charge that CF carries by n_replica_ac (9.61), so its gain moves by up to +9.0 % as the share of MF grows. A large pulse lifts CSAOUT further up the exponential law of MF, so MF carries a larger share of it within the shaping time.
+The transistors' 20 fC peak lies +1.60 % from the model's fitted line and +1.72 % from the model's own 20 fC peak.
 
 ## 2. Leakage
 
@@ -62,28 +60,28 @@ The table below comes from the model at tt with the parameters fitted on the ext
 
 | Leakage (nA) | Gain (mV/fC) | Peaking (ns) | OUT baseline (V) | Shift (mV) |
 |--------------|--------------|--------------|------------------|------------|
-| 0            | 24.781       | 192.0        | 0.6499           | +0.00      |
-| 0.5          | 24.823       | 192.0        | 0.6455           | -4.43      |
-| 1            | 24.863       | 192.0        | 0.6410           | -8.85      |
-| 2            | 24.940       | 193.0        | 0.6322           | -17.71     |
-| 3            | 25.012       | 193.0        | 0.6233           | -26.56     |
-| 4            | 25.081       | 193.0        | 0.6145           | -35.42     |
-| 5            | 25.146       | 194.0        | 0.6056           | -44.27     |
+| 0            | 24.433       | 204.0        | 0.6315           | +0.00      |
+| 0.5          | 24.423       | 204.0        | 0.6272           | -4.27      |
+| 1            | 24.414       | 204.0        | 0.6229           | -8.53      |
+| 2            | 24.396       | 204.0        | 0.6144           | -17.06     |
+| 3            | 24.379       | 204.0        | 0.6059           | -25.59     |
+| 4            | 24.363       | 203.0        | 0.5973           | -34.12     |
+| 5            | 24.349       | 203.0        | 0.5888           | -42.66     |
 
-From 0 to 1 nA the baseline moves by 8.85 mV, so the model meets the stretch limit of 15 mV. At 5 nA it has moved by -44.27 mV and the gain by +1.47 %.
+From 0 to 1 nA the baseline moves by 8.53 mV, so the model meets the stretch limit of 15 mV. At 5 nA it has moved by -42.66 mV and the gain by -0.35 %.
 
 The transistor check runs the 5 fC pulse at 0 and 5 nA on the transistors at tt with the extracted core (shaper and buffer on the schematic). The table below gives both sources.
 
 | Figure                        | Model  | Transistors |
 |-------------------------------|--------|-------------|
-| OUT baseline at 0 nA (V)      | 0.6499 | 0.6499      |
-| 5 fC peak at 0 nA (mV)        | 123.91 | 123.80      |
-| OUT baseline at 5 nA (V)      | 0.6056 | 0.6062      |
-| 5 fC peak at 5 nA (mV)        | 125.73 | 123.56      |
-| Baseline shift 0 to 5 nA (mV) | -44.27 | -43.74      |
-| Peak change 0 to 5 nA (%)     | +1.47  | -0.19       |
+| OUT baseline at 0 nA (V)      | 0.6315 | 0.6315      |
+| 5 fC peak at 0 nA (mV)        | 122.17 | 123.75      |
+| OUT baseline at 5 nA (V)      | 0.5888 | 0.5892      |
+| 5 fC peak at 5 nA (mV)        | 121.74 | 122.60      |
+| Baseline shift 0 to 5 nA (mV) | -42.66 | -42.26      |
+| Peak change 0 to 5 nA (%)     | -0.35  | -0.93       |
 
-The two sources differ in how the peak moves with leakage. The model weights the charge that MF carries by n_replica_dc (10.47) and the charge that CF carries by n_replica_ac (9.61), so its gain moves by up to +9.0 % as the share of MF grows. Leakage lowers the resistance of MF, so MF carries a larger share of the pulse within the shaping time.
+The two sources differ in how the peak moves with leakage. The model weights the charge that MF carries by n_replica_dc (10.47) and the charge that CF carries by n_replica_ac (10.66), so its gain moves by up to -1.8 % as the share of MF grows. Leakage lowers the resistance of MF, so MF carries a larger share of the pulse within the shaping time.
 
 ## 3. Pile-up
 
@@ -95,22 +93,22 @@ The table below comes from the model at tt with the parameters fitted on the ext
 
 | Rate    | Sample (ns) | Mean against baseline (mV) | Std (mV) | Error (%) | Mean against local level (mV) | Std (mV) | Error (%) | Baseline shift (mV) |
 |---------|-------------|----------------------------|----------|-----------|-------------------------------|----------|-----------|---------------------|
-| 10 kHz  | 10          | 123.90                     | 0.000    | +0.00     | 123.90                        | 0.000    | +0.00     | -0.00               |
-| 20 kHz  | 5           | 123.91                     | 0.003    | +0.01     | 123.90                        | 0.001    | +0.00     | -0.01               |
-| 50 kHz  | 2           | 123.99                     | 0.020    | +0.07     | 123.94                        | 0.007    | +0.03     | -0.06               |
-| 100 kHz | 1           | 124.15                     | 0.057    | +0.21     | 123.99                        | 0.020    | +0.07     | -0.17               |
-| 200 kHz | 1           | 124.45                     | 0.142    | +0.48     | 124.09                        | 0.047    | +0.16     | -0.40               |
-| 500 kHz | 1           | 125.36                     | 0.438    | +1.32     | 124.33                        | 0.124    | +0.38     | -1.16               |
-| 1 MHz   | 1           | 126.85                     | 1.006    | +2.76     | 124.28                        | 0.148    | +0.35     | -2.99               |
-| 2 MHz   | 1           | 136.04                     | 3.355    | +11.06    | 102.49                        | 4.917    | -18.28    | -36.36              |
-| 5 MHz   | 1           | 224.73                     | 25.440   | +89.95    | 29.44                         | 24.002   | -83.35    | -214.73             |
+| 10 kHz  | 10          | 122.11                     | 0.000    | -0.00     | 122.11                        | 0.000    | -0.00     | +0.00               |
+| 20 kHz  | 5           | 122.16                     | 0.000    | -0.00     | 122.16                        | 0.000    | -0.00     | +0.00               |
+| 50 kHz  | 2           | 122.15                     | 0.004    | -0.02     | 122.16                        | 0.002    | -0.01     | +0.01               |
+| 100 kHz | 1           | 122.12                     | 0.012    | -0.04     | 122.15                        | 0.004    | -0.02     | +0.03               |
+| 200 kHz | 1           | 122.05                     | 0.029    | -0.10     | 122.12                        | 0.010    | -0.04     | +0.08               |
+| 500 kHz | 1           | 121.85                     | 0.091    | -0.29     | 122.07                        | 0.027    | -0.09     | +0.24               |
+| 1 MHz   | 1           | 121.65                     | 0.190    | -0.49     | 121.33                        | 0.194    | -0.73     | -0.29               |
+| 2 MHz   | 1           | 130.28                     | 1.895    | +7.88     | 95.28                         | 6.171    | -23.31    | -36.68              |
+| 5 MHz   | 1           | 219.16                     | 23.374   | +86.47    | 26.07                         | 25.173   | -86.32    | -208.83             |
 
 The rates at which the error first passes each limit are given below, interpolated on a logarithmic rate scale between the rates run.
 
 | Measured against              | Error passes 1 % near | Error passes 5 % near |
 |-------------------------------|-----------------------|-----------------------|
-| OUT baseline before the train | 352 kHz               | 1.21 MHz              |
-| local level                   | 1.03 MHz              | 1.2 MHz               |
+| OUT baseline before the train | 1.05 MHz              | 1.53 MHz              |
+| local level                   | 1.01 MHz              | 1.14 MHz              |
 
 Note that the mean input current of a train is the charge times the rate (5 nA at 1 MHz). Above 5 nA, reached at 1 MHz, it leaves the range in which the model's feedback law was fitted.
 
@@ -118,65 +116,65 @@ The transistor check runs a train of 10 pulses at 1 MHz on the transistors at tt
 
 | Figure                        | Model  | Transistors |
 |-------------------------------|--------|-------------|
-| Mean against baseline (mV)    | 126.36 | 125.06      |
-| Std against baseline (mV)     | 1.245  | 0.600       |
-| Error against baseline (%)    | +2.76  | +1.39       |
-| Mean against local level (mV) | 124.21 | 122.94      |
-| Std against local level (mV)  | 0.189  | 0.327       |
-| Error against local level (%) | +0.35  | -0.88       |
-| Baseline shift (mV)           | -2.99  | -2.81       |
+| Mean against baseline (mV)    | 121.74 | 122.31      |
+| Std against baseline (mV)     | 0.237  | 0.681       |
+| Error against baseline (%)    | -0.49  | -1.57       |
+| Mean against local level (mV) | 121.38 | 122.38      |
+| Std against local level (mV)  | 0.265  | 0.497       |
+| Error against local level (%) | -0.73  | -1.33       |
+| Baseline shift (mV)           | -0.29  | +0.29       |
 
 ## 4. Tail after overloads
 
 Made by `make records`.
 
-Pulses of 30 and 50 fC overload the channel, whose OUT would reach the model's floor near 26 fC at the model's gain. Each pulse is followed for 40 us, and every time runs from the injection. OUT must come back within 1 % of the 10 fC peak of the same source (2.48 mV on the model) and within 1 mV of its baseline. The undershoot is the largest excursion of OUT above its baseline after the peak. CSAOUT rises with the charge, and its return is taken within 10 mV of its idle level. The model clamps SHOUT between 0.124 V and 1.797 V, resetting its slope, and holds OUT above 0.00 mV. It has no other saturation.
+Pulses of 30 and 50 fC overload the channel, whose OUT would reach the model's floor near 26 fC at the model's gain. Each pulse is followed for 40 us, and every time runs from the injection. OUT must come back within 1 % of the 10 fC peak of the same source (2.44 mV on the model) and within 1 mV of its baseline. The undershoot is the largest excursion of OUT above its baseline after the peak. CSAOUT rises with the charge, and its return is taken within 10 mV of its idle level. The model clamps SHOUT between 0.118 V and 1.798 V, resetting its slope, and holds OUT above 0.00 mV. It has no other saturation.
 
 The figures below come from the model at tt with the parameters fitted on the extracted core, and from the transistors at tt with the extracted core (shaper and buffer on the schematic).
 
-| Figure                                     | 30 fC, model | 30 fC, transistors | 50 fC, model | 50 fC, transistors |
-|--------------------------------------------|--------------|--------------------|--------------|--------------------|
-| OUT peak (mV)                              | 649.9        | 630.3              | 649.9        | 649.2              |
-| OUT lowest (V)                             | 0.0000       | 0.0195             | 0.0000       | 0.0007             |
-| OUT lowest first reached (ns)              | 134          | 245                | 85           | 292                |
-| SHOUT lowest (V)                           | 0.364        | 0.459              | 0.124        | 0.333              |
-| OUT back within half its peak (us)         | 0.42         | 0.45               | 0.44         | 0.55               |
-| OUT back within 1 % of the 10 fC peak (us) | 1.60         | 1.46               | 1.65         | 1.56               |
-| OUT back within 1 mV (us)                  | 3.30         | 2.78               | 3.35         | 2.87               |
-| Undershoot (mV)                            | none         | none               | none         | none               |
-| CSAOUT peak (mV)                           | 209.9        | 213.6              | 267.4        | 300.4              |
-| CSAOUT peak time (ns)                      | 131          | 147                | 82           | 104                |
-| CSAOUT back within 10 mV (us)              | 26.09        | 27.26              | 26.14        | 27.35              |
-| CSAOUT left at 40 us (mV)                  | 4.21         | 4.75               | 4.22         | 4.77               |
+| Figure                                     | 30 fC, model     | 30 fC, transistors | 50 fC, model     | 50 fC, transistors |
+|--------------------------------------------|------------------|--------------------|------------------|--------------------|
+| OUT peak (mV)                              | 631.5            | 615.4              | 631.5            | 630.1              |
+| OUT lowest (V)                             | 0.0000           | 0.0161             | 0.0000           | 0.0014             |
+| OUT lowest first reached (ns)              | 141              | 266                | 91               | 313                |
+| SHOUT lowest (V)                           | 0.352            | 0.448              | 0.118            | 0.349              |
+| OUT back within half its peak (us)         | 0.44             | 0.47               | 0.45             | 0.57               |
+| OUT back within 1 % of the 10 fC peak (us) | 1.05             | 1.43               | 1.05             | 1.62               |
+| OUT back within 1 mV (us)                  | 1.11             | 1.90               | 1.11             | 2.04               |
+| Undershoot (mV)                            | 0.542 at 1.46 us | 3.203 at 1.22 us   | 0.565 at 1.45 us | 4.633 at 1.26 us   |
+| CSAOUT peak (mV)                           | 219.9            | 226.9              | 273.4            | 315.4              |
+| CSAOUT peak time (ns)                      | 117              | 133                | 73               | 95                 |
+| CSAOUT back within 10 mV (us)              | 23.68            | 24.85              | 23.71            | 24.92              |
+| CSAOUT left at 40 us (mV)                  | 3.30             | 3.81               | 3.30             | 3.83               |
 
 The OUT waveform after the pulse, against its baseline, is given below in mV.
 
 | Time after injection (us) | 30 fC, model | 30 fC, transistors | 50 fC, model | 50 fC, transistors |
 |---------------------------|--------------|--------------------|--------------|--------------------|
-| 0.5                       | -192.532     | -232.619           | -221.168     | -422.482           |
-| 1                         | -6.712       | -10.191            | -7.346       | -17.758            |
-| 1.5                       | -2.697       | -2.363             | -2.811       | -2.702             |
-| 2                         | -1.861       | -1.532             | -1.916       | -1.634             |
-| 3                         | -1.124       | -0.907             | -1.145       | -0.944             |
-| 5                         | -0.604       | -0.480             | -0.611       | -0.491             |
-| 10                        | -0.250       | -0.195             | -0.252       | -0.196             |
-| 20                        | -0.089       | -0.069             | -0.089       | -0.069             |
-| 30                        | -0.042       | -0.033             | -0.042       | -0.033             |
+| 0.5                       | -219.775     | -265.351           | -241.125     | -490.067           |
+| 1                         | -4.122       | -0.540             | -4.368       | -4.172             |
+| 1.5                       | +0.538       | +2.181             | +0.559       | +3.272             |
+| 2                         | +0.373       | +0.852             | +0.381       | +1.088             |
+| 3                         | +0.221       | +0.346             | +0.224       | +0.356             |
+| 5                         | +0.117       | +0.172             | +0.118       | +0.173             |
+| 10                        | +0.047       | +0.070             | +0.048       | +0.071             |
+| 20                        | +0.016       | +0.025             | +0.016       | +0.025             |
+| 30                        | +0.007       | +0.011             | +0.007       | +0.011             |
 
 The CSAOUT waveform against its idle level is given below in mV.
 
 | Time after injection (us) | 30 fC, model | 30 fC, transistors | 50 fC, model | 50 fC, transistors |
 |---------------------------|--------------|--------------------|--------------|--------------------|
-| 0.5                       | +148.43      | +157.26            | +153.23      | +169.73            |
-| 1                         | +116.63      | +121.75            | +118.61      | +126.62            |
-| 1.5                       | +99.81       | +103.32            | +101.04      | +106.26            |
-| 2                         | +88.41       | +91.06             | +89.30       | +93.13             |
-| 3                         | +73.01       | +74.78             | +73.57       | +76.05             |
-| 5                         | +54.75       | +55.90             | +55.06       | +56.58             |
-| 10                        | +32.61       | +33.49             | +32.74       | +33.77             |
-| 20                        | +15.05       | +15.86             | +15.10       | +15.96             |
-| 30                        | +7.79        | +8.48              | +7.81        | +8.52              |
+| 0.5                       | +146.20      | +155.97            | +149.95      | +165.40            |
+| 1                         | +113.59      | +118.96            | +115.12      | +122.56            |
+| 1.5                       | +96.59       | +100.25            | +97.53       | +102.40            |
+| 2                         | +85.13       | +87.90             | +85.81       | +89.42             |
+| 3                         | +69.73       | +71.63             | +70.16       | +72.55             |
+| 5                         | +51.59       | +52.89             | +51.83       | +53.38             |
+| 10                        | +29.87       | +30.89             | +29.96       | +31.09             |
+| 20                        | +13.09       | +13.97             | +13.12       | +14.04             |
+| 30                        | +6.43        | +7.13              | +6.44        | +7.16              |
 
-At 30 fC the model's SHOUT stays above its lower limit, falling to 0.364 V against 0.459 V on the transistors. The model's OUT falls to 0.00 mV against 19.55 mV and first gets there after 134 ns against 245 ns. It is back within half its peak after 0.42 us against 0.45 us, and 0.5 us after the injection it stands -193 mV from its baseline against -233 mV. It returns within 1 mV after 3.30 us against 2.78 us. CSAOUT peaks at 210 mV against 214 mV.
+At 30 fC the model's SHOUT stays above its lower limit, falling to 0.352 V against 0.448 V on the transistors. The model's OUT falls to 0.00 mV against 16.08 mV and first gets there after 141 ns against 266 ns. It is back within half its peak after 0.44 us against 0.47 us, and 0.5 us after the injection it stands -220 mV from its baseline against -265 mV. It returns within 1 mV after 1.11 us against 1.90 us. CSAOUT peaks at 220 mV against 227 mV.
 
-At 50 fC the model's SHOUT reaches its lower limit, falling to 0.124 V against 0.333 V on the transistors. The model's OUT falls to 0.00 mV against 0.74 mV and first gets there after 85 ns against 292 ns. It is back within half its peak after 0.44 us against 0.55 us, and 0.5 us after the injection it stands -221 mV from its baseline against -422 mV. It returns within 1 mV after 3.35 us against 2.87 us. CSAOUT peaks at 267 mV against 300 mV.
+At 50 fC the model's SHOUT reaches its lower limit, falling to 0.118 V against 0.349 V on the transistors. The model's OUT falls to 0.00 mV against 1.36 mV and first gets there after 91 ns against 313 ns. It is back within half its peak after 0.45 us against 0.57 us, and 0.5 us after the injection it stands -241 mV from its baseline against -490 mV. It returns within 1 mV after 1.11 us against 2.04 us. CSAOUT peaks at 273 mV against 315 mV.
