@@ -169,7 +169,7 @@ and the tests pass with
 
     make test
 
-`make test` makes its own Python environment in `build/venv` (pytest from PyPI), draws the core (`make layout`), extracts it and merges its fingers (`make extracted`), runs the unit tests and the model's Verilator testbench, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and ends with a line of the form "N passed, N failed". At commit 192e95e it took 22 minutes 54 seconds on 8 cores in a clean clone with an empty HOME, and ended with "451 passed, 0 failed". While designing, one testbench runs at one corner with, for example, `make pulse CORNER=ss_cold` (channel: noise, pulse, recovery, baseline, loop, power, startup, and the block testbenches block_csa, block_mirror and block_shaper, which run on the schematic cells; pixel: noise_pixel, disc, disc_margin, disc_range, disc_drag, disc_hits, disc_step, pixel_startup, pixel_power, psrr and the supply split psrr_split, a record with no rows). `make model-test` runs the model's testbench alone, `make records` the model records, `make plots` the datasheet plots from the last sign-off run, `make crossings` the block testbenches at the crossed corners, `make enc-cdet` the ENC against detector capacitance (`doc/enc_cdet.md`), `make noise-hits` the estimate of noise hits (`doc/noise_hits.md`), and `make layout-png` renders the core to `doc/pisfe_core_layout.png`.
+`make test` makes its own Python environment in `build/venv` (pytest from PyPI), draws the core (`make layout`), extracts it and merges its fingers (`make extracted`), runs the unit tests and the model's Verilator testbench, runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending` and ends with a line of the form "N passed, N failed". At commit 6a9445c it took 38 minutes 7 seconds on 8 cores in a clean clone with an empty HOME, and ended with "464 passed, 0 failed" (commit 192e95e took 22 minutes 54 seconds on an earlier machine of the same kind; the model testbench's sweep of charge and leakage adds about 40 s to each of its runs). While designing, one testbench runs at one corner with, for example, `make pulse CORNER=ss_cold` (channel: noise, pulse, recovery, baseline, loop, power, startup, and the block testbenches block_csa, block_mirror and block_shaper, which run on the schematic cells; pixel: noise_pixel, disc, disc_margin, disc_range, disc_drag, disc_hits, disc_step, pixel_startup, pixel_power, psrr and the supply split psrr_split, a record with no rows). `make model-test` runs the model's testbench alone, `make records` the model records, `make plots` the datasheet plots from the last sign-off run, `make crossings` the block testbenches at the crossed corners, `make enc-cdet` the ENC against detector capacitance (`doc/enc_cdet.md`), `make noise-hits` the estimate of noise hits (`doc/noise_hits.md`), and `make layout-png` renders the core to `doc/pisfe_core_layout.png`.
 
 ## 5. Layout of the project
 
