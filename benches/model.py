@@ -423,7 +423,7 @@ def fit_replica(frequency, ratio, rf, cf, tau_csa):
 
 def fit_shaper(frequency, transimpedance):
     """V_SHOUT / I_SI = -R2 / ((1 + s tau / Q + s^2 tau^2)(1 + s tau_3)): R2 at
-    the lowest frequency; for each tau_3 on a log grid, 1/tau and 1/Q by
+    the lowest frequency; for each tau_3 on a log grid, tau / Q and tau^2 by
     least squares on the error relative to the response in the band, and the
     tau_3 of the least error. Returns r2, tau, q, tau_3."""
     frequency, transimpedance = sweep(frequency, transimpedance)
