@@ -108,13 +108,8 @@ wrdata blocks_limits.txt shout out
 .end
 """
 
-PULSE_DECK = """model pulse
-.include {header}
-.include {netlist}
-{supply}
-.param qfc={charge}
-
-Cdet   in 0 1p
+# The channel with the standard test charge of qfc into IN
+PULSE_CIRCUIT = """Cdet   in 0 1p
 Ileak  in 0 {{ileak}}
 Vdecay decay 0     EXP(0 {{-qfc/5*50/48}} 200n 50n 1 1)
 Vrise  drive decay EXP(0 {{qfc/5*2/48}}   200n 2n  1 1)
@@ -124,7 +119,15 @@ xcore   in in csaout si vref ibcsa ifb vdd 0 pisfe_core
 xshaper si si vref shout ibsh vdd 0 pisfe_shaper
 xbuffer shout out ibbuf vdd 0 pisfe_buffer
 Cload   out 0 0.5p
+"""
 
+PULSE_DECK = """model pulse
+.include {header}
+.include {netlist}
+{supply}
+.param qfc={charge}
+
+""" + PULSE_CIRCUIT + """
 .save v(out) v(drive) v(csaout) v(shout)
 
 .control
@@ -150,17 +153,7 @@ SWEEP_DECK = """model sweep
 {supply}
 .param qfc=1
 
-Cdet   in 0 1p
-Ileak  in 0 {{ileak}}
-Vdecay decay 0     EXP(0 {{-qfc/5*50/48}} 200n 50n 1 1)
-Vrise  drive decay EXP(0 {{qfc/5*2/48}}   200n 2n  1 1)
-Ctest  drive in 5f
-
-xcore   in in csaout si vref ibcsa ifb vdd 0 pisfe_core
-xshaper si si vref shout ibsh vdd 0 pisfe_shaper
-xbuffer shout out ibbuf vdd 0 pisfe_buffer
-Cload   out 0 0.5p
-
+""" + PULSE_CIRCUIT + """
 .save v(out) v(drive)
 
 .control
@@ -505,6 +498,14 @@ def write_parameters(path, parameters, corner, cell="pisfe_channel"):
         handle.write(f"# {cell} model parameters at {corner}, written by benches/model.py\n")
         for name, value in parameters.items():
             handle.write(f"{name:<14s} {value:.9e}\n")
+
+
+def table_peak(path):
+    """OUT's peak amplitude and peaking time in a pulse table with its drive."""
+    table = measure.read_table(path)
+    t = table["scale"]
+    t_inject = measure.injection_time(t, measure.column(table, "drive", path))
+    return measure.pulse_peak(t, measure.column(table, "out", path), t_inject)
 
 
 def peak_error_pct(model_peak, transistor_peak):
@@ -978,13 +979,7 @@ def main():
         pixel = PixelModel(build_model(folder, disc=True), folder, parameter_file, disc_file)
         pixel.pulse(STANDARD_CHARGE_FC, "pulse_model", length_ns=3000)
 
-        peaks = {}
-        for source in ("model", "transistors"):
-            path = os.path.join(folder, f"pulse_{source}.txt")
-            table = measure.read_table(path)
-            t = table["scale"]
-            t_inject = measure.injection_time(t, measure.column(table, "drive", path))
-            peaks[source] = measure.pulse_peak(t, measure.column(table, "out", path), t_inject)
+        peaks = {source: table_peak(os.path.join(folder, f"pulse_{source}.txt")) for source in ("model", "transistors")}
         error_pct = peak_error_pct(peaks["model"][0], peaks["transistors"][0])
 
         # the same over the channel's range of charge and leakage
@@ -998,11 +993,7 @@ def main():
             name = sweep_name(charge, leakage)
             table, t_inject = pixel.pulse(charge, name + "_model", SWEEP_LENGTH_NS, leakage)
             model_peak = measure.pulse_peak(table["scale"], measure.column(table, "out"), t_inject)[0]
-            path = os.path.join(folder, name + ".txt")
-            table = measure.read_table(path)
-            t = table["scale"]
-            t_inject = measure.injection_time(t, measure.column(table, "drive", path))
-            cases[(charge, leakage)] = (model_peak, measure.pulse_peak(t, measure.column(table, "out", path), t_inject)[0])
+            cases[(charge, leakage)] = (model_peak, table_peak(os.path.join(folder, name + ".txt"))[0])
         sweep_error, (sweep_charge, sweep_leakage) = largest_peak_error(cases, expected)
 
         # firing charge of the standard pulse, model then transistors
