@@ -415,4 +415,4 @@ Two sign-off configurations hold the pixel and the channel's drawn core against 
 | One input finger's drain open in the layout | `tests/faults/input_finger_open.patch` | LVS of the core |
 | Comparator tail of the discriminator as one unit instead of six | `tests/faults/disc_comparator_tail.patch` | delay row, every corner (53.8 ns at ff_cold, 56.5 ns at ff_hot on a patched copy) |
 
-The C3 fault lowers the model's fitted tau to 169 ns and its gain to 12.69 mV/fC at ff_cold (from 96 ns and 25.47 mV/fC), and its gain to 10.58 mV/fC at ss_hot, in `signoff sim signoff/pisfe.toml model` on a patched copy of commit 82539f9. The supply rejection row from VDD is not met and stands in `signoff/pending` (section 4.5), so the pixel configuration ends in SIGNOFF OPEN, not SIGNOFF PASS. Not run: antenna rules, which the sign-off does not check, the channel and pixel testbenches at the crossed corners (the block testbenches of the channel were, in `doc/crossed_corners.md`), the discriminator at other IBDISC or ITHR settings than those named (the ITHR range at tt only), leakage steps on the transistors, and mismatch of layout effects other than capacitance. The discriminator is not drawn, so none of its figures include layout.
+The C3 fault lowers the model's fitted tau to 169 ns and its gain to 12.69 mV/fC at ff_cold (from 96 ns and 25.47 mV/fC), and its gain to 10.58 mV/fC at ss_hot, in `signoff sim signoff/pisfe.toml model` on a patched copy of commit 82539f9. In `.ci/run` on commit 8aaa1e8, in a clean clone with an empty HOME, the pixel configuration ended in SIGNOFF PASS (50 of 50 rows, 4 of 4 faults) and so did the core configuration. `signoff/pending` lists what the sign-off does not judge: the drawn pixel and the column, not built yet, and three figures of the drawn core not yet met (the shield and the vbp coupling, the replica's ratio and IN's coupling to VDD; sections 5.2 and 7). Not run: antenna rules, which the sign-off does not check, the channel and pixel testbenches at the crossed corners (the block testbenches of the channel were, in `doc/crossed_corners.md`), the discriminator at other IBDISC or ITHR settings than those named (the ITHR range at tt only), leakage steps on the transistors, and mismatch of layout effects other than capacitance. The discriminator is not drawn, so none of its figures include layout.
