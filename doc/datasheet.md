@@ -406,13 +406,13 @@ Mismatch leaves an OUT offset of 3.93 mV sigma and a gain spread of 24.46 to 25.
 
 ## 11. Verification
 
-Two sign-off configurations hold the pixel and the channel's drawn core against the locked limits, and `make test` runs both with the unit tests. Four faults are planted, each a patch that signoff applies to a copy of the project. The three circuit faults are entries of the pixel configuration (the C3 fault twice, once for each row), and the layout fault belongs to the core configuration. The sign-off run caught the two channel faults and the discriminator fault. The model's C3 fault could not be judged in that run, because the model testbench stopped at ss_hot without the fault too. On a patched copy after the mend, `signoff sim signoff/pisfe.toml model` read a model gain of 10.47 to 11.63 mV/fC at tt, ss_cold and ss_hot, below 20 mV/fC.
+Two sign-off configurations hold the pixel and the channel's drawn core against the locked limits, and `make test` runs both with the unit tests. Four faults are planted, each a patch that signoff applies to a copy of the project. The three circuit faults are entries of the pixel configuration (the C3 fault twice, once for each row), and the layout fault belongs to the core configuration. Each was caught in `.ci/run` on commit 8aaa1e8, by the row and with the worst figure given below.
 
 | Fault | Patch | Caught by |
 |---|---|---|
-| Nine of nineteen OTA tail units | `tests/faults/shaper_tail_units.patch` | SI excursion row, every corner |
-| C3 as four units instead of one | `tests/faults/shaper_c3_units.patch` | gain row and the model's gain row, every corner |
-| One input finger's drain open in the layout | `tests/faults/input_finger_open.patch` | LVS of the core |
-| Comparator tail of the discriminator as one unit instead of six | `tests/faults/disc_comparator_tail.patch` | delay row, every corner (53.8 ns at ff_cold, 56.5 ns at ff_hot on a patched copy) |
+| Nine of nineteen OTA tail units | `tests/faults/shaper_tail_units.patch` | SI excursion row, 5 of 5 corners (7.62 mV at ff_hot, at most 5 mV) |
+| C3 as four units instead of one | `tests/faults/shaper_c3_units.patch` | gain row, 10 of 10 cases (10.69 mV/fC at ss_hot, 1 nA), and the model's gain row, 5 of 5 corners (10.58 mV/fC at ss_hot), at least 20 mV/fC |
+| One input finger's drain open in the layout | `tests/faults/input_finger_open.patch` | LVS of the core (nine nfet_01v8_lvt devices in the layout against eight after merging, and an unmatched net) |
+| Comparator tail of the discriminator as two units instead of six | `tests/faults/disc_comparator_tail.patch` | delay row, 2 of 5 corners (56.2 ns at ss_hot, at most 50 ns) |
 
-The C3 fault lowers the model's fitted tau to 169 ns and its gain to 12.69 mV/fC at ff_cold (from 96 ns and 25.47 mV/fC), and its gain to 10.58 mV/fC at ss_hot, in `signoff sim signoff/pisfe.toml model` on a patched copy of commit 82539f9. In `.ci/run` on commit 8aaa1e8, in a clean clone with an empty HOME, the pixel configuration ended in SIGNOFF PASS (50 of 50 rows, 4 of 4 faults) and so did the core configuration. `signoff/pending` lists what the sign-off does not judge: the drawn pixel and the column, not built yet, and three figures of the drawn core not yet met (the shield and the vbp coupling, the replica's ratio and IN's coupling to VDD; sections 5.2 and 7). Not run: antenna rules, which the sign-off does not check, the channel and pixel testbenches at the crossed corners (the block testbenches of the channel were, in `doc/crossed_corners.md`), the discriminator at other IBDISC or ITHR settings than those named (the ITHR range at tt only), leakage steps on the transistors, and mismatch of layout effects other than capacitance. The discriminator is not drawn, so none of its figures include layout.
+The C3 fault lowers the model's fitted tau to 169 ns and its gain to 12.69 mV/fC at ff_cold (from 96 ns and 25.47 mV/fC) in `signoff sim signoff/pisfe.toml model` on a patched copy of commit 82539f9. In `.ci/run` on commit 8aaa1e8, in a clean clone with an empty HOME, the pixel configuration ended in SIGNOFF PASS (50 of 50 rows, 4 of 4 fault entries) and so did the core configuration. `signoff/pending` lists what the sign-off does not judge: the drawn pixel and the column, not built yet, and three figures of the drawn core not yet met (the shield and the vbp coupling, the replica's ratio and IN's coupling to VDD; sections 5.2 and 7). Not run: antenna rules, which the sign-off does not check, the channel and pixel testbenches at the crossed corners (the block testbenches of the channel were, in `doc/crossed_corners.md`), the discriminator at other IBDISC or ITHR settings than those named (the ITHR range at tt only), leakage steps on the transistors, and mismatch of layout effects other than capacitance. The discriminator is not drawn, so none of its figures include layout.
