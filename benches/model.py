@@ -434,12 +434,10 @@ def fit_shaper(frequency, transimpedance):
     # is linear in a1 and a2 for a given tau_3
     def fit_at(tau_3):
         lagged = normalised * (1 + s * tau_3)
-        matrix = np.vstack([lagged * s, lagged * s * s]).T
-        stacked = np.vstack([matrix.real, matrix.imag])
-        target = np.concatenate([(1 - lagged).real, (1 - lagged).imag])
-        coefficients, *_ = np.linalg.lstsq(stacked, target, rcond=None)
-        residual = stacked @ coefficients - target
-        return float(residual @ residual), tau_3, coefficients
+        columns = [lagged * s, lagged * s * s]
+        coefficients = complex_lstsq(columns, 1 - lagged)
+        residual = coefficients[0] * columns[0] + coefficients[1] * columns[1] - (1 - lagged)
+        return float(np.vdot(residual, residual).real), tau_3, coefficients
 
     grid = np.geomspace(*SHAPER_POLE_RANGE_S, 801)
     best = min((fit_at(tau_3) for tau_3 in grid), key=lambda fit: fit[0])
