@@ -406,7 +406,7 @@ Mismatch leaves an OUT offset of 3.93 mV sigma and a gain spread of 24.46 to 25.
 
 ## 11. Verification
 
-Two sign-off configurations hold the pixel and the channel's drawn core against the locked limits, and `make test` runs both with the unit tests. Four faults are planted, each a patch that signoff applies to a copy of the project. The three circuit faults are entries of the pixel configuration (the C3 fault twice, once for each row), and the layout fault belongs to the core configuration. Each was caught in `.ci/run` on commit 8aaa1e8, by the row and with the worst figure given below.
+Two sign-off configurations hold the pixel and the channel's drawn core against the locked limits, and `make test` runs both with the unit tests. Four faults are planted, each a patch that signoff applies to a copy of the project. The three circuit faults are entries of the pixel configuration (the C3 fault twice, once for each row), and the layout fault belongs to the core configuration. Each was caught in `.ci/run` on commit 8aaa1e8, by the row and with the worst figure given below: the circuit rows on the extracted core with the shaper, buffer and discriminator on the schematic, the three circuit patches changing only the shaper's or the discriminator's schematic; the model's gain row on the model fitted to the patched copy; and LVS on the patched layout.
 
 | Fault | Patch | Caught by |
 |---|---|---|
